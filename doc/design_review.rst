@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reviewers who had only the
+specification, the plan and the locked limits. Each fault below came with a
+failing case. A second reading of the plan added cases C1 to C3. The last
+column says which test or run covers each fault today, and plainly where none
+does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With the summing nodes clamped to vcm in reset, a bank sits at 0 in
+       reset and at 2.2 Vos in use, so the shared fit leaves 1.1 (Vos,A -
+       Vos,B) on each plateau, about 0.44% sigma on a +-1 plateau.
+     - serious
+     - Reset shorts only Cf. Each OTA sits in unity gain in reset, so both
+       offsets reach the filter at all times as a constant.
+     - levels prints each bank's offset in reset and in hold
+       (offset_reset_a_mv, offset_hold_a_mv and the same for b). The 20
+       seeds of row plateau_mismatch run in signoff. ota_loop runs the
+       unity-gain reset state.
+   * - R2
+     - rst falls and sel[0] rises on the same edge through separate level
+       shifters; a 0.1 ns overlap drains 10% of a group, 1.3% of a plateau.
+     - serious
+     - Reset in steps 24 to 30, step 31 idle.
+     - The table tests check the reset steps. make race runs levels with
+       every reset edge 50 ns late (bench levels_race); its figures are in
+       the README.
+   * - R3
+     - A run aborted at 115 us leaves six of eight plateaus, and the fit still
+       returns a figure.
+     - serious
+     - Each measurement works out from the symbol list what it must find.
+     - tcltest: truncated run, missing file, garbled and cut raw files, for
+       both path and levels.
+   * - R4
+     - With a 20 us start-up (25.6 steps) the table's edges sit 0.6 step off
+       the clk grid and at ss_cold a step settles only to -58.3 dB.
+     - serious
+     - 32 whole idle steps, selects 2 ns after a rising edge, samples 20 ns
+       before the next.
+     - The table generator refuses a first edge off the grid (tcltest).
+       path runs at ss_cold in signoff.
+   * - R5
+     - A sequencer that learns code k at step 16k must start it a slot late,
+       and the d_cosim run is then fitted one symbol early.
+     - serious
+     - Code k is sampled at the first step of slot k-1.
+     - Not covered yet: the sequencer is not built (pending).
+   * - R6
+     - A loop gain of 100 that is 10% lower at +-0.6 V leaves 0.10% on each
+       +-1 plateau, and the worst of 20 seeds reaches 0.19%.
+     - serious
+     - Loop gain at +-0.6 V within 5% of its value at +-0.2 V, every corner.
+     - ota_loop prints the DC loop gain with the bank holding 0, +1 and +3.
+       The plateau rows run at every corner.
+   * - R7
+     - 0.05% sigma of random error puts 0.15% at 3 sigma or less, so about
+       two of 160 plateaus fail in a typical run.
+     - serious
+     - Random terms at most 0.035% sigma: 12 x 12 um units, 400 kohm input
+       resistors of repeated 100 kohm units.
+     - levels, 20 seeds at tt (row plateau_mismatch).
+   * - R8
+     - CI does not fit its 30 minutes at the plan's rates, and reltol = 1e-3
+       allows 1.6 mV at vcm against 0.75 mV on a +-1 plateau.
+     - serious
+     - CPU budget per bench, runs from the operating point, reltol = 1e-4.
+     - path and levels print their time points and CPU time; the figures of
+       the first runs and the wall time of CI are in the README.
+   * - R9
+     - snr_db leaves out the kT/C frozen at each reset release; at ss_hot it
+       would read 74.0 dB for 72.5 dB.
+     - minor
+     - Counted in snr_db.
+     - tcltest of the snr arithmetic on known capacitors. noise prints the
+       kT/C term with and without the reset (ktc_uv, ktc_no_reset_uv).
+   * - C1
+     - A bias that never starts at ss_cold sits at its dead final value when
+       the ramp ends, so settle_us reads about 0 and the row passes.
+     - serious
+     - The startup measurement fails with no figure unless every bias output
+       ends within 40% of its 10 uA design value.
+     - tcltest settle-dead-bias. startup runs both ramps at every corner.
+   * - C2
+     - The OTA's switched-capacitor CMFB forms its own loop, which can ring
+       at ff_cold while shape, plateau and pm_ota all pass.
+     - serious
+     - ota_loop probes the common-mode loop too, and pm_deg is the worst of
+       every probe.
+     - ota_loop (see its deck for the states it covers).
+   * - C3
+     - A sequencer that stops resetting the banks once symbols flow passes
+       every row, while leakage builds up over seconds.
+     - serious
+     - The logic bench must compare every select, sign and reset with the
+       stored table at every step.
+     - Not covered yet: the sequencer and its bench are not built (pending).
+       The table tests check that the stored table resets every bank in
+       steps 24 to 30.

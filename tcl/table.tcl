@@ -1,0 +1,266 @@
+package provide ashfir::table 1.0
+
+namespace eval table {
+    variable period 781.25e-9           ;# step clock, 1280 kHz
+    variable steps_per_symbol 16
+    variable edge_delay 2e-9            ;# selects move this long after a rising clk edge
+    variable edge_time 2e-9
+    variable sample_lead 20e-9          ;# samples sit this long before the next rising edge
+    variable idle_steps 32
+    variable sign_step 25               ;# sign changes inside reset, steps 24 to 30
+
+    variable patterns [dict create \
+        path   {+3 -3 +3 -1 -1 +1 -3 +1 +3 +3 -1 -3 +1 -1 -3 +1} \
+        levels {+3 +3 +3 -3 -3 -3 +1 +1 +1 -1 -1 -1}]
+}
+
+proc table::pattern {name} {
+    variable patterns
+    if {![dict exists $patterns $name]} {
+        error "no symbol pattern named '$name' (known: [join [dict keys $patterns] {, }])"
+    }
+    return [dict get $patterns $name]
+}
+
+proc table::check_symbols {symbols} {
+    if {[llength $symbols] == 0} {
+        error "the symbol list is empty"
+    }
+    set checked {}
+    foreach symbol $symbols {
+        if {![string is integer -strict $symbol] || [expr {abs($symbol)}] ni {1 3}} {
+            error "symbol '$symbol' is not a 2B1Q level: use -3, -1, +1 or +3"
+        }
+        lappend checked [expr {int($symbol)}]
+    }
+    return $checked
+}
+
+# Number of a time on the clk grid, in whole steps; an edge off the grid is refused.
+proc table::grid_steps {seconds what} {
+    variable period
+    set steps [expr {$seconds / $period}]
+    set whole [expr {round($steps)}]
+    if {abs($steps - $whole) > 1e-6} {
+        error "$what at [format %.6g [expr {$seconds * 1e9}]] ns is off the clk grid: it must be a whole multiple of [expr {$period * 1e9}] ns"
+    }
+    return $whole
+}
+
+# Steps from the first pattern step to the end of the last symbol's fall.
+proc table::pattern_steps {symbols} {
+    variable steps_per_symbol
+    return [expr {$steps_per_symbol * [llength $symbols] + 8}]
+}
+
+# Ideal staircase s[n] in symbol units, one value per pattern step, taken at the step's end.
+proc table::staircase {symbols} {
+    variable steps_per_symbol
+    set symbols [check_symbols $symbols]
+    set total [pattern_steps $symbols]
+    set stair [lrepeat $total 0.0]
+    foreach symbol $symbols index [Indices $symbols] {
+        set start [expr {$steps_per_symbol * $index}]
+        for {set local 0} {$local < 24 && $start + $local < $total} {incr local} {
+            if {$local < 8} {
+                set share [expr {($local + 1) / 8.0}]
+            } elseif {$local < 16} {
+                set share 1.0
+            } else {
+                set share [expr {(23 - $local) / 8.0}]
+            }
+            set step [expr {$start + $local}]
+            lset stair $step [expr {[lindex $stair $step] + $share * $symbol}]
+        }
+    }
+    return $stair
+}
+
+proc table::Indices {list} {
+    set indices {}
+    for {set index 0} {$index < [llength $list]} {incr index} {
+        lappend indices $index
+    }
+    return $indices
+}
+
+# Plateaus: the last four hold steps of each symbol whose input was already flat,
+# that is whose previous symbol had the same level. Returns dicts of symbol, level,
+# bank and first step (pattern steps).
+proc table::plateaus {symbols} {
+    variable steps_per_symbol
+    set symbols [check_symbols $symbols]
+    set found {}
+    for {set index 1} {$index < [llength $symbols]} {incr index} {
+        set level [lindex $symbols $index]
+        if {$level == [lindex $symbols [expr {$index - 1}]]} {
+            lappend found [dict create symbol $index level $level bank [expr {$index % 2 ? "b" : "a"}] \
+                first [expr {$steps_per_symbol * $index + 12}] count 4]
+        }
+    }
+    return $found
+}
+
+# Select table: one row a step from the start of the run, idle steps first.
+# Each row is a dict with sel_a (16 bits as an integer), sign_a, rst_a, and the same for b.
+proc table::build {symbols {idle ""}} {
+    variable steps_per_symbol
+    variable idle_steps
+    variable sign_step
+    if {$idle eq ""} {
+        set idle $idle_steps
+    }
+    if {![string is integer -strict $idle] || $idle < 8} {
+        error "idle must be a whole number of steps, at least 8 (got '$idle')"
+    }
+    set symbols [check_symbols $symbols]
+    set total [expr {$idle + [pattern_steps $symbols] + 1}]
+
+    set rows {}
+    for {set step 0} {$step < $total} {incr step} {
+        lappend rows [dict create sel_a 0 sign_a 1 rst_a 1 sel_b 0 sign_b 1 rst_b 1]
+    }
+
+    foreach bank {a b} first {0 1} {
+        # the first symbol's sign stands from the start, while the bank sits in reset
+        set mine {}
+        for {set index $first} {$index < [llength $symbols]} {incr index 2} {
+            lappend mine $index
+        }
+        if {[llength $mine] == 0} {
+            continue
+        }
+        set sign [expr {[lindex $symbols [lindex $mine 0]] > 0}]
+        for {set step 0} {$step < $total} {incr step} {
+            lset rows $step [dict replace [lindex $rows $step] sign_$bank $sign]
+        }
+
+        foreach index $mine {
+            set symbol [lindex $symbols $index]
+            set start [expr {$idle + $steps_per_symbol * $index}]
+            set groups [expr {abs($symbol) == 3 ? 0xFFFF : 0x00FF}]
+
+            # reset opens one whole step before the first group moves
+            for {set step [expr {$start - 1}]} {$step < $start + 24} {incr step} {
+                lset rows $step [dict replace [lindex $rows $step] rst_$bank 0]
+            }
+            for {set local 0} {$local < 24} {incr local} {
+                if {$local < 8} {
+                    set moved [expr {((1 << ($local + 1)) - 1) * 0x0101}]
+                } elseif {$local < 16} {
+                    set moved 0xFFFF
+                } else {
+                    set back [expr {$local - 16 + 1}]
+                    set moved [expr {(0xFF & ~((1 << $back) - 1)) * 0x0101}]
+                }
+                set step [expr {$start + $local}]
+                lset rows $step [dict replace [lindex $rows $step] sel_$bank [expr {$moved & $groups}]]
+            }
+
+            # next symbol's sign, set inside this symbol's trailing reset
+            set next [expr {$index + 2}]
+            if {$next < [llength $symbols]} {
+                set sign [expr {[lindex $symbols $next] > 0}]
+                for {set step [expr {$start + $sign_step}]} {$step < $total} {incr step} {
+                    lset rows $step [dict replace [lindex $rows $step] sign_$bank $sign]
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+proc table::format_rows {symbols idle rows} {
+    set lines [list "# symbols [join $symbols { }]" "# idle $idle" "# step sel_a sign_a rst_a sel_b sign_b rst_b"]
+    set step 0
+    foreach row $rows {
+        lappend lines [format "%d %04X %d %d %04X %d %d" $step [dict get $row sel_a] [dict get $row sign_a] \
+            [dict get $row rst_a] [dict get $row sel_b] [dict get $row sign_b] [dict get $row rst_b]]
+        incr step
+    }
+    return [join $lines \n]\n
+}
+
+# PWL sources for clk and every select, sign and reset, each through 1 kohm, at {vddd}.
+# reset_delay moves only the reset edges later, for the reset race run.
+proc table::stimulus {rows args} {
+    variable period
+    variable edge_delay
+    variable edge_time
+    set options [dict merge {-reset_delay 0 -start 0} $args]
+    set reset_delay [dict get $options -reset_delay]
+    set start [grid_steps [dict get $options -start] "the first clk edge"]
+    if {$reset_delay < 0 || $reset_delay > $period / 2} {
+        error "reset delay must lie between 0 and half a step"
+    }
+    set t0 [expr {$start * $period}]
+
+    set signals {}
+    foreach bank {a b} {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            lappend signals [list sel_${bank}$bit sel_$bank $bit 0]
+        }
+        lappend signals [list sign_$bank sign_$bank -1 0] [list rst_$bank rst_$bank -1 $reset_delay]
+    }
+
+    set lines {}
+    foreach signal $signals {
+        lassign $signal node field bit delay
+        set points {}
+        set last ""
+        set step 0
+        foreach row $rows {
+            set value [dict get $row $field]
+            if {$bit >= 0} {
+                set value [expr {($value >> $bit) & 1}]
+            }
+            if {$last eq ""} {
+                lappend points 0 [Level $value]
+            } elseif {$value != $last} {
+                set edge [expr {$t0 + $step * $period + $edge_delay + $delay}]
+                lappend points [Seconds $edge] [Level $last] [Seconds [expr {$edge + $edge_time}]] [Level $value]
+            }
+            set last $value
+            incr step
+        }
+        lappend lines "v$node ${node}_source 0 pwl([join $points { }])" "r$node ${node}_source $node 1k"
+    }
+
+    set end [expr {$t0 + [llength $rows] * $period}]
+    set half [expr {$period / 2}]
+    lappend lines "vclk clk_source 0 pulse(0 {vddd} [Seconds $t0] [Seconds $edge_time] [Seconds $edge_time] [Seconds [expr {$half - $edge_time}]] [Seconds $period])" \
+        "rclk clk_source clk 1k"
+    return [join $lines \n]\n
+}
+
+proc table::Level {bit} {
+    return [expr {$bit ? "{vddd}" : "0"}]
+}
+
+proc table::Seconds {value} {
+    return [format %.10gn [expr {$value * 1e9}]]
+}
+
+# Command line: tclsh table.tcl PATTERN STIMULUS.sp TABLE.txt ?-reset_delay S?
+if {[info exists ::argv0] && [file tail $::argv0] eq "table.tcl"} {
+    if {[llength $::argv] < 3} {
+        puts stderr "usage: tclsh table.tcl PATTERN STIMULUS.sp TABLE.txt ?-reset_delay SECONDS?"
+        exit 2
+    }
+    lassign $::argv name stimulus_path table_path
+    if {[catch {
+        set symbols [table::pattern $name]
+        set rows [table::build $symbols]
+        set options [lrange $::argv 3 end]
+        set header "* $name pattern: [join $symbols { }]; generated by tcl/table.tcl, do not edit\n"
+        set channel [open $stimulus_path w]
+        puts -nonewline $channel $header[table::stimulus $rows {*}$options]
+        close $channel
+        set channel [open $table_path w]
+        puts -nonewline $channel [table::format_rows $symbols $table::idle_steps $rows]
+        close $channel
+    } message]} {
+        puts stderr "table.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,280 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl measure.tcl]
+source [file join $here cases rawfile.tcl]
+
+set scratch [makeDirectory measure_cases]
+set period $table::period
+set idle $table::idle_steps
+
+# CASE BUILDERS
+
+# Per-step values over the whole run: idle steps at 0, then the pattern, then one spare step.
+proc run_steps {pattern_values idle} {
+    return [concat [lrepeat $idle 0.0] $pattern_values [list [lindex $pattern_values end]]]
+}
+
+# The path pattern's staircase with an error orthogonal to it and to a constant.
+proc orthogonal_error {stair size} {
+    set alternating {}
+    set index 0
+    foreach s $stair {
+        lappend alternating [expr {$index % 2 ? -1.0 : 1.0}]
+        incr index
+    }
+    set mean [expr {[tcl::mathop::+ {*}$alternating] / [llength $alternating]}]
+    set along 0.0
+    set norm 0.0
+    foreach c $alternating s $stair {
+        set along [expr {$along + ($c - $mean) * $s}]
+        set norm [expr {$norm + $s * $s}]
+    }
+    set error {}
+    foreach c $alternating s $stair {
+        lappend error [expr {$size * ($c - $mean - $along / $norm * $s)}]
+    }
+    return $error
+}
+
+proc rms {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+proc path_case {name gain offset error {shift 0}} {
+    global scratch period idle
+    set stair [table::staircase [table::pattern path]]
+    set sum {}
+    foreach s $stair e $error {
+        lappend sum [expr {$gain * $s + $offset + $e}]
+    }
+    set values [run_steps $sum $idle]
+    if {$shift} {
+        set values [concat [list 0.0] [lrange $values 0 end-1]]
+    }
+    lassign [rawfile::steps $values $period] times levels
+    set halves [lmap value $levels {expr {$value / 2}}]
+    set power [lmap value $levels {expr {4.0e-3}}]
+    set out [lmap value $levels {expr {1.25 * $value}}]
+    set path [file join $scratch $name.raw]
+    rawfile::write $path "Transient Analysis" {time bank_a bank_b out power} [list $times $halves $halves $out $power]
+    return $path
+}
+
+# Plateau means at the smoothed output for the levels pattern, with per-symbol extra error.
+proc levels_case {name gain offset extra {stop_steps ""}} {
+    global scratch period idle
+    set symbols [table::pattern levels]
+    set steps [table::pattern_steps $symbols]
+    set out [lrepeat $steps 0.0]
+    set index 0
+    foreach symbol $symbols {
+        set value [expr {$gain * $symbol + $offset + [expr {[dict exists $extra $index] ? [dict get $extra $index] : 0.0}]}]
+        for {set local 0} {$local < 16} {incr local} {
+            lset out [expr {16 * $index + $local}] $value
+        }
+        incr index
+    }
+    set values [run_steps $out $idle]
+    if {$stop_steps ne ""} {
+        set values [lrange $values 0 [expr {$stop_steps - 1}]]
+    }
+    lassign [rawfile::steps $values $period] times levels
+    set path [file join $scratch $name.raw]
+    rawfile::write $path "Transient Analysis" {time out bank_a bank_b} [list $times $levels $levels $levels]
+    return $path
+}
+
+proc figure {path bench} {
+    set plot [measure::transient [raw::read $path]]
+    set symbols [table::pattern $bench]
+    if {$bench eq "path"} {
+        return [measure::shape_error $plot $symbols $::idle]
+    }
+    return [measure::levels $plot $symbols $::idle]
+}
+
+# SHAPE ERROR
+
+test shape-known-trapezoid {a known residual gives its own shape error} -body {
+    set stair [table::staircase [table::pattern path]]
+    set error [orthogonal_error $stair 0.4e-3]
+    set expected [expr {20 * log10([rms $error] / (sqrt(5) * 0.4))}]
+    set result [figure [path_case known 0.4 0.003 $error] path]
+    list [expr {abs([dict get $result shape_error_db] - $expected) < 0.01}] \
+        [format %.4f [dict get $result bank_gain_v]] [format %.3f [dict get $result bank_offset_mv]] \
+        [dict get $result samples]
+} -result {1 0.4000 3.000 264}
+
+test shape-gain-doubled {twice the gain with the same residual reads 6 dB better} -body {
+    set stair [table::staircase [table::pattern path]]
+    set error [orthogonal_error $stair 0.4e-3]
+    set single [dict get [figure [path_case single 0.4 0 $error] path] shape_error_db]
+    set double [dict get [figure [path_case double 0.8 0 $error] path] shape_error_db]
+    format %.2f [expr {$single - $double}]
+} -result 6.02
+
+test shape-swapped-sign {a bank sum of the wrong sign fails with no figure} -body {
+    set stair [table::staircase [table::pattern path]]
+    figure [path_case swapped -0.4 0 [lrepeat [llength $stair] 0.0]] path
+} -returnCodes error -match glob -result {*wrong sign*}
+
+test shape-swapped-edge {a staircase one step late reads far worse than -60 dB} -body {
+    set stair [table::staircase [table::pattern path]]
+    set result [figure [path_case late 0.4 0 [lrepeat [llength $stair] 0.0] 1] path]
+    expr {[dict get $result shape_error_db] > -20}
+} -result 1
+
+test shape-truncated {a run that stops before the last sample fails} -body {
+    global scratch period idle
+    set stair [table::staircase [table::pattern path]]
+    set values [lrange [run_steps $stair $idle] 0 200]
+    lassign [rawfile::steps $values $period] times levels
+    set path [file join $scratch truncated.raw]
+    rawfile::write $path "Transient Analysis" {time bank_a bank_b out power} [list $times $levels $levels $levels $levels]
+    figure $path path
+} -returnCodes error -match glob -result {the run stops at *before the last of 264 samples*}
+
+test shape-missing-file {a missing raw file fails} -body {
+    figure [file join $scratch nothing.raw] path
+} -returnCodes error -match glob -result {*missing*}
+
+test shape-garbled-file {a garbled raw file fails} -body {
+    figure [file join $::here cases garbled.raw] path
+} -returnCodes error -match glob -result {raw file *garbled*}
+
+test shape-cut-data {a raw file whose data is cut short fails} -body {
+    set source [path_case whole 0.4 0 [lrepeat 264 0.0]]
+    set channel [open $source rb]
+    set bytes [read $channel]
+    close $channel
+    set path [file join $scratch cut.raw]
+    set channel [open $path wb]
+    puts -nonewline $channel [string range $bytes 0 end-1000]
+    close $channel
+    figure $path path
+} -returnCodes error -match glob -result {*cut short*}
+
+test power-mean {power is the pattern's mean, in mW} -body {
+    set path [path_case power 0.4 0 [lrepeat 264 0.0]]
+    set plot [measure::transient [raw::read $path]]
+    format %.4f [measure::power $plot [table::pattern path] $idle]
+} -result 4.0000
+
+# PLATEAUS
+
+# Levels pattern plateaus: symbols 1 (+3, b), 2 (+3, a), 4 (-3, a), 5 (-3, b),
+# 7 (+1, b), 8 (+1, a), 10 (-1, a), 11 (-1, b). Opposite errors on a pair of
+# equal levels stay out of the fit, so each error is known exactly.
+test plateau-ideal {ideal plateaus give no error and the gain error of 0.5 V} -body {
+    set result [figure [levels_case ideal 0.505 0.01 {}] levels]
+    list [format %.6f [dict get $result plateau_error_pct]] [format %.4f [dict get $result gain_error_pct]] \
+        [dict get $result plateau_count]
+} -result {0.000000 1.0000 8}
+
+test plateau-worst-large-first {the larger error on +-3, the smaller on +-1} -body {
+    set result [figure [levels_case first 0.5 0 {1 3e-3 2 -3e-3 7 0.5e-3 8 -0.5e-3}] levels]
+    format %.4f [dict get $result plateau_error_pct]
+} -result 0.2000
+
+test plateau-worst-large-last {the smaller error on +-3, the larger on +-1} -body {
+    set result [figure [levels_case last 0.5 0 {1 0.75e-3 2 -0.75e-3 7 1.5e-3 8 -1.5e-3}] levels]
+    format %.4f [dict get $result plateau_error_pct]
+} -result 0.3000
+
+test plateau-swapped-sign {an output of the wrong sign fails with no figure} -body {
+    figure [levels_case swapped -0.5 0 {}] levels
+} -returnCodes error -match glob -result {*wrong sign*}
+
+test plateau-truncated {a run aborted before the last plateau fails} -body {
+    figure [levels_case short 0.5 0 {} [expr {$idle + 150}]] levels
+} -returnCodes error -match glob -result {the run stops at *before the end of the last of 8 plateaus*}
+
+test plateau-missing-file {a missing raw file fails} -body {
+    figure [file join $scratch absent.raw] levels
+} -returnCodes error -match glob -result {*missing*}
+
+test plateau-too-few-levels {a symbol list without every level on both banks fails} -body {
+    set plot [measure::transient [raw::read [levels_case few 0.5 0 {}]]]
+    measure::levels $plot {+3 +3 +3 -3 -3 -3} $idle
+} -returnCodes error -match glob -result {*no plateau of level -1*}
+
+test bank-offsets {each bank's offset in reset and in hold} -body {
+    global scratch period idle
+    set symbols [table::pattern levels]
+    set steps [expr {$idle + [table::pattern_steps $symbols] + 1}]
+    set bank_a [lrepeat $steps 0.002]
+    set bank_b [lrepeat $steps -0.001]
+    set index 0
+    foreach symbol $symbols {
+        set bank [expr {$index % 2 ? "bank_b" : "bank_a"}]
+        set base [expr {$index % 2 ? -0.001 : 0.002}]
+        for {set local 0} {$local < 24} {incr local} {
+            lset $bank [expr {$idle + 16 * $index + $local}] [expr {$base + 0.4 * $symbol + 0.0005}]
+        }
+        incr index
+    }
+    lassign [rawfile::steps $bank_a $period 0.002] times a
+    lassign [rawfile::steps $bank_b $period -0.001] - b
+    set path [file join $scratch offsets.raw]
+    rawfile::write $path "Transient Analysis" {time bank_a bank_b} [list $times $a $b]
+    set plot [measure::transient [raw::read $path]]
+    lmap {name value} [measure::bank_offsets $plot $symbols $idle] {format %.3f $value}
+} -result {2.000 2.500 -1.000 -0.500}
+
+# START-UP
+
+proc startup_case {name settle_a settle_b final_a final_b} {
+    global scratch
+    set times {}
+    set a {}
+    set b {}
+    for {set index 0} {$index <= 400} {incr index} {
+        set time [expr {$index * 0.1e-6}]
+        lappend times $time
+        lappend a [expr {$time < 1e-6 + $settle_a ? 0.0 : $final_a}]
+        lappend b [expr {$time < 1e-6 + $settle_b ? 0.0 : $final_b}]
+    }
+    set path [file join $scratch $name.raw]
+    rawfile::write $path "Transient Analysis" {time ib_a ib_b} [list $times $a $b]
+    return [measure::transient [raw::read $path]]
+}
+
+test settle-worst-first {the slower output first} -body {
+    format %.2f [measure::settle [startup_case first 5e-6 2e-6 10e-6 10e-6] {ib_a ib_b} 1e-6 10e-6 0.3]
+} -result 5.00
+
+test settle-worst-last {the slower output last} -body {
+    format %.2f [measure::settle [startup_case last 2e-6 6e-6 10e-6 10e-6] {ib_a ib_b} 1e-6 10e-6 0.3]
+} -result 6.00
+
+test settle-dead-bias {a bias that never starts fails with no figure} -body {
+    measure::settle [startup_case dead 0 0 1e-12 1e-12] {ib_a ib_b} 1e-6 10e-6 0.3
+} -returnCodes error -match glob -result {bias output ib_a ends at *not within 30% of its design value*}
+
+# NOISE
+
+test snr-known-capacitors {kT/C and .noise add up as planned} -body {
+    # kT at 27 C is 4.14402e-21 J; 24 moves plus a reset release hold 14.988 pF;
+    # 1.25^2 * 4 * 4.14402e-21 * 14.988e-12 / (4.32e-12)^2 = 2.0801e-8 V2
+    set result [measure::snr 100e-6 216e-15 4.32e-12 0.3e-12 27]
+    list [format %.1f [dict get $result ktc_uv]] [format %.2f [dict get $result snr_db]] \
+        [format %.1f [dict get $result ktc_no_reset_uv]]
+} -result {144.2 76.08 84.8}
+
+test snr-garbled-noise {a noise figure that is not a number fails} -body {
+    measure::snr nan 216e-15 4.32e-12 0.3e-12 27
+} -returnCodes error -match glob -result {*output_noise*}
+
+test spice-number {ramp times come as SPICE numbers} -body {
+    lmap text {1u 1m 2.5meg 10 3e-6 1MS} {format %.6g [measure::spice_number $text]}
+} -result {1e-06 0.001 2.5e+06 10 3e-06 0.001}
+
+test spice-number-garbled {a word that is no number fails} -body {
+    measure::spice_number ramp
+} -returnCodes error -result {'ramp' is not a number}

@@ -1,0 +1,130 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. tcl table.tcl]
+
+proc bank_field {rows bank field} {
+    lmap row $rows {dict get $row ${field}_$bank}
+}
+
+proc ones {value} {
+    set count 0
+    while {$value} {
+        incr count [expr {$value & 1}]
+        set value [expr {$value >> 1}]
+    }
+    return $count
+}
+
+test table-refuses-level {a symbol that is no 2B1Q level is refused} -body {
+    table::build {+3 -1 2 +1}
+} -returnCodes error -result {symbol '2' is not a 2B1Q level: use -3, -1, +1 or +3}
+
+test table-refuses-word {a symbol that is no number is refused} -body {
+    table::build {+3 x}
+} -returnCodes error -match glob -result {symbol 'x' is not a 2B1Q level*}
+
+test table-refuses-off-grid {a first clk edge off the grid is refused} -body {
+    table::stimulus [table::build {+3 -3}] -start 20e-6
+} -returnCodes error -match glob -result {the first clk edge at 20000 ns is off the clk grid*}
+
+test table-grid-edge-accepted {a first clk edge on the grid is taken} -body {
+    string length [table::stimulus [table::build {+3 -3}] -start [expr {26 * $table::period}]] 
+} -match regexp -result {^[0-9]+$}
+
+test table-length {idle steps, 16 a symbol, the last fall and one spare step} -body {
+    llength [table::build [table::pattern path]]
+} -result [expr {32 + 16 * 16 + 8 + 1}]
+
+test table-select-counts {a +-3 symbol moves three units a group, +-1 one} -body {
+    set rows [table::build {+3 -1}]
+    set a [bank_field $rows a sel]
+    set b [bank_field $rows b sel]
+    list [ones [lindex $a [expr {32 + 7}]]] [ones [lindex $b [expr {32 + 16 + 7}]]] \
+        [format %04X [lindex $a 32]] [format %04X [lindex $b [expr {32 + 16}]]]
+} -result {16 8 0101 0001}
+
+test table-first-in-first-out {the fall returns group 0 first} -body {
+    set rows [table::build {+1 +1}]
+    format %04X [lindex [bank_field $rows a sel] [expr {32 + 16}]]
+} -result 00FE
+
+test table-reset-steps {reset in steps 24 to 30 of a bank's cycle and open in step 31} -body {
+    set rows [table::build {+3 -3 +1 -1}]
+    set reset [bank_field $rows a rst]
+    set start 32
+    list [lrange $reset [expr {$start - 2}] [expr {$start}]] \
+        [lrange $reset [expr {$start + 23}] [expr {$start + 31}]] [lindex $reset [expr {$start + 32}]]
+} -result {{1 0 0} {0 1 1 1 1 1 1 1 0} 0}
+
+test table-reset-covers-idle-selects {no select is high while its bank is in reset} -body {
+    set rows [table::build [table::pattern path]]
+    set bad 0
+    foreach row $rows {
+        foreach bank {a b} {
+            if {[dict get $row rst_$bank] && [dict get $row sel_$bank]} {
+                incr bad
+            }
+        }
+    }
+    set bad
+} -result 0
+
+test table-sign-inside-reset {each sign edge falls in reset with every select low} -body {
+    set rows [table::build [table::pattern path]]
+    set edges {}
+    foreach bank {a b} {
+        set previous ""
+        set step 0
+        foreach row $rows {
+            set sign [dict get $row sign_$bank]
+            if {$previous ne "" && $sign != $previous} {
+                lappend edges [list $bank $step [dict get $row rst_$bank] [dict get $row sel_$bank]]
+            }
+            set previous $sign
+            incr step
+        }
+    }
+    set wrong [lsearch -all -inline -not -regexp $edges {^[ab] [0-9]+ 1 0$}]
+    list [llength $edges] $wrong
+} -result {8 {}}
+
+test table-sign-follows-symbol {the sign during a symbol is the symbol's} -body {
+    set symbols [table::pattern path]
+    set rows [table::build $symbols]
+    set wrong 0
+    set index 0
+    foreach symbol $symbols {
+        set bank [expr {$index % 2 ? "b" : "a"}]
+        set row [lindex $rows [expr {32 + 16 * $index + 8}]]
+        if {[dict get $row sign_$bank] != ($symbol > 0)} {
+            incr wrong
+        }
+        incr index
+    }
+    set wrong
+} -result 0
+
+test table-stimulus-edges {select edges start 2 ns after the rising clk edge} -body {
+    set text [table::stimulus [table::build {+1 +1}]]
+    regexp {vsel_a0 sel_a0_source 0 pwl\(0 0 ([0-9.]+)n 0 ([0-9.]+)n \{vddd\}} $text -> start end
+    list $start $end [expr {[regexp {rsel_a0 sel_a0_source sel_a0 1k} $text]}]
+} -result {25002 25004 1}
+
+test table-reset-delay {the reset race run moves only the reset edges} -body {
+    set text [table::stimulus [table::build {+1 +1}] -reset_delay 50e-9]
+    regexp {vrst_a rst_a_source 0 pwl\(0 \{vddd\} ([0-9.]+)n} $text -> reset
+    regexp {vsel_a0 sel_a0_source 0 pwl\(0 0 ([0-9.]+)n} $text -> select
+    list $reset $select
+} -result {24270.75 25002}
+
+test staircase-sum {overlapping trapezoids sum, and a flat input stays flat} -body {
+    set stair [table::staircase {+3 +3 -1}]
+    list [lrange $stair 6 8] [lrange $stair 16 23] [lindex $stair 32] [llength $stair]
+} -result {{2.625 3.0 3.0} {3.0 3.0 3.0 3.0 3.0 3.0 3.0 3.0} 2.5 56}
+
+test plateaus-levels-pattern {eight plateaus, every level on both banks} -body {
+    lmap plateau [table::plateaus [table::pattern levels]] {
+        format %s%+d [dict get $plateau bank] [dict get $plateau level]
+    }
+} -result {b+3 a+3 a-3 b-3 b+1 a+1 a-1 b-1}

@@ -1,0 +1,178 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 40 0 0 {name=p2 lab=vss}
+C {ipin.sym} -300 80 0 0 {name=p3 lab=ibias}
+C {ipin.sym} -300 120 0 0 {name=p4 lab=vcm}
+C {ipin.sym} -300 140 0 0 {name=p9 lab=cms}
+C {ipin.sym} -300 160 0 0 {name=p5 lab=inp}
+C {ipin.sym} -300 200 0 0 {name=p6 lab=inn}
+C {opin.sym} -300 240 0 0 {name=p7 lab=outp}
+C {opin.sym} -300 280 0 0 {name=p8 lab=outn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mb l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {bias diode, 10 uA} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M5 l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {input tail, 20 uA} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M1 l=6u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=15.3p ad=10.2p ps=92.04u pd=61.36u}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {long input pair for first-stage gain} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M2 l=6u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=15.3p ad=10.2p ps=92.04u pd=61.36u}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M3 l=6u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
+T {loads mirror M13} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=M4 l=6u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 20 270 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 300 0 0 {name=l22 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 20 330 0 0 {name=l23 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 20 300 0 0 {name=l24 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 300 0 0 {name=M6 l=0.6u w=300u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=56.1p ad=51p ps=337.5u pd=306.8u}
+C {lab_pin.sym} 320 270 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 300 0 0 {name=l26 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 320 330 0 0 {name=l27 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 320 300 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {gm near 2.7 mS for the 10k, 20p load} 340 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=M7 l=0.6u w=300u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=56.1p ad=51p ps=337.5u pd=306.8u}
+C {lab_pin.sym} 620 270 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 300 0 0 {name=l30 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 620 330 0 0 {name=l31 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 620 300 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=M8 l=2u w=4u ng=1 m=30 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 920 270 0 0 {name=l33 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 880 300 0 0 {name=l34 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 920 330 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 300 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {class-A sink, 300 uA} 940 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=M9 l=2u w=4u ng=1 m=30 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1220 270 0 0 {name=l37 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1180 300 0 0 {name=l38 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1220 330 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 300 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M10 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8p ad=3.4p ps=41.36u pd=20.68u}
+C {lab_pin.sym} 20 570 0 0 {name=l41 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -20 600 0 0 {name=l42 sig_type=std_logic lab=cms}
+C {lab_pin.sym} 20 630 0 0 {name=l43 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 20 600 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {CMFB pair} 40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=M11 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8p ad=3.4p ps=41.36u pd=20.68u}
+C {lab_pin.sym} 320 570 0 0 {name=l45 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 280 600 0 0 {name=l46 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 320 630 0 0 {name=l47 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 320 600 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M12 l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 620 570 0 0 {name=l49 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 580 600 0 0 {name=l50 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 620 630 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 600 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {CMFB tail, 20 uA} 640 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=M13 l=6u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 920 570 0 0 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 600 0 0 {name=l54 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 920 630 0 0 {name=l55 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 920 600 0 0 {name=l56 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=M14 l=6u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 1220 570 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 600 0 0 {name=l58 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1220 630 0 0 {name=l59 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1220 600 0 0 {name=l60 sig_type=std_logic lab=vdd}
+T {balances M10 and M11 drains} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=Cc1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 970 0 0 {name=l69 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 800 1030 0 0 {name=l70 sig_type=std_logic lab=zp}
+T {Miller, 3 pF} 820 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1000 0 0 {name=Cc2 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 970 0 0 {name=l71 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1000 1030 0 0 {name=l72 sig_type=std_logic lab=zn}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=Rz1
+w=2e-6
+l=16e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 970 0 0 {name=l73 sig_type=std_logic lab=zp}
+C {lab_pin.sym} 1200 1030 0 0 {name=l74 sig_type=std_logic lab=d1}
+T {zero into left half plane, 2.1k} 1220 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 1000 0 0 {name=Rz2
+w=2e-6
+l=16e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1400 970 0 0 {name=l75 sig_type=std_logic lab=zn}
+C {lab_pin.sym} 1400 1030 0 0 {name=l76 sig_type=std_logic lab=d2}
+C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 0 {name=l77 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 0 1330 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 150 1300 0 0 {name=Cw2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 150 1270 0 0 {name=l79 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 150 1330 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 1300 0 0 {name=Cw3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 300 1270 0 0 {name=l81 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 300 1330 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 450 1300 0 0 {name=Cw4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 450 1270 0 0 {name=l83 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 450 1330 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1300 0 0 {name=Cw5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 1270 0 0 {name=l85 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 600 1330 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 750 1300 0 0 {name=Cw6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 750 1270 0 0 {name=l87 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 750 1330 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {estimated wire loads} 0 1380 0 0 0.2 0.2 {}

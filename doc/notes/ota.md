@@ -1,0 +1,62 @@
+# Summing OTA
+
+The OTA is a folded cascode with an NMOS input pair and switched-capacitor common-mode feedback. The pair (M8, M9, 200/0.5 µm each, 100 µm²) runs in weak inversion on a 100 µA tail (M18) for about 1.1 mS of gm. The PMOS sources M10 and M11 carry 57 µA each, and the rest of each branch goes down through the cascodes M12 to M15 into the sinks M16 and M17. Every bias comes from the 10 µA that enters ibias through the diode M1. Two diode and rppd branches set the cascode gates, R1 placing the fold nodes 0.4 V below vdd and R2 placing the sink drains at 0.45 V.
+
+The common-mode feedback drives the sink gates (cmfb). C1 and C2 (150 fF each) tie the outputs to cmfb. C3 and C4 (150 fF each) are charged to vcm minus v(ibias) in p1 and put in parallel with C1 and C2 in p2. The cmfb-side switches are minimum size because their charge lands directly on the common mode.
+
+The cell contains 30 MOSFETs, two rppd, four cap_cmim and four cparasitic wire loads (20 fF per input, 30 fF per output).
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V |
+| ibias | input | 10 µA sunk from the bias cell |
+| vcm | input | common-mode reference, 1.65 V |
+| p1, p1b, p2, p2b | input | non-overlapping clocks and complements at vdd level |
+| inp, inn | input | summing nodes (inn is side p, fed back from outp) |
+| outp, outn | output | outp rises when inp is above inn |
+
+## Results
+
+The testbench holds the OTA in the bank's feedback: 20 cap_cmim units of 12 × 12 µm from each output to its summing node, 24 units plus 0.25 pF on each summing node, 400 kΩ of rppd from each output to 1.65 V and a transmission gate across each Cf for reset. The bias cell supplies ibias. Loop gain and phase margin come from Tian probes in ngspice AC, differential at the OTA inputs and common mode at the sink gates, with the clocks held in p1 and in p2. Equal time-constant resistors of 1 ms across every capacitor of the summing nodes give the DC operating point without changing the feedback factor.
+
+| corner | loop gain at 0, ±0.2, ±0.6 V per side (dB) | diff. PM hold / reset | CM PM hold / reset | τ (ns) | supply (µA) |
+|---|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 45.00, 45.00, 44.96 | 80.4° / 78.6° | 91.5° / 95.7° | 10.8 | 152 |
+| ss, 3.0 V, -40 C | 45.15, 45.14, 45.09 | 81.1° / 79.4° | 91.6° / 96.6° | 16.7 | 113 |
+| ss, 3.0 V, 85 C | 44.65, 44.65, 44.53 | 81.2° / 79.3° | 91.7° / 97.7° | 13.8 | 152 |
+| ff, 3.6 V, -40 C | 45.62, 45.61, 45.58 | 79.3° / 77.7° | 91.1° / 94.5° | 6.8 | 154 |
+| ff, 3.0 V, 85 C | 44.99, 44.99, 44.74 | 78.8° / 76.8° | 92.6° / 97.2° | 5.3 | 202 |
+
+- Each margin is the worse of p1 and p2. The clock phase moves the differential margin by about 1° and the common-mode margin by about 1°.
+- τ is fitted from a 3-unit step of 0.5 V at 10 ns and 25 ns after the move, with clocks and reset switching. The error 759 ns after the move is below 1e-6 of the step at every corner.
+- Every transistor outside the switches keeps at least 0.11 V between vds and vdss with the outputs at vcm ± 0.6 V, 0.145 V at ss and -40 C.
+- The output common mode sits between 1.637 and 1.664 V, and it steps by about 8 mV between p1 and p2.
+- The supply current follows the bias cell, whose output runs from 7.5 to 13.5 µA over these corners.
+
+Noise is an estimate from .noise in hold with the DC-path resistors and the load made noiseless. One OTA gives 19 to 27 µV rms from 1 Hz to 80 kHz, differential at the bank output, the most at ss and 85 C. Two banks through the filter gain of 1.25 make 48 µV at the final output.
+
+A 12-unit step slews at the sink current and is still 50% away from its final value 100 ns after the move at ss and -40 C. It settles within the period, and the bank moves at most three units in a step.
+
+## Design notes
+
+### Loop gain fell with swing at ss and 85 C
+
+The first cut lost 0.6 dB (7%) of loop gain between ±0.2 V and ±0.6 V at ss and 85 C. M12 had only 53 mV above vdss at vcm + 0.6 V, because R1 held the fold nodes 0.5 V below vdd while M10 had 0.3 V to spare. R1 was shortened to 54 kΩ and M12, M13 and M5 were widened from 20 to 30 µm. The loss is now 0.12 dB at that corner and 0.25 dB at the worst one (ff, 3.0 V, 85 C).
+
+### Sinks at the edge of saturation
+
+At typical, M16 and M17 sat only 63 mV above vdss with R2 at 35 kΩ. R2 was raised to 45 kΩ. The output still keeps the NMOS cascodes saturated at vcm - 0.6 V.
+
+### Output common mode 35 mV high
+
+With M10 at six times M3, the sources delivered more than the pair and the sinks took, so the sink gates needed 33 mV more than M1. The switched-capacitor loop passes that difference one to one into the output common mode. M10 and M11 were cut from 84 to 80 µm, which brought the common mode to 1.650 V at typical.
+
+### Slow common-mode start
+
+An operating point can't define cmfb, which connects only to capacitors and gates, so ngspice reports a singular matrix at the sink gates. Our transient testbench adds `.options rshunt=1e12`, which starts cmfb at 0 V and the outputs at the rail. With C3 and C4 at half of C1 and C2, the common mode was still 60 mV high after nine clock periods in reset. C3 and C4 were made equal to C1 and C2, so each period now halves the error, and the common mode is within 2 mV of its final value after about ten periods. A testbench that starts the bank from an operating point must give cmfb a path or an initial value, and it needs that many periods in reset before the first move.
+
+### Common-mode step between clock phases
+
+The first switches (1 µm NMOS, 2 µm PMOS) injected enough charge onto cmfb at the end of p2 to lift the output common mode by 27 mV in every p1. The cmfb-side switches were cut to 0.3 µm and the output-side gates to 0.5 and 1 µm. The step is now about 8 mV and is common mode only, and the differential output is unaffected.
