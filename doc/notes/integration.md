@@ -1,0 +1,34 @@
+# Integration notes
+
+Failures met while putting the blocks together and building the benches, each with its cause and fix.
+
+## Array ports lost in the netlist
+
+- Failure: the netlisted array declared only 22 of its 77 ports, so every bank instance had too many nodes.
+- Cause: xschem continues a long `.subckt` line of the top cell on `*+` lines, commented out like the `.subckt` line itself. Our netlist script restored only the first line.
+- Fix: scripts/netlist.sh restores the `*+` continuation lines that follow the `.subckt` line.
+
+## No operating point with the switched-capacitor CMFB
+
+- Failure: the operating point of any bench with an OTA stopped on a singular matrix at the OTA's `cmfb` node, and the first path run never started.
+- Cause: `cmfb` connects only to capacitors and gates, so it has no DC level.
+- Fix: every run carries `rshunt=1e12`. The OTA outputs then start near a rail, and the 32 idle steps in reset leave the CMFB ten times the time it needs to settle. The AC benches (ota_loop, opamp_loop, noise) set the `cmfb` level instead, through 1 Gohm (10 Mohm, noiseless, in noise), at the value that puts the output common mode at vcm. The same benches hold each summing node's charge at DC with resistors that copy the capacitor ratios.
+
+## Common-mode loops that no bench could break
+
+- Failure: the OTA's CMFB senses its outputs inside the cell, and so did the op-amp's resistive sense. A probe at the output pins left both common-mode loops closed, so no bench could measure their phase margin.
+- Fix: the OTA takes its CMFB sense through its own pins (sensep, sensen), tied to its outputs in the bank. The op-amp takes the sense midpoint at a pin (cms), and the sense resistors and capacitors moved into filter_network. The benches put their probes between those pins and the nets that drive them.
+
+## .noise aborted with "Too many iterations without convergence"
+
+- Failure: the noise bench ran its operating points but `noise` aborted.
+- Cause: ngspice refuses a noise input source that has no AC value and reports it as a convergence failure.
+- Fix: the noise bench has its own input source with `ac 1`, which drives nothing.
+
+## Whole-path runs far over their CPU budget
+
+- Failure: the first whole-path runs at tt took about 20 CPU-seconds per 781.25 ns step, about 100 CPU-minutes for the path pattern, against the budget of 8.
+- Cause: about 900 PSP transistors cost about 11 ms per Newton iteration, and each step took about 320 time points (trtol = 7). Most points came from the clock edges: the step clock and the clock generator's delayed phase edges made separate clusters twice a period.
+- Fix, first part: a clock generator with 14 transistors and its gap from the level shifter's slow ramp instead of an RC delay, and unit drivers of four inverters (8 transistors instead of 12). This saved 28% of CPU time on a 49-step run at tt.
+- Fix, second part: trtol = 1000, so the time step follows the 20 ns maximum and Newton's convergence rather than the local error estimate. The capacitors and the PSP charges conserve charge, so the settled levels do not depend on the step. On the same 49-step run at tt the bank outputs at the sample points moved by at most 0.4 uV against trtol = 7, four-step plateau means at the smoothed output by at most 31 uV, and the run took 3.5 instead of 20 CPU-seconds a step.
+- Open: trtol = 200 aborted that run with a time step too small, so a large trtol is not proven safe at every corner and seed. Each signoff run shows it.
