@@ -5,7 +5,7 @@ CONFIG := signoff/ashfir.toml
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 TABLES := $(BUILD)/tables/path_stimulus.sp $(BUILD)/tables/levels_stimulus.sp $(BUILD)/tables/levels_race_stimulus.sp
 
-.PHONY: all netlists tables path test signoff race clean
+.PHONY: all netlists tables path test race clean
 
 all: netlists tables
 
@@ -31,11 +31,7 @@ path: all
 	signoff sim $(CONFIG) path --corner tt
 
 test: all
-	tclsh tests/all.tcl
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	scripts/test.sh
 
 race: all
 	signoff sim $(CONFIG) levels_race --corner tt

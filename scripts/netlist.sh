@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Netlist one xschem leaf cell as a plain .subckt file.
 set -euo pipefail
 sch=$1
 out=$2

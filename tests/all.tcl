@@ -1,11 +1,10 @@
-# Runs every .test file and closes with the line 'N passed, N failed'.
-# A failing test named in misses.txt is printed as a listed miss and does not fail the run.
 package require tcltest
 
 set here [file dirname [file normalize [info script]]]
 tcltest::configure -testdir $here -tmpdir [file join [pwd] build tests] -verbose {body error}
 file mkdir [file join [pwd] build tests]
 
+# A failing test named in misses.txt is a listed miss and does not fail the run.
 set misses {}
 if {[file exists [file join $here misses.txt]]} {
     set channel [open [file join $here misses.txt]]

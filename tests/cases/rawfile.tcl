@@ -1,4 +1,3 @@
-# Writes small ngspice-style binary raw files for the measurement tests.
 namespace eval rawfile {}
 
 proc rawfile::write {path plotname names columns} {

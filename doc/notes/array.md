@@ -34,6 +34,8 @@ In reset the OTA sees the reset switch in parallel with Cf and the 24 units (5.2
 
 ## Results
 
+These figures come from the block's standalone development testbenches, which are not kept in the project. The project's own benches and the figures of their runs are in the README.
+
 The testbench drives every gate line through a levelshift and a unitdrive, takes the references through 100 Ω with 100 pF, and closes each side with a behavioural charge amplifier (0.2 mS into 5 pF and 10 MΩ) that stands in for the OTA. It resets, moves groups 0 to 7 out to the bus and back, changes the sign in a second reset, and moves a0 once more. Samples are taken 20 ns before each step ends.
 
 | corner | node error at sample | a0 side p within 1 mV | a0 side n within 1 mV | b0 side p within 1 mV | step of 3 units | step of 1 unit | refp to refn charge at sign change |

@@ -16,6 +16,8 @@ The cell contains 10 MOSFETs and one rppd.
 
 ## Results
 
+These figures come from the block's standalone development testbenches, which are not kept in the project. The project's own benches and the figures of their runs are in the README.
+
 The testbench ramps vdd from 0 V through 10 Ω and loads each output with a 10/2 µm hv NMOS diode, as in the OTA. Settling is the time from the end of the ramp until every output stays within 1% of its value 20 µs after the ramp. A negative time means the outputs were already within 1% before the ramp ended.
 
 | corner | output current (µA) | settling, 1 µs ramp | settling, 1 ms ramp | cell supply (µA) | start-up current (µA) |

@@ -23,6 +23,8 @@ The inverters are skewed to widen the gap without slowing the turn-off. The firs
 
 ## Results
 
+These figures come from the block's standalone development testbenches, which are not kept in the project. The project's own benches and the figures of their runs are in the README.
+
 clk is driven at 1280 kHz through 1 kΩ with 2 ns edges, and each of the four phase lines carries 100 fF. The gap is the time from the falling phase reaching 10% of vdd (its complement 90%) to the rising phase leaving 10% (its complement 90%), taken at both clk edges. The delay is taken from clk at vddd/2 to p1 at vdd/2.
 
 | corner | vdd (V) | vddd (V) | gap, clk rising (ns) | gap, clk falling (ns) | delay (ns) |

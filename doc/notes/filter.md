@@ -27,6 +27,8 @@ The PDK gives rppd a local sheet-resistance sigma of 1.5 % um and a width sigma 
 
 ## Results
 
+These figures come from the block's standalone development testbenches, which are not kept in the project. The project's own benches and the figures of their runs are in the README.
+
 All figures are from the schematic with both banks driven through 100 ohm and the output loaded with 20 pF and 10 kohm differential. f0 and Q are fitted to a second-order low-pass below 25 kHz. The distributed capacitance of the resistor chains adds excess phase, so Q read from the gain at the -90 degree frequency is higher and is given as well. The noise is integrated from 1 Hz to 80 kHz at the differential output from .noise, with the filter resistors and the op-amp as its only sources. The step is a +3 plateau of bank A (0 to 1.2 V differential in 2 ns).
 
 | corner | gain per bank | f0 (kHz) | Q, fit | Q at f0 | noise (uV rms) | step overshoot |

@@ -14,6 +14,8 @@ The pull-downs (2 µm by 0.45 µm) see only vddd on their gates, which is 0.97 V
 
 ## Results
 
+These figures come from the block's standalone development testbenches, which are not kept in the project. The project's own benches and the figures of their runs are in the README.
+
 The input is driven through 1 kΩ with 2 ns edges, and the outputs drive one unitdrive loaded with 20 fF to 30 fF per gate line. Delay is taken from in at vddd/2 to the output at vdd/2.
 
 | corner | vdd (V) | vddd (V) | out rise (ns) | out fall (ns) | outb fall (ns) | outb rise (ns) |

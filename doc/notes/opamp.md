@@ -1,6 +1,6 @@
 # Op-amp
 
-The op-amp is a fully differential two-stage Miller amplifier. An NMOS pair (M1, M2) with PMOS loads (M3, M4) drives two PMOS common-source output devices (M6, M7), each with a class-A NMOS sink (M8, M9). The output common mode is held at vcm by a continuous loop. Two 110 kohm rppd resistors (Rs1, Rs2) sense it at cms, with 0.94 pF across each. An NMOS pair (M10, M11) compares cms with vcm, and the diode M13 on the sense side sets the gate (pg) of the first-stage loads. The diode M14 keeps both CMFB drains at the same voltage. Each side is compensated by 3 pF (Cc1, Cc2) in series with 2.1 kohm of rppd (Rz1, Rz2).
+The op-amp is a fully differential two-stage Miller amplifier. An NMOS pair (M1, M2) with PMOS loads (M3, M4) drives two PMOS common-source output devices (M6, M7), each with a class-A NMOS sink (M8, M9). The output common mode is held at vcm by a continuous loop. Two 110 kohm rppd resistors sense it at cms, with 0.94 pF across each. They sit in the filter's network, outside the cell, so that a loop bench can break the common-mode loop at the cms pin. An NMOS pair (M10, M11) compares cms with vcm, and the diode M13 on the sense side sets the gate (pg) of the first-stage loads. The diode M14 keeps both CMFB drains at the same voltage. Each side is compensated by 3 pF (Cc1, Cc2) in series with 2.1 kohm of rppd (Rz1, Rz2).
 
 The 10 uA that enters ibias ends in the diode Mb. Mb is copied twice for each tail (M5, M12) and thirty times for each output sink.
 
@@ -9,6 +9,7 @@ The 10 uA that enters ibias ends in the diode Mb. Mb is copied twice for each ta
 | vdd, vss | supply | 3.0 to 3.6 V |
 | ibias | input | 10 uA into the cell from the bias |
 | vcm | input | output common-mode reference, 1.65 V |
+| cms | input | output common mode, sensed in the filter network |
 | inp, inn | input | outp rises when inp is above inn |
 | outp, outn | output | class A, 300 uA per side |
 
@@ -28,7 +29,9 @@ The cell has 15 MOSFETs. Estimated wire loads are 20 fF on each input, 30 fF on 
 
 ## Results
 
-All figures are from the schematic inside the smoothing filter, loaded with 20 pF and 10 kohm differential and with vcm = 1.65 V. The DC gain is the ratio of the differential output to the differential input at 10 Hz. The loop figures come from Middlebrook's double injection. The differential loop is broken at the output pins, with equal and opposite probes on both sides. The common-mode loop is broken at pg, between M13 and the gates of M3 and M4, because the sense resistors sit inside the cell and a break at the pins would leave the CMFB loop closed.
+These figures come from the block's standalone development testbenches, which are not kept in the project. The project's own benches and the figures of their runs are in the README.
+
+All figures are from the schematic inside the smoothing filter, loaded with 20 pF and 10 kohm differential and with vcm = 1.65 V. The DC gain is the ratio of the differential output to the differential input at 10 Hz. The loop figures come from Middlebrook's double injection. The differential loop is broken at the output pins, with equal and opposite probes on both sides. The common-mode loop was broken at pg, between M13 and the gates of M3 and M4, because the sense resistors then sat inside the cell. They have since moved to the filter network, and the opamp_loop bench breaks the loop at the cms pin.
 
 | corner | DC gain (dB) | loop gain, diff (dB) | phase margin, diff (deg) | loop gain, CM (dB) | phase margin, CM (deg) |
 |---|---|---|---|---|---|

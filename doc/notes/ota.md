@@ -2,7 +2,7 @@
 
 The OTA is a folded cascode with an NMOS input pair and switched-capacitor common-mode feedback. The pair (M8, M9, 200/0.5 µm each, 100 µm²) runs in weak inversion on a 100 µA tail (M18) for about 1.1 mS of gm. The PMOS sources M10 and M11 carry 57 µA each, and the rest of each branch goes down through the cascodes M12 to M15 into the sinks M16 and M17. Every bias comes from the 10 µA that enters ibias through the diode M1. Two diode and rppd branches set the cascode gates, R1 placing the fold nodes 0.4 V below vdd and R2 placing the sink drains at 0.45 V.
 
-The common-mode feedback drives the sink gates (cmfb). C1 and C2 (150 fF each) tie the outputs to cmfb. C3 and C4 (150 fF each) are charged to vcm minus v(ibias) in p1 and put in parallel with C1 and C2 in p2. The cmfb-side switches are minimum size because their charge lands directly on the common mode.
+The common-mode feedback drives the sink gates (cmfb). C1 and C2 (150 fF each) tie the sense pins to cmfb. The sense pins are tied to the outputs in the bank, and a loop bench breaks the common-mode loop there. C3 and C4 (150 fF each) are charged to vcm minus v(ibias) in p1 and put in parallel with C1 and C2 in p2. The cmfb-side switches are minimum size because their charge lands directly on the common mode.
 
 The cell contains 30 MOSFETs, two rppd, four cap_cmim and four cparasitic wire loads (20 fF per input, 30 fF per output).
 
@@ -16,8 +16,11 @@ The cell contains 30 MOSFETs, two rppd, four cap_cmim and four cparasitic wire l
 | p1, p1b, p2, p2b | input | non-overlapping clocks and complements at vdd level |
 | inp, inn | input | summing nodes (inn is side p, fed back from outp) |
 | outp, outn | output | outp rises when inp is above inn |
+| sensep, sensen | input | CMFB sense, tied to outp and outn in the bank |
 
 ## Results
+
+These figures come from the block's standalone development testbenches, which are not kept in the project. The project's own benches and the figures of their runs are in the README.
 
 The testbench holds the OTA in the bank's feedback: 20 cap_cmim units of 12 × 12 µm from each output to its summing node, 24 units plus 0.25 pF on each summing node, 400 kΩ of rppd from each output to 1.65 V and a transmission gate across each Cf for reset. The bias cell supplies ibias. Loop gain and phase margin come from Tian probes in ngspice AC, differential at the OTA inputs and common mode at the sink gates, with the clocks held in p1 and in p2. Equal time-constant resistors of 1 ms across every capacitor of the summing nodes give the DC operating point without changing the feedback factor.
 

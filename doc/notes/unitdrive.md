@@ -20,6 +20,8 @@ The level shifter adds to this, because its falling output always leads the risi
 
 ## Results
 
+These figures come from the block's standalone development testbenches, which are not kept in the project. The project's own benches and the figures of their runs are in the README.
+
 The driver is fed by a levelshift from a 2 ns edge through 1 kΩ, with 20 fF on bon and con and 30 fF on bonb and conb. A switch is counted as conducting while its NMOS gate is above 1.65 V or its PMOS gate is below 1.65 V. This is stricter than the real thresholds, because every switch terminal sits between 1.15 V and 2.15 V. The gap is the time between the outgoing switch's last gate crossing and the incoming switch's first one. The float is the time from the outgoing switch's first crossing to the incoming switch's last one.
 
 | corner | vdd (V) | gap, in rising (ns) | gap, in falling (ns) | float, in rising (ns) | float, in falling (ns) |
