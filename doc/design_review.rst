@@ -33,8 +33,8 @@ does yet.
      - serious
      - Reset in steps 24 to 30, step 31 idle.
      - The table tests check the reset steps. make race runs levels with
-       every reset edge 50 ns late (bench levels_race); its figures are in
-       the README.
+       every reset edge 50 ns behind the selects (bench levels_race, no
+       row); its figures are in the README.
    * - R3
      - A run aborted at 115 us leaves six of eight plateaus, and the fit still
        returns a figure.
@@ -61,7 +61,9 @@ does yet.
        +-1 plateau, and the worst of 20 seeds reaches 0.19%.
      - serious
      - Loop gain at +-0.6 V within 5% of its value at +-0.2 V, every corner.
-     - ota_loop prints the DC loop gain with the bank holding 0, +1 and +3.
+     - ota_loop prints the loop gain at 1 kHz with the bank holding 0, +1
+       and +3 (gain_hold0_db, gain_hold1_db, gain_hold3_db) and the drop
+       from +-0.2 V to +-0.6 V per side (gain_change_pct), at every corner.
        The plateau rows run at every corner.
    * - R7
      - 0.05% sigma of random error puts 0.15% at 3 sigma or less, so about
@@ -97,7 +99,11 @@ does yet.
      - serious
      - ota_loop probes the common-mode loop too, and pm_deg is the worst of
        every probe.
-     - ota_loop (see its deck for the states it covers).
+     - ota_loop probes the differential loop at the summing nodes and the
+       common-mode loop at the OTA's CMFB sense pins, with the clocks held
+       in p1 and in p2, in reset and holding 0, +1 and +3. pm_deg is the
+       worst of the 16 margins. The switched CMFB is probed around a held
+       state, because ngspice has no periodic analysis.
    * - C3
      - A sequencer that stops resetting the banks once symbols flow passes
        every row, while leakage builds up over seconds.

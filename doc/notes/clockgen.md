@@ -1,11 +1,11 @@
 # Clock generator
 
-The clock generator shifts clk from vddd to vdd and makes the two non-overlapping phases for the switched-capacitor CMFB of both OTAs. An lv inverter on vddd drives the wide hv pull-downs of a cross-coupled stage, as in the select level shifter, but the PMOS loads are long (0.3 µm by 11 µm). Each level shifter output then feeds two inverters in series, and the complement is taken between them:
+The clock generator shifts clk from vddd to vdd and makes the two non-overlapping phases for the switched-capacitor CMFB of both OTAs. An lv inverter on vddd drives a cross-coupled hv level shifter with the select level shifter's sizes (2 µm pull-downs, 0.5 µm by 1 µm loads), so both of its outputs switch fast. Two cross-coupled NOR gates make the phases:
 
-- p1b = not ck, p1 = not p1b, so p1 is high while clk is high
-- p2b = not ckb, p2 = not p2b, so p2 is high while clk is low
+- p1 = nor(ckb, d2), so p1 is high while clk is high and p2 has gone
+- p2 = nor(ck, d1), so p2 is high while clk is low and p1 has gone
 
-The cell has 14 transistors and no capacitor other than the wire loads.
+Each phase drives an inverter for its complement (p1b, p2b), and a slow inverter (0.3 µm by 12 µm) after the complement gives the delayed copy (d1, d2) that holds the other NOR off. The cell has 22 transistors and no capacitor other than the wire loads.
 
 | port | direction | function |
 |---|---|---|
@@ -17,13 +17,11 @@ The cell has 14 transistors and no capacitor other than the wire loads.
 
 ## Non-overlap
 
-The gap comes from the level shifter itself. On every clk edge one side is pulled down at once by its 2 µm pull-down, and the other side can only rise after that, through its long PMOS load. The rising side is therefore a ramp of several nanoseconds, while the falling side is fast. The phase that turns off follows the fast side and the phase that turns on waits for the ramp.
+On each clk edge the phase that turns off falls one NOR delay after the level shifter flips. The other NOR waits until that phase has passed through its complement inverter and the slow inverter, so the gap is set by the 12 µm inverter. In a standalone testbench (clk through 1 kohm with 2 ns edges, 70 fF on each phase line) the gap between the falling phase reaching 10% of vdd and the rising phase leaving 10% was 11.6 ns at tt, 12.1 ns at ss_cold and 7.2 ns at ff_cold, at both clk edges, and every phase reached both rails.
 
-The inverters are skewed to widen the gap without slowing the turn-off. The first inverter (1 µm pull-up, 0.3 µm pull-down) trips high, so it responds early to the falling side and late to the rising ramp. The second inverter has the stronger pull-down (0.75 µm against a 1 µm PMOS), so p1 and p2 fall fast.
+## Earlier versions
 
-## Results
-
-These figures come from the block's standalone development testbenches, which are not kept in the project. The project's own benches and the figures of their runs are in the README.
+The figures in this section are for the two earlier generators, from standalone development testbenches that are not kept in the project.
 
 clk is driven at 1280 kHz through 1 kΩ with 2 ns edges, and each of the four phase lines carries 100 fF. The gap is the time from the falling phase reaching 10% of vdd (its complement 90%) to the rising phase leaving 10% (its complement 90%), taken at both clk edges. The delay is taken from clk at vddd/2 to p1 at vdd/2.
 
@@ -47,6 +45,8 @@ The same testbench, run for four clock periods at tt with `reltol=1e-4`, gear in
 | skewed level shifter | 14 | 1408 | 4594 | 260 |
 
 ## Notes
+
+- The whole-path runs at ff_cold, ss_cold and tt stopped with "timestep too small" on clock edges while the previous generator (a level shifter with 0.3 µm by 11 µm loads, its slow ramp setting the gap) was switching. Its slow regenerative ramp drove the phase inverters through their high-gain region for several nanoseconds. We went back to fast level shifter outputs and set the gap with the NOR pair and a slow inverter that drives only two gates. With it the 49-step run at ff_cold finished at trtol = 300.
 
 - The NOR generator set the gap with a long pull-up into a 7 µm by 7 µm cap_cmim. Its gap was 17 ns at ff_cold and 49 ns at ss_hot, and the late phase edge formed a second cluster of time points far from the clk edge. It cost too much in the whole-path transient, so we replaced it with the present circuit.
 - With 0.3 µm by 3 µm loads in the level shifter the gap at ff_cold was only 0.7 ns. The gap grows steeply with the load length (4.9 ns at 8 µm, 7.3 ns at 10 µm with larger inverters), and we took 11 µm to keep more than 1 ns of margin at ff_cold.

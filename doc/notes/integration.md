@@ -29,6 +29,6 @@ Failures met while putting the blocks together and building the benches, each wi
 
 - Failure: the first whole-path runs at tt took about 20 CPU-seconds per 781.25 ns step, about 100 CPU-minutes for the path pattern, against the budget of 8.
 - Cause: about 900 PSP transistors cost about 11 ms per Newton iteration, and each step took about 320 time points (trtol = 7). Most points came from the clock edges: the step clock and the clock generator's delayed phase edges made separate clusters twice a period.
-- Fix, first part: a clock generator with 14 transistors and its gap from the level shifter's slow ramp instead of an RC delay, and unit drivers of four inverters (8 transistors instead of 12). This saved 28% of CPU time on a 49-step run at tt.
-- Fix, second part: trtol = 1000, so the time step follows the 20 ns maximum and Newton's convergence rather than the local error estimate. The capacitors and the PSP charges conserve charge, so the settled levels do not depend on the step. On the same 49-step run at tt the bank outputs at the sample points moved by at most 0.4 uV against trtol = 7, four-step plateau means at the smoothed output by at most 31 uV, and the run took 3.5 instead of 20 CPU-seconds a step.
-- Open: trtol = 200 aborted that run with a time step too small, so a large trtol is not proven safe at every corner and seed. Each signoff run shows it.
+- Fix, first part: unit drivers of four inverters (8 transistors instead of 12) and a clock generator without its RC delay. This saved 28% of CPU time on a 49-step run at tt. The clock generator was later changed again (see its note).
+- Fix, second part: trtol = 300 instead of the default 7, so the time step follows the 20 ns maximum between edges. The capacitors and the PSP charges conserve charge, so the settled levels hardly depend on the step. On a 49-step run at tt, trtol = 50 against 7 moved the bank outputs at the sample points by at most 0.1 uV and four-step plateau means at the smoothed output by at most 31 uV. On the same run at ff_cold, trtol = 300 took 4,879 time points, about 100 a step.
+- Failure on the way: with the previous clock generator, trtol = 1000 (gear, also with maxord = 1), trtol = 200 (gear) and trtol = 100 (default method) stopped runs at tt, ss_cold or ff_cold with "timestep too small" a few nanoseconds after a clock edge. The last accepted points had nodes beyond the rails, which a tighter local error test would have refused. With the present clock generator, gear with trtol = 300 and the default method with trtol = 100 both finished the 49-step run at ff_cold. Each signoff run shows whether trtol = 300 holds at every corner and seed.
