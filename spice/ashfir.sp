@@ -7,45 +7,6 @@ xclock vdd vss vddd clk p1 p1b p2 p2b clockgen
 xbank_a vdd vss vddd vcm refp refn ib_ota_a p1 p1b p2 p2b sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15 sign_a rst_a oa_p oa_n bank
 xbank_b vdd vss vddd vcm refp refn ib_ota_b p1 p1b p2 p2b sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15 sign_b rst_b ob_p ob_n bank
 
-* SELECT AND CLOCK ROUTING
-xwire_sel_a0 sel_a0 vss cparasitic c=30f
-xwire_sel_a1 sel_a1 vss cparasitic c=30f
-xwire_sel_a2 sel_a2 vss cparasitic c=30f
-xwire_sel_a3 sel_a3 vss cparasitic c=30f
-xwire_sel_a4 sel_a4 vss cparasitic c=30f
-xwire_sel_a5 sel_a5 vss cparasitic c=30f
-xwire_sel_a6 sel_a6 vss cparasitic c=30f
-xwire_sel_a7 sel_a7 vss cparasitic c=30f
-xwire_sel_a8 sel_a8 vss cparasitic c=30f
-xwire_sel_a9 sel_a9 vss cparasitic c=30f
-xwire_sel_a10 sel_a10 vss cparasitic c=30f
-xwire_sel_a11 sel_a11 vss cparasitic c=30f
-xwire_sel_a12 sel_a12 vss cparasitic c=30f
-xwire_sel_a13 sel_a13 vss cparasitic c=30f
-xwire_sel_a14 sel_a14 vss cparasitic c=30f
-xwire_sel_a15 sel_a15 vss cparasitic c=30f
-xwire_sign_a sign_a vss cparasitic c=30f
-xwire_rst_a rst_a vss cparasitic c=30f
-xwire_sel_b0 sel_b0 vss cparasitic c=30f
-xwire_sel_b1 sel_b1 vss cparasitic c=30f
-xwire_sel_b2 sel_b2 vss cparasitic c=30f
-xwire_sel_b3 sel_b3 vss cparasitic c=30f
-xwire_sel_b4 sel_b4 vss cparasitic c=30f
-xwire_sel_b5 sel_b5 vss cparasitic c=30f
-xwire_sel_b6 sel_b6 vss cparasitic c=30f
-xwire_sel_b7 sel_b7 vss cparasitic c=30f
-xwire_sel_b8 sel_b8 vss cparasitic c=30f
-xwire_sel_b9 sel_b9 vss cparasitic c=30f
-xwire_sel_b10 sel_b10 vss cparasitic c=30f
-xwire_sel_b11 sel_b11 vss cparasitic c=30f
-xwire_sel_b12 sel_b12 vss cparasitic c=30f
-xwire_sel_b13 sel_b13 vss cparasitic c=30f
-xwire_sel_b14 sel_b14 vss cparasitic c=30f
-xwire_sel_b15 sel_b15 vss cparasitic c=30f
-xwire_sign_b sign_b vss cparasitic c=30f
-xwire_rst_b rst_b vss cparasitic c=30f
-xwire_clk clk vss cparasitic c=30f
-
 * BANK TO FILTER ROUTING
 xwire_oa_p oa_p vss cparasitic c=60f
 xwire_oa_n oa_n vss cparasitic c=60f

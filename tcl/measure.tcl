@@ -376,13 +376,14 @@ proc measure::print {figures} {
 }
 
 proc measure::main {arguments} {
-    set bench [lindex $arguments 0]
+    lassign $arguments bench path
+    if {$bench in {path levels}} {
+        set plot [transient [raw::read $path]]
+        set symbols [table::pattern $bench]
+        set idle $table::idle_steps
+    }
     switch -- $bench {
         path {
-            lassign $arguments - path
-            set plot [transient [raw::read $path]]
-            set symbols [table::pattern path]
-            set idle $table::idle_steps
             set shape [shape_error $plot $symbols $idle]
             set figures [dict create shape_error_db [dict get $shape shape_error_db] \
                 bank_gain_v [dict get $shape bank_gain_v] bank_offset_mv [dict get $shape bank_offset_mv]]
@@ -391,10 +392,6 @@ proc measure::main {arguments} {
             print $figures
         }
         levels {
-            lassign $arguments - path
-            set plot [transient [raw::read $path]]
-            set symbols [table::pattern levels]
-            set idle $table::idle_steps
             set result [levels $plot $symbols $idle]
             print $result
             puts "plateau errors, %: [join [lmap value [dict get $result plateau_errors] {format %.4f $value}] { }]"

@@ -31,4 +31,5 @@ Failures met while putting the blocks together and building the benches, each wi
 - Cause: about 900 PSP transistors cost about 11 ms per Newton iteration, and each step took about 320 time points (trtol = 7). Most points came from the clock edges: the step clock and the clock generator's delayed phase edges made separate clusters twice a period.
 - Fix, first part: unit drivers of four inverters (8 transistors instead of 12) and a clock generator without its RC delay. This saved 28% of CPU time on a 49-step run at tt. The clock generator was later changed again (see its note).
 - Fix, second part: trtol = 300 instead of the default 7, so the time step follows the 20 ns maximum between edges. The capacitors and the PSP charges conserve charge, so the settled levels hardly depend on the step. On a 49-step run at tt, trtol = 50 against 7 moved the bank outputs at the sample points by at most 0.1 uV and four-step plateau means at the smoothed output by at most 31 uV. On the same run at ff_cold, trtol = 300 took 4,879 time points, about 100 a step.
+- Failure on the way: with 30 fF of estimated wiring on each select and clock input, behind the benches' 1 kohm, runs at trtol = 300 and even trtol = 100 stopped with "timestep too small" right at clock edges, always naming the node sel_a0. Without those input loads the same runs (levels at tt, levels at tt with mismatch seed 1, path at ss_cold) passed 40 us. We left the input wiring out, so it is not simulated.
 - Failure on the way: with the previous clock generator, trtol = 1000 (gear, also with maxord = 1), trtol = 200 (gear) and trtol = 100 (default method) stopped runs at tt, ss_cold or ff_cold with "timestep too small" a few nanoseconds after a clock edge. The last accepted points had nodes beyond the rails, which a tighter local error test would have refused. With the present clock generator, gear with trtol = 300 and the default method with trtol = 100 both finished the 49-step run at ff_cold. Each signoff run shows whether trtol = 300 holds at every corner and seed.
