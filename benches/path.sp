@@ -5,6 +5,10 @@ Ashfir whole path, 16-symbol pattern at the smoothed output
 .include ../spice/filter.sp
 .include ../build/tables/path_stimulus.sp
 
+* The whole path keeps a tighter local error test than the configuration's trtol = 300:
+* function_typical rests on this run, and larger trtol stopped it on clock edges.
+.options trtol=50
+
 * SUPPLIES AND REFERENCES
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
