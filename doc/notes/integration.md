@@ -33,3 +33,14 @@ Failures met while putting the blocks together and building the benches, each wi
 - Fix, second part: trtol = 300 instead of the default 7, so the time step follows the 20 ns maximum between edges. The capacitors and the PSP charges conserve charge, so the settled levels hardly depend on the step. On a 49-step run at tt, trtol = 50 against 7 moved the bank outputs at the sample points by at most 0.1 uV and four-step plateau means at the smoothed output by at most 31 uV. On the same run at ff_cold, trtol = 300 took 4,879 time points, about 100 a step.
 - Failure on the way: with 30 fF of estimated wiring on each select and clock input, behind the benches' 1 kohm, runs at trtol = 300 and even trtol = 100 stopped with "timestep too small" right at clock edges, always naming the node sel_a0. Without those input loads the same runs (levels at tt, levels at tt with mismatch seed 1, path at ss_cold) passed 40 us. We left the input wiring out, so it is not simulated.
 - Failure on the way: with the previous clock generator, trtol = 1000 (gear, also with maxord = 1), trtol = 200 (gear) and trtol = 100 (default method) stopped runs at tt, ss_cold or ff_cold with "timestep too small" a few nanoseconds after a clock edge. The last accepted points had nodes beyond the rails, which a tighter local error test would have refused. With the present clock generator, gear with trtol = 300 and the default method with trtol = 100 both finished the 49-step run at ff_cold. Each signoff run shows whether trtol = 300 holds at every corner and seed.
+
+## Whole-path operating point failed
+
+- Failure: the path run at tt stopped before its first time point. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, naming the node sel_a0.
+- Cause: each of the 36 level shifters and the clock generator's level shifter is a latch, so the operating point has many solutions, and a small change in the netlist (the input wiring loads, taken out just before) was enough to lose it.
+- Fix: the select table generator adds a `.nodeset` for every level shifter, unit driver and clock generator node in the state of the table's first row, and the OTA outputs at vcm. The operating point then converges with dynamic gmin stepping in about 13 CPU-seconds.
+
+## trtol = 300 did not hold for the whole path
+
+- Failure: with the nodesets, the path run at tt still stopped with "timestep too small" 14 ns after the third rising clk edge, as the clock generator's phase 1 turned on the OTAs' CMFB switches while the OTA outputs were still near a rail.
+- Fix: the path deck sets trtol = 50, because function_typical rests on it. Its first 6 us at tt then ran through. The levels, noise and loop benches keep the configuration's trtol = 300, and a run of theirs that stops is listed in signoff/pending.
