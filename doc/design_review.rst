@@ -24,9 +24,10 @@ does yet.
      - Reset shorts only Cf. Each OTA sits in unity gain in reset, so both
        offsets reach the filter at all times as a constant.
      - levels prints each bank's offset in reset and in hold
-       (offset_reset_a_mv, offset_hold_a_mv and the same for b). The 20
-       seeds of row plateau_mismatch run in signoff. ota_loop runs the
-       unity-gain reset state.
+       (offset_reset_a_mv, offset_hold_a_mv and the same for b); in the
+       seeds that finished they agree within 0.01 mV. The 20 seeds of row
+       plateau_mismatch run in signoff, and some end early (pending).
+       ota_loop runs the unity-gain reset state.
    * - R2
      - rst falls and sel[0] rises on the same edge through separate level
        shifters; a 0.1 ns overlap drains 10% of a group, 1.3% of a plateau.
@@ -34,7 +35,8 @@ does yet.
      - Reset in steps 24 to 30, step 31 idle.
      - The table tests check the reset steps. make race runs levels with
        every reset edge 50 ns behind the selects (bench levels_race, no
-       row); its figures are in the README.
+       row). Its first run at tt ended at 1.6 us with "timestep too small",
+       so no figure is recorded yet (listed in signoff/pending).
    * - R3
      - A run aborted at 115 us leaves six of eight plateaus, and the fit still
        returns a figure.
@@ -78,7 +80,8 @@ does yet.
      - serious
      - CPU budget per bench, runs from the operating point, reltol = 1e-4.
      - path and levels print their time points and CPU time; the figures of
-       the first runs and the wall time of CI are in the README.
+       the first runs are in the README. Both benches are far over their
+       CPU budget, and CI takes far longer than 30 minutes.
    * - R9
      - snr_db leaves out the kT/C frozen at each reset release; at ss_hot it
        would read 74.0 dB for 72.5 dB.
