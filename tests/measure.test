@@ -145,7 +145,7 @@ test shape-missing-file {a missing raw file fails} -body {
 } -returnCodes error -match glob -result {*missing*}
 
 test shape-garbled-file {a garbled raw file fails} -body {
-    figure [file join $::here cases garbled.raw] path
+    figure [file join $::here cases garbled_header.txt] path
 } -returnCodes error -match glob -result {raw file *garbled*}
 
 test shape-cut-data {a raw file whose data is cut short fails} -body {
