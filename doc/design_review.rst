@@ -25,7 +25,7 @@ does yet.
        offsets reach the filter at all times as a constant.
      - levels prints each bank's offset in reset and in hold
        (offset_reset_a_mv, offset_hold_a_mv and the same for b); in the
-       seeds that finished they agree within 0.01 mV. The 20 seeds of row
+       runs that finished they agree within 0.03 mV. The 20 seeds of row
        plateau_mismatch run in signoff, and some end early (pending).
        ota_loop runs the unity-gain reset state.
    * - R2

@@ -31,7 +31,7 @@ Every figure below comes from the schematics (xschem leaf cells netlisted by mak
 | Bias start-up after a 1 us ramp (us) | at most 10 | 0.19 | 0.24 | 0.37 | 0 | startup |
 | Bias start-up after a 1 ms ramp (us) | at most 10 | 0 | 0 | 0 | 0 | startup |
 
-"stopped" marks a run that ngspice ended with "timestep too small" before its last plateau, so it has no figure. Those rows stay open in signoff/pending with their reasons. The levels runs that finished put each bank's offset in reset and in hold within 0.01 mV of each other (seed 1: 0.274 and 0.280 mV on bank a, 2.230 and 2.224 mV on bank b), as the reset scheme intends. A start-up of 0 us means every bias output was within 1% of its final value when the ramp ended; the bench fails with no figure if an output ends more than 40% from 10 uA.
+"stopped" marks a run that ngspice ended with "timestep too small" before its last plateau, so it has no figure. Those rows stay open in signoff/pending with their reasons. The levels runs that finished put each bank's offset in reset and in hold within 0.03 mV of each other (seed 1: 0.274 and 0.280 mV on bank a, 2.230 and 2.224 mV on bank b), as the reset scheme intends. A start-up of 0 us means every bias output was within 1% of its final value when the ramp ended; the bench fails with no figure if an output ends more than 40% from 10 uA.
 
 The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, since ngspice has no periodic noise analysis. Rows still open, with their reasons and best figures, are in signoff/pending.
 
