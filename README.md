@@ -22,7 +22,7 @@ Every figure below comes from the schematics (xschem leaf cells netlisted by mak
 | Clock image at 1280 kHz (dB, stretch) | at most -55 | -68.5 | -71.6 | -72.0 | -64.9 | path |
 | Worst plateau error (%) | at most 0.15 | stopped | stopped | 0.0107 | stopped | levels |
 | Gain error of the +-3 plateau (%) | at most 2 | stopped | stopped | 0.746 | stopped | levels |
-| Worst plateau over 20 seeds (%) | at most 0.15 | 0.089 (6 seeds finished; seeds 3, 7, 9, 12, 13 and 15 stopped; the rest unfinished at 22:49) | | | | levels |
+| Worst plateau over 20 seeds (%) | at most 0.15 | 0.089 (10 seeds finished; seeds 3, 7, 9, 12, 13, 15 and 16 stopped; seeds 18 to 20 unfinished at 23:03) | | | | levels |
 | In-band SNR, estimate (dB) | at least 70 | 76.05 | 77.33 | 75.40 | 76.98 | noise |
 | OTA phase margin, worst of 16 (deg) | at least 60 | 86.9 | 89.5 | 93.8 | 83.2 | ota_loop |
 | OTA loop gain drop, +-0.2 to +-0.6 V (%) | at most 5 (budget) | 0.44 | 0.68 | 1.69 | 0.38 | ota_loop |
@@ -83,7 +83,7 @@ The budgets are 8 CPU-minutes for a path run, 5 for a levels run and 30 minutes 
 | first levels run that finished, ss_hot (clean-clone CI run) | trtol = 300 | 21,639 | 1,262 s |
 | levels, tt, mismatch seed 1 (clean-clone CI run) | trtol = 300 | 23,117 | 1,430 s |
 
-Both benches save only the nodes that they measure, with a 20 ns maximum step and reltol = 1e-4. The clean-clone CI run started at 21:36 and had not finished at 22:45, when its four path runs had each taken about 63 CPU-minutes and 12 of its 20 levels seeds had ended. Its wall time is therefore not recorded here. The four path runs at trtol = 50 alone keep 4 of the 8 cores busy for about an hour.
+Both benches save only the nodes that they measure, with a 20 ns maximum step and reltol = 1e-4. The clean-clone CI run started at 21:36 and had not finished at 22:45, when its four path runs had each taken about 63 CPU-minutes and 12 of its 20 levels seeds had ended (17 by 23:03). Its wall time is therefore not recorded here. The four path runs at trtol = 50 alone keep 4 of the 8 cores busy for about an hour.
 
 ## Design review
 

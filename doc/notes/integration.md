@@ -43,4 +43,4 @@ Failures met while putting the blocks together and building the benches, each wi
 ## trtol = 300 did not hold for the whole path
 
 - Failure: with the nodesets, the path run at tt still stopped with "timestep too small" 14 ns after the third rising clk edge, as the clock generator's phase 1 turned on the OTAs' CMFB switches while the OTA outputs were still near a rail.
-- Fix: the path deck sets trtol = 50, because function_typical rests on it. In the clean-clone run the path ran through at all four corners, in about 63 CPU-minutes each. The start-up deck sets trtol = 50 too, because its 1 ms ramp stopped at tt. The levels, noise and loop benches keep the configuration's trtol = 300, because 24 levels runs at trtol = 50 would take CI to about 150 minutes on 8 cores. In the clean-clone run the levels runs at tt, ss_cold and ff_cold and six of the first fifteen seeds stopped, and those rows are listed in signoff/pending.
+- Fix: the path deck sets trtol = 50, because function_typical rests on it. In the clean-clone run the path ran through at all four corners, in about 63 CPU-minutes each. The start-up deck sets trtol = 50 too, because its 1 ms ramp stopped at tt. The levels, noise and loop benches keep the configuration's trtol = 300, because 24 levels runs at trtol = 50 would take CI to about 150 minutes on 8 cores. In the clean-clone run the levels runs at tt, ss_cold and ff_cold and seven of the first seventeen seeds stopped, and those rows are listed in signoff/pending.
