@@ -128,3 +128,13 @@ test plateaus-levels-pattern {eight plateaus, every level on both banks} -body {
         format %s%+d [dict get $plateau bank] [dict get $plateau level]
     }
 } -result {b+3 a+3 a-3 b-3 b+1 a+1 a-1 b-1}
+
+test table-nodesets-first-row {operating-point guesses follow the first row} -body {
+    set text [table::nodesets [table::build [table::pattern path]]]
+    list [regexp {\.nodeset v\(xdut\.xbank_a\.select0\)=0\n} $text] \
+        [regexp {\.nodeset v\(xdut\.xbank_a\.sgn\)=\{vdd\}\n} $text] \
+        [regexp {\.nodeset v\(xdut\.xbank_b\.sgn\)=0\n} $text] \
+        [regexp {\.nodeset v\(xdut\.xbank_a\.reset\)=\{vdd\}\n} $text] \
+        [regexp {\.nodeset v\(xdut\.xbank_a\.xshift0\.inb\)=\{vddd\}\n} $text] \
+        [regexp {\.nodeset v\(xdut\.p2\)=\{vdd\}\n} $text]
+} -result {1 1 1 1 1 1}
