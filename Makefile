@@ -38,3 +38,6 @@ race: all
 
 clean:
 	rm -rf $(BUILD)
+
+-include layout/layout.mk
+-include benches/crossings.mk

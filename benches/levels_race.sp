@@ -4,6 +4,7 @@ Ashfir plateaus with every reset edge 50 ns behind the selects
 .include ../spice/bank.sp
 .include ../spice/filter.sp
 .include ../build/tables/levels_race_stimulus.sp
+.options klu
 
 * SUPPLIES AND REFERENCES
 vvdd vdd 0 {vdd}
@@ -26,7 +27,7 @@ cload outp outn 20p
 
 .control
 save v(outp) v(outn) v(xdut.oa_p) v(xdut.oa_n) v(xdut.ob_p) v(xdut.ob_n)
-tran 2n 182.03125u 0 20n
+tran 2n 163.28125u 0 20n
 let bank_a = v(xdut.oa_p) - v(xdut.oa_n)
 let bank_b = v(xdut.ob_p) - v(xdut.ob_n)
 let out = v(outp) - v(outn)

@@ -24,16 +24,12 @@ vbonb_a bonb_a_source 0 0
 rbonb_a bonb_a_source bonb_a 1k
 vcon_a con_a_source 0 0
 rcon_a con_a_source con_a 1k
-vconb_a conb_a_source 0 {vdd}
-rconb_a conb_a_source conb_a 1k
 vbon_b bon_b_source 0 {vdd}
 rbon_b bon_b_source bon_b 1k
 vbonb_b bonb_b_source 0 0
 rbonb_b bonb_b_source bonb_b 1k
 vcon_b con_b_source 0 0
 rcon_b con_b_source con_b 1k
-vconb_b conb_b_source 0 {vdd}
-rconb_b conb_b_source conb_b 1k
 vrst rst_source 0 0
 rrst rst_source rst 1k
 vrstb rstb_source 0 {vdd}
@@ -60,14 +56,12 @@ xarray_a vdd 0 vcm refp refn sum_ap sum_an oa_p oa_n rst rstb sgn sgnb
 + bon_a bon_a bon_a bon_a bon_a bon_a bon_a bon_a bon_b bon_b bon_b bon_b bon_b bon_b bon_b bon_b
 + bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b
 + con_a con_a con_a con_a con_a con_a con_a con_a con_b con_b con_b con_b con_b con_b con_b con_b
-+ conb_a conb_a conb_a conb_a conb_a conb_a conb_a conb_a conb_b conb_b conb_b conb_b conb_b conb_b conb_b conb_b
 + array
 xota_a vdd 0 ib_ota_a vcm p1 p1b p2 p2b sum_an sum_ap oa_p oa_n oa_p oa_n ota
 xarray_b vdd 0 vcm refp refn sum_bp sum_bn ob_p ob_n rst rstb sgn_b sgnb_b
 + bon_a bon_a bon_a bon_a bon_a bon_a bon_a bon_a bon_b bon_b bon_b bon_b bon_b bon_b bon_b bon_b
 + bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b
 + con_a con_a con_a con_a con_a con_a con_a con_a con_b con_b con_b con_b con_b con_b con_b con_b
-+ conb_a conb_a conb_a conb_a conb_a conb_a conb_a conb_a conb_b conb_b conb_b conb_b conb_b conb_b conb_b conb_b
 + array
 xota_b vdd 0 ib_ota_b vcm p1 p1b p2 p2b sum_bn sum_bp ob_p ob_n ob_p ob_n ota
 

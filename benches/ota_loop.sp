@@ -25,16 +25,12 @@ vbonb_a bonb_a_source 0 {vdd}
 rbonb_a bonb_a_source bonb_a 1k
 vcon_a con_a_source 0 {vdd}
 rcon_a con_a_source con_a 1k
-vconb_a conb_a_source 0 0
-rconb_a conb_a_source conb_a 1k
 vbon_b bon_b_source 0 0
 rbon_b bon_b_source bon_b 1k
 vbonb_b bonb_b_source 0 {vdd}
 rbonb_b bonb_b_source bonb_b 1k
 vcon_b con_b_source 0 {vdd}
 rcon_b con_b_source con_b 1k
-vconb_b conb_b_source 0 0
-rconb_b conb_b_source conb_b 1k
 vrst rst_source 0 0
 rrst rst_source rst 1k
 vrstb rstb_source 0 {vdd}
@@ -57,7 +53,6 @@ xarray vdd 0 vcm refp refn sump sumn outp outn rst rstb sgn sgnb
 + bon_a bon_a bon_a bon_a bon_a bon_a bon_a bon_a bon_b bon_b bon_b bon_b bon_b bon_b bon_b bon_b
 + bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b
 + con_a con_a con_a con_a con_a con_a con_a con_a con_b con_b con_b con_b con_b con_b con_b con_b
-+ conb_a conb_a conb_a conb_a conb_a conb_a conb_a conb_a conb_b conb_b conb_b conb_b conb_b conb_b conb_b conb_b
 + array
 xota vdd 0 ib_ota vcm p1 p1b p2 p2b ota_inp ota_inn outp outn sensep sensen ota
 
@@ -112,22 +107,18 @@ foreach state 0 1 3 9
   alter vbon_a dc = 0
   alter vbonb_a dc = vdd_value
   alter vcon_a dc = vdd_value
-  alter vconb_a dc = 0
   alter vbon_b dc = 0
   alter vbonb_b dc = vdd_value
   alter vcon_b dc = vdd_value
-  alter vconb_b dc = 0
   if moved > 0
     alter vbon_a dc = vdd_value
     alter vbonb_a dc = 0
     alter vcon_a dc = 0
-    alter vconb_a dc = vdd_value
   end
   if moved > 8
     alter vbon_b dc = vdd_value
     alter vbonb_b dc = 0
     alter vcon_b dc = 0
-    alter vconb_b dc = vdd_value
   end
   let at_reference = unit/max(moved, 1e-6)
   let at_vcm = 1/((24 - moved)/unit + 1/parasitic)

@@ -5,9 +5,7 @@ Ashfir whole path, 16-symbol pattern at the smoothed output
 .include ../spice/filter.sp
 .include ../build/tables/path_stimulus.sp
 
-* The whole path keeps a tighter local error test than the configuration's trtol = 300:
-* function_typical rests on this run, and larger trtol stopped it on clock edges.
-.options trtol=50
+.options klu
 
 * SUPPLIES AND REFERENCES
 vvdd vdd 0 {vdd}
@@ -31,7 +29,7 @@ cload outp outn 20p
 .control
 save v(outp) v(outn) v(xdut.oa_p) v(xdut.oa_n) v(xdut.ob_p) v(xdut.ob_n) v(vdd) v(vddd)
 + vvdd#branch vvddd#branch vrefp#branch vrefn#branch vvcm#branch
-tran 2n 232.03125u 0 20n
+tran 2n 213.28125u 0 20n
 let bank_a = v(xdut.oa_p) - v(xdut.oa_n)
 let bank_b = v(xdut.ob_p) - v(xdut.ob_n)
 let out = v(outp) - v(outn)

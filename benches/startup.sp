@@ -2,8 +2,7 @@ Ashfir bias start-up from a supply ramp, with the OTAs and the op-amp as its loa
 .param vdd=3.3 tramp=1u
 .include ../spice/filter.sp
 
-* The 1 ms ramp stopped with "timestep too small" at the configuration's trtol = 300.
-.options trtol=50
+.options klu
 
 * SUPPLY RAMP FROM 0 V
 vvdd vdd_source 0 pwl(0 0 {tramp} {vdd})

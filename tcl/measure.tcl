@@ -286,6 +286,29 @@ proc measure::bank_offsets {plot symbols idle} {
     return $result
 }
 
+# Held level of the first symbol against the next symbol of the same level on the same bank,
+# in mV at the bank output; a first symbol that starts from an unsettled CMFB shows here.
+proc measure::first_hold {plot symbols idle} {
+    set symbols [table::check_symbols $symbols]
+    set step $table::steps_per_symbol
+    set level [lindex $symbols 0]
+    for {set index 2} {$index < [llength $symbols]} {incr index 2} {
+        if {[lindex $symbols $index] == $level} {
+            break
+        }
+    }
+    if {$index >= [llength $symbols]} {
+        error "the symbol list repeats the first symbol's level nowhere else on bank a"
+    }
+    set holds {}
+    foreach symbol [list 0 $index] {
+        set start [expr {$idle + $step * $symbol}]
+        require_time $plot [step_time [expr {$start + 16}]] "the hold of symbol $symbol"
+        lappend holds [mean $plot bank_a [step_time [expr {$start + 12}]] [step_time [expr {$start + 16}]]]
+    }
+    return [expr {([lindex $holds 0] - [lindex $holds 1]) * 1e3}]
+}
+
 # STARTUP
 
 # Time after the ramp until every output stays within 1% of its final value.
@@ -389,6 +412,7 @@ proc measure::main {arguments} {
                 bank_gain_v [dict get $shape bank_gain_v] bank_offset_mv [dict get $shape bank_offset_mv]]
             dict set figures power_mw [power $plot $symbols $idle]
             dict set figures clock_image_db [clock_image $plot $symbols $idle [dict get $shape bank_gain_v]]
+            dict set figures first_hold_change_mv [first_hold $plot $symbols $idle]
             print $figures
         }
         levels {

@@ -6,7 +6,7 @@ namespace eval table {
     variable edge_delay 2e-9            ;# selects move this long after a rising clk edge
     variable edge_time 2e-9
     variable sample_lead 20e-9          ;# samples sit this long before the next rising edge
-    variable idle_steps 32
+    variable idle_steps 8
     variable sign_step 25               ;# sign changes inside reset, steps 24 to 30
 
     variable patterns [dict create \
@@ -233,9 +233,12 @@ proc table::stimulus {rows args} {
     return [join $lines \n]\n
 }
 
-# Starting guesses for the operating point: every level shifter, unit driver and the
+# Starting guesses for the operating point: every unit driver, level shifter and the
 # clock generator in the state of the first row, the OTA outputs at vcm. Without them
 # the operating point of the whole circuit can fail, because every level shifter latches.
+# Both clock phases are held high while the operating point is solved, so each OTA's
+# CMFB capacitors and its cmfb node start at their settled charge, and are released at
+# the first time point.
 proc table::nodesets {rows} {
     set first [lindex $rows 0]
     set lines {}
@@ -244,10 +247,9 @@ proc table::nodesets {rows} {
         set selects [dict get $first sel_$bank]
         for {set bit 0} {$bit < 16} {incr bit} {
             set on [expr {($selects >> $bit) & 1}]
-            lappend lines [Nodeset $prefix.select$bit $on] [Nodeset $prefix.select${bit}_b [expr {!$on}]] \
-                [Nodeset $prefix.xshift$bit.inb [expr {!$on}] vddd] \
+            lappend lines [Nodeset $prefix.xdrive$bit.inb [expr {!$on}] vddd] \
                 [Nodeset $prefix.bon$bit $on] [Nodeset $prefix.bonb$bit [expr {!$on}]] \
-                [Nodeset $prefix.con$bit [expr {!$on}]] [Nodeset $prefix.conb$bit $on]
+                [Nodeset $prefix.con$bit [expr {!$on}]]
         }
         set sign [dict get $first sign_$bank]
         set reset [dict get $first rst_$bank]
@@ -259,10 +261,10 @@ proc table::nodesets {rows} {
         lappend lines ".nodeset v(xdut.$node)=1.65"
     }
 
-    # clk starts low, so phase 2 is on
+    # clk starts low, so phase 2 comes on first once the phases are released
     lappend lines [Nodeset xdut.xclock.clkb 1 vddd] [Nodeset xdut.xclock.ck 0] [Nodeset xdut.xclock.ckb 1] \
-        [Nodeset xdut.p1 0] [Nodeset xdut.p1b 1] [Nodeset xdut.p2 1] [Nodeset xdut.p2b 0] \
-        [Nodeset xdut.xclock.d1 0] [Nodeset xdut.xclock.d2 1]
+        [Nodeset xdut.xclock.d1 1] [Nodeset xdut.xclock.d2 1]
+    lappend lines ".ic v(xdut.p1)={vdd} v(xdut.p2)={vdd} v(xdut.p1b)=0 v(xdut.p2b)=0"
     return [join $lines \n]\n
 }
 

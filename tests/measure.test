@@ -166,6 +166,32 @@ test power-mean {power is the pattern's mean, in mW} -body {
     format %.4f [measure::power $plot [table::pattern path] $idle]
 } -result 4.0000
 
+# FIRST HOLD
+
+# Path symbols 0 and 2 are both +3 on bank a; bank_a is half the bank sum.
+proc hold_error {symbol value} {
+    set error [lrepeat 264 0.0]
+    for {set step [expr {16 * $symbol + 12}]} {$step < 16 * $symbol + 16} {incr step} {
+        lset error $step $value
+    }
+    return $error
+}
+
+test first-hold-known {a first hold 2 mV high in the sum reads 1 mV at bank a} -body {
+    set plot [measure::transient [raw::read [path_case first_high 0.4 0 [hold_error 0 2e-3]]]]
+    expr {abs([measure::first_hold $plot [table::pattern path] $idle] - 1.0) < 0.002}
+} -result 1
+
+test first-hold-sign {a later hold 2 mV high reads -1 mV} -body {
+    set plot [measure::transient [raw::read [path_case later_high 0.4 0 [hold_error 2 2e-3]]]]
+    expr {abs([measure::first_hold $plot [table::pattern path] $idle] + 1.0) < 0.002}
+} -result 1
+
+test first-hold-no-repeat {a symbol list that never repeats the first level on bank a fails} -body {
+    set plot [measure::transient [raw::read [path_case no_repeat 0.4 0 [lrepeat 264 0.0]]]]
+    measure::first_hold $plot {+3 -3 -1 +1} $idle
+} -returnCodes error -match glob -result {*nowhere else on bank a*}
+
 # PLATEAUS
 
 # Levels pattern plateaus: symbols 1 (+3, b), 2 (+3, a), 4 (-3, a), 5 (-3, b),

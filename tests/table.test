@@ -34,25 +34,25 @@ test table-grid-edge-accepted {a first clk edge on the grid is taken} -body {
 
 test table-length {idle steps, 16 a symbol, the last fall and one spare step} -body {
     llength [table::build [table::pattern path]]
-} -result [expr {32 + 16 * 16 + 8 + 1}]
+} -result [expr {$table::idle_steps + 16 * 16 + 8 + 1}]
 
 test table-select-counts {a +-3 symbol moves three units a group, +-1 one} -body {
     set rows [table::build {+3 -1}]
     set a [bank_field $rows a sel]
     set b [bank_field $rows b sel]
-    list [ones [lindex $a [expr {32 + 7}]]] [ones [lindex $b [expr {32 + 16 + 7}]]] \
-        [format %04X [lindex $a 32]] [format %04X [lindex $b [expr {32 + 16}]]]
+    list [ones [lindex $a [expr {$table::idle_steps + 7}]]] [ones [lindex $b [expr {$table::idle_steps + 16 + 7}]]] \
+        [format %04X [lindex $a $table::idle_steps]] [format %04X [lindex $b [expr {$table::idle_steps + 16}]]]
 } -result {16 8 0101 0001}
 
 test table-first-in-first-out {the fall returns group 0 first} -body {
     set rows [table::build {+1 +1}]
-    format %04X [lindex [bank_field $rows a sel] [expr {32 + 16}]]
+    format %04X [lindex [bank_field $rows a sel] [expr {$table::idle_steps + 16}]]
 } -result 00FE
 
 test table-reset-steps {reset in steps 24 to 30 of a bank's cycle and open in step 31} -body {
     set rows [table::build {+3 -3 +1 -1}]
     set reset [bank_field $rows a rst]
-    set start 32
+    set start $table::idle_steps
     list [lrange $reset [expr {$start - 2}] [expr {$start}]] \
         [lrange $reset [expr {$start + 23}] [expr {$start + 31}]] [lindex $reset [expr {$start + 32}]]
 } -result {{1 0 0} {0 1 1 1 1 1 1 1 0} 0}
@@ -96,7 +96,7 @@ test table-sign-follows-symbol {the sign during a symbol is the symbol's} -body 
     set index 0
     foreach symbol $symbols {
         set bank [expr {$index % 2 ? "b" : "a"}]
-        set row [lindex $rows [expr {32 + 16 * $index + 8}]]
+        set row [lindex $rows [expr {$table::idle_steps + 16 * $index + 8}]]
         if {[dict get $row sign_$bank] != ($symbol > 0)} {
             incr wrong
         }
@@ -109,14 +109,14 @@ test table-stimulus-edges {select edges start 2 ns after the rising clk edge} -b
     set text [table::stimulus [table::build {+1 +1}]]
     regexp {vsel_a0 sel_a0_source 0 pwl\(0 0 ([0-9.]+)n 0 ([0-9.]+)n \{vddd\}} $text -> start end
     list $start $end [expr {[regexp {rsel_a0 sel_a0_source sel_a0 1k} $text]}]
-} -result {25002 25004 1}
+} -result {6252 6254 1}
 
 test table-reset-delay {the reset race run moves only the reset edges} -body {
     set text [table::stimulus [table::build {+1 +1}] -reset_delay 50e-9]
     regexp {vrst_a rst_a_source 0 pwl\(0 \{vddd\} ([0-9.]+)n} $text -> reset
     regexp {vsel_a0 sel_a0_source 0 pwl\(0 0 ([0-9.]+)n} $text -> select
     list $reset $select
-} -result {24270.75 25002}
+} -result {5520.75 6252}
 
 test staircase-sum {overlapping trapezoids sum, and a flat input stays flat} -body {
     set stair [table::staircase {+3 +3 -1}]
@@ -131,10 +131,16 @@ test plateaus-levels-pattern {eight plateaus, every level on both banks} -body {
 
 test table-nodesets-first-row {operating-point guesses follow the first row} -body {
     set text [table::nodesets [table::build [table::pattern path]]]
-    list [regexp {\.nodeset v\(xdut\.xbank_a\.select0\)=0\n} $text] \
+    list [regexp {\.nodeset v\(xdut\.xbank_a\.bon0\)=0\n} $text] \
+        [regexp {\.nodeset v\(xdut\.xbank_a\.con0\)=\{vdd\}\n} $text] \
         [regexp {\.nodeset v\(xdut\.xbank_a\.sgn\)=\{vdd\}\n} $text] \
         [regexp {\.nodeset v\(xdut\.xbank_b\.sgn\)=0\n} $text] \
         [regexp {\.nodeset v\(xdut\.xbank_a\.reset\)=\{vdd\}\n} $text] \
-        [regexp {\.nodeset v\(xdut\.xbank_a\.xshift0\.inb\)=\{vddd\}\n} $text] \
-        [regexp {\.nodeset v\(xdut\.p2\)=\{vdd\}\n} $text]
-} -result {1 1 1 1 1 1}
+        [regexp {\.nodeset v\(xdut\.xbank_a\.xdrive0\.inb\)=\{vddd\}\n} $text] \
+        [regexp {\.nodeset v\(xdut\.xclock\.ck\)=0\n} $text]
+} -result {1 1 1 1 1 1 1}
+
+test table-phases-held-in-operating-point {both CMFB phases are held high while the operating point is solved} -body {
+    set text [table::nodesets [table::build [table::pattern levels]]]
+    regexp {\.ic v\(xdut\.p1\)=\{vdd\} v\(xdut\.p2\)=\{vdd\} v\(xdut\.p1b\)=0 v\(xdut\.p2b\)=0\n} $text
+} -result 1

@@ -196,3 +196,6 @@ C {lab_pin.sym} 3200 -70 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3400 -100 0 0 {name=CD2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 3400 -130 0 0 {name=l99 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 3400 -70 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3600 -100 0 0 {name=CWK model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 3600 -130 0 0 {name=l201 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 3600 -70 0 0 {name=l202 sig_type=std_logic lab=vss}

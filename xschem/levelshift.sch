@@ -58,3 +58,8 @@ C {lab_pin.sym} 560 30 0 0 {name=l43 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 520 0 0 0 {name=l44 sig_type=std_logic lab=out}
 C {lab_pin.sym} 560 0 0 0 {name=l45 sig_type=std_logic lab=vdd}
 T {weak loads} 620 -60 0 0 0.2 0.2 {}
+T {wire estimate} 800 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 840 0 0 0 {name=CWI model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 840 -30 0 0 {name=l46 sig_type=std_logic lab=in}
+C {lab_pin.sym} 840 30 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {sign or reset line from the logic} 800 60 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
 # Switch and capacitor array
 
-The array holds one bank, both sides. Each side has 24 cap_cmim units of 12 µm by 12 µm (216 fF) with their top plates on the summing node (sump, sumn) and 20 more units from the summing node to the output as Cf. Every unit is its own instance, so each one gets its own mismatch draw. The bottom plates sit on 16 nodes per side. Node k < 8 is a_k with one unit, and node k ≥ 8 is b_(k-8) with two units. Each node has one transmission gate to vcm and one to its side's reference bus, and both sides of node k share the gate lines of unit driver k.
+The array holds one bank, both sides. Each side has 24 cap_cmim units of 12 µm by 12 µm (216 fF) with their top plates on the summing node (sump, sumn) and 20 more units from the summing node to the output as Cf. Every unit is its own instance, so each one gets its own mismatch draw. The bottom plates sit on 16 nodes per side. Node k < 8 is a_k with one unit, and node k ≥ 8 is b_(k-8) with two units. Each node has one NMOS switch to vcm and one transmission gate to its side's reference bus, and both sides of node k share the gate lines of unit driver k.
 
 The reference bus of each side is selected by a single NMOS to refn and a single PMOS to refp that share one gate line. Side p takes sgn and side n takes sgnb, so while sgn is high bus p is at refn and bus n at refp, and outp rises on a positive symbol. Because refn + Vtn lies above refp - |Vtp|, there is a band of gate voltages where neither device conducts, and the sign can change without joining refp to refn.
 
@@ -15,7 +15,7 @@ A transmission gate on each side shorts Cf while rst is high. Nothing else conne
 | rst, rstb | input | reset of Cf, high while reset |
 | sgn, sgnb | input | symbol sign, high for a positive symbol |
 | bon0 to bon15, bonb0 to bonb15 | input | bus switch gates of nodes 0 to 15 |
-| con0 to con15, conb0 to conb15 | input | vcm switch gates of nodes 0 to 15 |
+| con0 to con15 | input | vcm switch gates of nodes 0 to 15 |
 
 The ports are in the order of the table, and each group of gate lines runs from index 0 to 15.
 
@@ -23,9 +23,13 @@ Wire loads are estimated at 50 fF per summing node, 30 fF per output, 100 fF per
 
 ## Switch sizes
 
+The vcm switch is a single NMOS. A bottom plate's charge is set by the switch that closes last, and the bus switch always closes after the vcm switch has opened, so the NMOS's charge injection leaves nothing behind. Its on-resistance with 1.35 V of drive settles a two-unit node in a few nanoseconds. The first cut had a transmission gate there too, and dropping its PMOS took 32 transistors out of each bank.
+
+
 | switch | size (W/L in µm) | on-resistance |
 |---|---|---|
-| unit, to vcm and to the bus | n 1/0.45, p 1/0.4 | 2.3 kΩ to 5.4 kΩ at tt, up to 10.1 kΩ at ss_hot (node at 2.15 V) |
+| unit, to the bus | n 1/0.45, p 1/0.4 | 2.3 kΩ to 5.4 kΩ at tt, up to 10.1 kΩ at ss_hot (node at 2.15 V) |
+| unit, to vcm | n 1/0.45 | 5.4 kΩ at ss_cold (1.35 V of gate drive at 3.0 V) |
 | bus select, to refn | n 4/0.45 | 548 Ω at tt, 935 Ω at ss_hot |
 | bus select, to refp | p 8/0.4 | 1.16 kΩ at tt, 1.36 kΩ at ss_hot |
 | reset | n 6/0.45, p 6/0.4 | 517 Ω at tt, 825 Ω at ss_cold, 1.11 kΩ at ss_hot, 277 Ω at ff_cold |

@@ -5,7 +5,7 @@ The clock generator shifts clk from vddd to vdd and makes the two non-overlappin
 - p1 = nor(ckb, d2), so p1 is high while clk is high and p2 has gone
 - p2 = nor(ck, d1), so p2 is high while clk is low and p1 has gone
 
-Each phase drives an inverter for its complement (p1b, p2b), and a slow inverter (0.3 µm by 12 µm) after the complement gives the delayed copy (d1, d2) that holds the other NOR off. The cell has 22 transistors and no capacitor other than the wire loads.
+Each phase drives an inverter for its complement (p1b, p2b), and a slow inverter (0.3 µm by 12 µm) after the complement gives the delayed copy (d1, d2) that holds the other NOR off. The cell has 22 transistors and no capacitor other than the wire loads, 30 fF on each phase line and on the clk input and 20 fF on each delay node.
 
 | port | direction | function |
 |---|---|---|
@@ -51,3 +51,11 @@ The same testbench, run for four clock periods at tt with `reltol=1e-4`, gear in
 - The NOR generator set the gap with a long pull-up into a 7 µm by 7 µm cap_cmim. Its gap was 17 ns at ff_cold and 49 ns at ss_hot, and the late phase edge formed a second cluster of time points far from the clk edge. It cost too much in the whole-path transient, so we replaced it with the present circuit.
 - With 0.3 µm by 3 µm loads in the level shifter the gap at ff_cold was only 0.7 ns. The gap grows steeply with the load length (4.9 ns at 8 µm, 7.3 ns at 10 µm with larger inverters), and we took 11 µm to keep more than 1 ns of margin at ff_cold.
 - The inverters were first 2 µm wide (pull-downs of 0.5 µm and 1.5 µm) with 10 µm loads. Their gate load slowed the ramp, so the gap at tt was 12 ns and an edge cost more points (278 per period). Halving the inverters and lengthening the loads to 11 µm gave the sizes above.
+
+## Phases that move once a step
+
+The falling clk edge, where only the CMFB phases move, costs about 72 of the 182 time points of a whole-path step at tt. We tried to move both phases at the rising edge alone, beside the selects, with a toggle flip-flop that halves clk so that each phase lasts one step.
+
+- Failure: with a transmission-gate master-slave divider, and again with an edge-triggered divider of six NAND gates, whole-path runs stopped with "timestep too small" about 0.6 ns into a falling clk edge, after 2 to 41 steps. The step where it stopped moved with the solver (KLU or Sparse), the local error setting (trtol 20, 50 or 100), the method and the wire loads, and no node was near a rail at the last accepted point. gmin = 1e-10 or vntol = 1e-5 let a 16-step run through, but neither is an accuracy we want to give up, and the stop is not understood.
+- The generator without the divider ran every one of those cases through, so we kept it. Sharpening d1 and d2 with an inverter pair each was tried as well and cost more (10,116 points against 8,827 on the same 49-step run).
+

@@ -1,6 +1,6 @@
 # Level shifter
 
-The level shifter takes one select from the vddd logic level to vdd. An lv inverter on vddd makes the complement of the input, and the two signals drive the wide hv pull-downs of a cross-coupled stage with weak hv PMOS loads. It has six transistors and no static current.
+The level shifter takes a bank's sign or reset from the vddd logic level to vdd. The selects have level shifters of their own inside the unit drivers. An lv inverter on vddd makes the complement of the input, and the two signals drive the wide hv pull-downs of a cross-coupled stage with weak hv PMOS loads. It has six transistors and no static current, and a 30 fF wire estimate on its input.
 
 | port | direction | function |
 |---|---|---|
