@@ -3,7 +3,8 @@ BUILD := build
 CONFIG := signoff/ashfir.toml
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
-TABLES := $(BUILD)/tables/path_stimulus.sp $(BUILD)/tables/levels_stimulus.sp $(BUILD)/tables/levels_race_stimulus.sp
+TABLES := $(BUILD)/tables/path_stimulus.sp $(BUILD)/tables/levels_stimulus.sp $(BUILD)/tables/levels_race_stimulus.sp \
+	$(BUILD)/tables/settling_stimulus.sp
 
 .PHONY: all netlists tables path test race clean
 

@@ -34,6 +34,6 @@ let out = v(outp) - v(outn)
 write levels.raw bank_a bank_b out
 let time_points = length(time)
 print time_points
-rusage time
+rusage time traniter tranpoints
 .endc
 .end

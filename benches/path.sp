@@ -37,6 +37,6 @@ let power = -(v(vdd)*vvdd#branch + v(vddd)*vvddd#branch + 2.15*vrefp#branch + 1.
 write path.raw bank_a bank_b out power
 let time_points = length(time)
 print time_points
-rusage time
+rusage time traniter tranpoints
 .endc
 .end

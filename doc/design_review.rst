@@ -79,9 +79,9 @@ does yet.
        allows 1.6 mV at vcm against 0.75 mV on a +-1 plateau.
      - serious
      - CPU budget per bench, runs from the operating point, reltol = 1e-4.
-     - path and levels print their time points and CPU time; the figures of
-       the first runs are in the README. Both benches are far over their
-       CPU budget, and CI takes far longer than 30 minutes.
+     - path and levels print their time points, Newton iterations and CPU
+       time, and the README records them for a run alone and CI's wall
+       time. See R10 for where they stand.
    * - R9
      - snr_db leaves out the kT/C frozen at each reset release; at ss_hot it
        would read 74.0 dB for 72.5 dB.
@@ -116,3 +116,43 @@ does yet.
      - Not covered yet: the sequencer and its bench are not built (pending).
        The table tests check that the stored table resets every bank in
        steps 24 to 30.
+   * - R10
+     - A path run took about 21 CPU-minutes alone, and at trtol = 300 the
+       levels runs stopped at three corners and seven of seventeen seeds.
+       About 70 of a step's 175 time points sat at the falling clk edge.
+     - serious
+     - One setting for every run (trtol = 50, KLU in the transient decks),
+       8 idle steps with each OTA's CMFB charge held at the operating
+       point, and 595 transistors instead of about 870 (the select level
+       shifters merged into the unit drivers, one NMOS to vcm). Phases that
+       move once a step were tried and dropped (clock generator note).
+     - Every path, levels and seed run of signoff/ashfir.toml. The path run
+       prints first_hold_change_mv, the first symbol's held level against
+       the next symbol of the same level on the same bank. The README gives
+       the CPU time, time points and Newton iterations of path and levels at
+       tt, and CI's wall time.
+   * - R11
+     - The input wire loads had been left out of the schematics, because
+       runs with them stopped at trtol = 300.
+     - serious
+     - Restored: 30 fF on every select, sign, reset and clk input, 20 fF on
+       every unit driver gate line.
+     - Every path and levels run carries them.
+   * - R12
+     - The filter's differential loop gain at 1 kHz is 56 dB at ff and 85 C,
+       and a class-A output stage loses gain with swing.
+     - serious
+     - R12_FIX
+     - opamp_loop prints the loop gain with the output at zero and at
+       +-0.75 V per side and the drop between them, at every corner.
+   * - R13
+     - The shape error is set by a residual of 100 to 360 uV on moving steps,
+       in the direction of motion. The bank output's closed-loop output
+       impedance carries the filter's input current, which changes while the
+       filter's internal node settles. With the far ends of the input
+       resistors tied to a fixed 1.65 V in a diagnostic run, the residual
+       fell to 3 uV or less.
+     - serious
+     - R13_FIX
+     - The settling bench prints each bank's worst moving-step residual at
+       every corner; path at every corner.

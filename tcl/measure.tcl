@@ -309,6 +309,64 @@ proc measure::first_hold {plot symbols idle} {
     return [expr {([lindex $holds 0] - [lindex $holds 1]) * 1e3}]
 }
 
+# SETTLING
+
+# One bank's own staircase in symbol units: bank a takes the even symbols, bank b the odd ones.
+proc measure::bank_staircase {symbols bank} {
+    set symbols [table::check_symbols $symbols]
+    set total [table::pattern_steps $symbols]
+    set stair [lrepeat $total 0.0]
+    set first [expr {$bank eq "b" ? 1 : 0}]
+    for {set index $first} {$index < [llength $symbols]} {incr index 2} {
+        set step [expr {$table::steps_per_symbol * $index}]
+        foreach share [table::staircase [list [lindex $symbols $index]]] {
+            if {$step >= $total} {
+                break
+            }
+            lset stair $step [expr {[lindex $stair $step] + $share}]
+            incr step
+        }
+    }
+    return $stair
+}
+
+# Worst residual of each bank at its samples, gain and offset fitted, on the steps where
+# its own staircase moves and on those where it holds, in uV.
+proc measure::step_residuals {plot symbols idle} {
+    set steps [table::pattern_steps $symbols]
+    set times [sample_times $idle $steps]
+    require_time $plot [lindex $times end] "the last of $steps samples"
+
+    set result [dict create]
+    foreach bank {a b} {
+        set stair [bank_staircase $symbols $bank]
+        if {[llength [lsort -unique -real $stair]] < 2} {
+            error "the symbol list gives bank $bank no symbol"
+        }
+        set values [at $plot bank_$bank $times]
+        lassign [fit $stair $values] gain offset
+        if {$gain <= 0} {
+            error [format "the fitted gain of bank %s is %.4g V: the output has the wrong sign" $bank $gain]
+        }
+        set moving 0.0
+        set holding 0.0
+        set previous 0.0
+        foreach s $stair v $values {
+            set residual [expr {abs($v - $gain * $s - $offset)}]
+            if {$s != $previous} {
+                set moving [expr {max($moving, $residual)}]
+            } else {
+                set holding [expr {max($holding, $residual)}]
+            }
+            set previous $s
+        }
+        dict set result moving_${bank}_uv [expr {$moving * 1e6}]
+        dict set result hold_${bank}_uv [expr {$holding * 1e6}]
+        dict set result gain_${bank}_v $gain
+    }
+    return $result
+}
+
 # STARTUP
 
 # Time after the ramp until every output stays within 1% of its final value.
@@ -428,6 +486,14 @@ proc measure::main {arguments} {
             set names [lrange [dict get $plot names] 1 end]
             print [dict create settle_us [settle $plot $names $ramp_end $design $tolerance]]
         }
+        settle {
+            set plot [transient [raw::read $path]]
+            set symbols [table::pattern settling]
+            set idle $table::idle_steps
+            set figures [step_residuals $plot $symbols $idle]
+            dict set figures shape_error_db [dict get [shape_error $plot $symbols $idle] shape_error_db]
+            print $figures
+        }
         noise {
             lassign $arguments - path
             set plot [lindex [raw::read $path] end]
@@ -438,7 +504,7 @@ proc measure::main {arguments} {
             print [snr {*}$values]
         }
         default {
-            error "usage: measure.tcl path|levels|noise RAWFILE, or startup RAWFILE RAMP_END DESIGN TOLERANCE"
+            error "usage: measure.tcl path|levels|settle|noise RAWFILE, or startup RAWFILE RAMP_END DESIGN TOLERANCE"
         }
     }
 }

@@ -11,7 +11,8 @@ namespace eval table {
 
     variable patterns [dict create \
         path   {+3 -3 +3 -1 -1 +1 -3 +1 +3 +3 -1 -3 +1 -1 -3 +1} \
-        levels {+3 +3 +3 -3 -3 -3 +1 +1 +1 -1 -1 -1}]
+        levels {+3 +3 +3 -3 -3 -3 +1 +1 +1 -1 -1 -1} \
+        settling {+3 -3}]
 }
 
 proc table::pattern {name} {

@@ -253,6 +253,78 @@ test bank-offsets {each bank's offset in reset and in hold} -body {
     lmap {name value} [measure::bank_offsets $plot $symbols $idle] {format %.3f $value}
 } -result {2.000 2.500 -1.000 -0.500}
 
+# SETTLING
+
+# Bank outputs for the settling pattern (+3 on bank a, -3 on bank b), with errors per pattern step.
+# A second difference (+x, -2x, +x) on three steps of one ramp or one hold stays out of both fits.
+proc settle_case {name gain_a gain_b errors_a errors_b} {
+    global scratch period idle
+    set symbols [table::pattern settling]
+    set columns {}
+    foreach bank {a b} gain [list $gain_a $gain_b] errors [list $errors_a $errors_b] {
+        set values {}
+        set step 0
+        foreach s [measure::bank_staircase $symbols $bank] {
+            set error [expr {[dict exists $errors $step] ? [dict get $errors $step] : 0.0}]
+            lappend values [expr {$gain * $s + 0.001 + $error}]
+            incr step
+        }
+        lassign [rawfile::steps [run_steps $values $idle] $period] times levels
+        lappend columns $levels
+    }
+    set path [file join $scratch $name.raw]
+    rawfile::write $path "Transient Analysis" {time bank_a bank_b} [list $times {*}$columns]
+    return $path
+}
+
+proc bend {first size} {
+    return [list $first $size [expr {$first + 1}] [expr {-2 * $size}] [expr {$first + 2}] $size]
+}
+
+proc settle_figures {path} {
+    set plot [measure::transient [raw::read $path]]
+    set result [measure::step_residuals $plot [table::pattern settling] $::idle]
+    dict set result shape_error_db [dict get [measure::shape_error $plot [table::pattern settling] $::idle] shape_error_db]
+    return $result
+}
+
+test settle-known {known residuals on a falling ramp and in hold} -body {
+    set errors_a [dict merge [bend 17 100e-6] [bend 9 20e-6]]
+    set result [settle_figures [settle_case known 0.4 0.4 $errors_a [bend 33 50e-6]]]
+    set square [expr {6 * (100e-6 ** 2 + 20e-6 ** 2 + 50e-6 ** 2)}]
+    set expected [expr {20 * log10(sqrt($square / 40) / (sqrt(5) * 0.4))}]
+    list {*}[lmap key {moving_a_uv hold_a_uv moving_b_uv hold_b_uv gain_a_v gain_b_v} {
+        format %.2f [dict get $result $key]
+    }] [expr {abs([dict get $result shape_error_db] - $expected) < 0.01}]
+} -result {200.00 40.00 100.00 0.00 0.40 0.40 1}
+
+test settle-doubled {twice the residual reads twice as large} -body {
+    set single [settle_figures [settle_case single 0.4 0.4 [bend 2 100e-6] {}]]
+    set double [settle_figures [settle_case double 0.4 0.4 [bend 2 200e-6] {}]]
+    format %.3f [expr {[dict get $double moving_a_uv] / [dict get $single moving_a_uv]}]
+} -result 2.000
+
+test settle-swapped-sign {a bank output of the wrong sign fails with no figure} -body {
+    settle_figures [settle_case swapped 0.4 -0.4 {} {}]
+} -returnCodes error -match glob -result {*gain of bank b*wrong sign*}
+
+test settle-truncated {a run that stops before the last sample fails} -body {
+    global scratch period idle
+    set values [lrange [run_steps [lrepeat 40 0.1] $idle] 0 30]
+    lassign [rawfile::steps $values $period] times levels
+    set path [file join $scratch settle_short.raw]
+    rawfile::write $path "Transient Analysis" {time bank_a bank_b} [list $times $levels $levels]
+    settle_figures $path
+} -returnCodes error -match glob -result {the run stops at *before the last of 40 samples*}
+
+test settle-missing-file {a missing raw file fails} -body {
+    settle_figures [file join $scratch no_settling.raw]
+} -returnCodes error -match glob -result {*missing*}
+
+test settle-garbled-file {a garbled raw file fails} -body {
+    settle_figures [file join $::here cases garbled_header.txt]
+} -returnCodes error -match glob -result {raw file *garbled*}
+
 # START-UP
 
 proc startup_case {name settle_a settle_b final_a final_b} {

@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 -30 2 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 30 2 0 {name=l11 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 0 2 0 {name=l12 sig_type=std_logic lab=vdd}
-T {vbp reference, M10 is 5.7 times} 140 -20 0 0 0.2 0.2 {}
+T {vbp reference, M10 is 10.7 times} 140 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M4 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
@@ -82,41 +82,41 @@ C {lab_pin.sym} 20 1230 2 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1200 2 0 {name=l32 sig_type=std_logic lab=vss}
 T {matches M14} 140 1180 0 0 0.2 0.2 {}
 T {INPUT PAIR} 500 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -400 0 0 {name=M8 l=0.5u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -400 0 0 {name=M8 l=0.5u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=40.8p ad=34p ps=244.1u pd=203.4u}
+as=74.8p ad=68p ps=447.5u pd=406.8u}
 C {lab_pin.sym} 620 -430 2 0 {name=l33 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 580 -400 0 0 {name=l34 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 620 -370 2 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 -400 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {100 um2 for offset, weak inversion for gm} 740 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=M9 l=0.5u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X
+T {weak inversion at 100 uA a side, gm sets the bank output impedance} 740 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=M9 l=0.5u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=40.8p ad=34p ps=244.1u pd=203.4u}
+as=74.8p ad=68p ps=447.5u pd=406.8u}
 C {lab_pin.sym} 620 -230 2 0 {name=l37 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 580 -200 0 0 {name=l38 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 -170 2 0 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 -200 2 0 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M18 l=2u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M18 l=2u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=20.4p ad=17p ps=124.1u pd=103.4u}
+as=37.4p ad=34p ps=227.5u pd=206.8u}
 C {lab_pin.sym} 620 -30 2 0 {name=l41 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l42 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 30 2 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 2 0 {name=l44 sig_type=std_logic lab=vss}
-T {100 uA tail} 740 -20 0 0 0.2 0.2 {}
+T {200 uA tail, 20 times M1} 740 -20 0 0 0.2 0.2 {}
 T {FOLDED CASCODE} 1100 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=M10 l=1u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=M10 l=1u w=150u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=20.4p ad=13.6p ps=122u pd=81.36u}
+as=34p ad=25.5p ps=202.7u pd=152u}
 C {lab_pin.sym} 1220 -430 2 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -400 0 0 {name=l46 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 -370 2 0 {name=l47 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1220 -400 2 0 {name=l48 sig_type=std_logic lab=vdd}
-T {57 uA, 50 of it to the pair} 1340 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=M11 l=1u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+T {107 uA, 100 of it to the pair, width trims the output common mode} 1340 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=M11 l=1u w=150u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=20.4p ad=13.6p ps=122u pd=81.36u}
+as=34p ad=25.5p ps=202.7u pd=152u}
 C {lab_pin.sym} 1220 -230 2 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l50 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 -170 2 0 {name=l51 sig_type=std_logic lab=foldn}

@@ -44,3 +44,12 @@ Failures met while putting the blocks together and building the benches, each wi
 
 - Failure: with the nodesets, the path run at tt still stopped with "timestep too small" 14 ns after the third rising clk edge, as the clock generator's phase 1 turned on the OTAs' CMFB switches while the OTA outputs were still near a rail.
 - Fix: the path deck sets trtol = 50, because function_typical rests on it. In the clean-clone run the path ran through at all four corners, in about 63 CPU-minutes each. The start-up deck sets trtol = 50 too, because its 1 ms ramp stopped at tt. The levels, noise and loop benches keep the configuration's trtol = 300, because 24 levels runs at trtol = 50 would take CI to about 150 minutes on 8 cores. In the clean-clone run the levels runs at tt, ss_cold and ff_cold and seven of the first seventeen seeds stopped, and those rows are listed in signoff/pending.
+
+## Cost of the long runs, second pass
+
+- Failure: at trtol = 300 the levels runs stopped at three corners and seven seeds, a path run took about 21 CPU-minutes alone at trtol = 50, and CI took about 100 minutes.
+- Measured on a 49-step run at tt (8 idle steps, symbols +3 -1): the first cut took 198.6 CPU-seconds and 8,848 time points without KLU. With the select level shifters merged into the unit drivers and one NMOS to vcm (595 transistors), KLU and trtol = 50 it took 114.8 s and 8,827 points. Time points per step did not move (about 180), so the saving is the device count and KLU. trtol = 100 took 100.0 s and 6,986 points and also ran through at ss_cold and ff_cold, but trtol = 100 had stopped whole-path runs of the first cut, so we did not take it. A 50 ns maximum step saved little more and moved the smoothed output by up to 158 uV between points.
+- Of a step's 182 points at tt, about 85 sit in the 150 ns after the rising clk edge, 72 in the 150 ns after the falling edge, where only the CMFB phases move, and 26 in between, where the 20 ns maximum step sets them.
+- The idle steps before the first symbol were there only for each OTA's switched-capacitor CMFB to charge from a rail. The stimulus now holds both CMFB phases high while the operating point is solved (.ic on p1, p2 and their complements), so C1 to C4 and cmfb start at their settled charge and are released at the first time point. The path run prints first_hold_change_mv, the held level of the first symbol against the next symbol of the same level on bank a, and it read -0.03 uV in the path run at tt on the schematic with 8 idle steps.
+- The wire loads on the select, sign, reset and clk inputs are back in (30 fF each), with 20 fF on every unit driver gate line.
+

@@ -1,6 +1,6 @@
 # Summing OTA
 
-The OTA is a folded cascode with an NMOS input pair and switched-capacitor common-mode feedback. The pair (M8, M9, 200/0.5 µm each, 100 µm²) runs in weak inversion on a 100 µA tail (M18) for about 1.1 mS of gm. The PMOS sources M10 and M11 carry 57 µA each, and the rest of each branch goes down through the cascodes M12 to M15 into the sinks M16 and M17. Every bias comes from the 10 µA that enters ibias through the diode M1. Two diode and rppd branches set the cascode gates, R1 placing the fold nodes 0.4 V below vdd and R2 placing the sink drains at 0.45 V.
+The OTA is a folded cascode with an NMOS input pair and switched-capacitor common-mode feedback. The pair (M8, M9, 400/0.5 µm each, 200 µm²) runs in weak inversion on a 200 µA tail (M18) for about 2.2 mS of gm. The PMOS sources M10 and M11 carry 107 µA each, and the rest of each branch goes down through the cascodes M12 to M15 into the sinks M16 and M17. Every bias comes from the 10 µA that enters ibias through the diode M1. Two diode and rppd branches set the cascode gates, R1 placing the fold nodes 0.4 V below vdd and R2 placing the sink drains at 0.45 V.
 
 The common-mode feedback drives the sink gates (cmfb). C1 and C2 (150 fF each) tie the sense pins to cmfb. The sense pins are tied to the outputs in the bank, and a loop bench breaks the common-mode loop there. C3 and C4 (150 fF each) are charged to vcm minus v(ibias) in p1 and put in parallel with C1 and C2 in p2. The cmfb-side switches are minimum size because their charge lands directly on the common mode.
 
@@ -20,7 +20,7 @@ The cell contains 30 MOSFETs, two rppd, four cap_cmim and four cparasitic wire l
 
 ## Results
 
-These figures come from the block's standalone development testbenches, which are not kept in the project. The project's own benches and the figures of their runs are in the README.
+These figures come from the block's standalone development testbenches, which are not kept in the project, and are of the first cut with a 100 µA tail. The project's own benches and the figures of their runs are in the README, and the figures of the present sizes are in the design note on the moving-step residual below.
 
 The testbench holds the OTA in the bank's feedback: 20 cap_cmim units of 12 × 12 µm from each output to its summing node, 24 units plus 0.25 pF on each summing node, 400 kΩ of rppd from each output to 1.65 V and a transmission gate across each Cf for reset. The bias cell supplies ibias. Loop gain and phase margin come from Tian probes in ngspice AC, differential at the OTA inputs and common mode at the sink gates, with the clocks held in p1 and in p2. Equal time-constant resistors of 1 ms across every capacitor of the summing nodes give the DC operating point without changing the feedback factor.
 
@@ -63,3 +63,43 @@ An operating point can't define cmfb, which connects only to capacitors and gate
 ### Common-mode step between clock phases
 
 The first switches (1 µm NMOS, 2 µm PMOS) injected enough charge onto cmfb at the end of p2 to lift the output common mode by 27 mV in every p1. The cmfb-side switches were cut to 0.3 µm and the output-side gates to 0.5 and 1 µm. The step is now about 8 mV and is common mode only, and the differential output is unaffected.
+
+### Output impedance left a residual on moving steps
+
+The shape error was set by a residual on moving steps. At the sample, a bank output sat 100 to 360 µV from its fitted value in the direction of motion, and close to zero in hold. The worst corner (ss_hot) held the -65 dB stretch goal of the path bench by only 2.6 dB.
+
+The cause is the load that the filter puts on the bank. Each bank output drives four 100 kΩ rppd units per side into the filter's internal nodes midp and midn, which follow the filter response (f0 about 250 kHz) and lag the staircase. The load current therefore changes while a bank output ramps. The bank's closed-loop output impedance, about 1/(gm β) with β about 0.44 and gm about 1.1 mS, turns that current into an error that tracks the ramp rate. A 49-step diagnostic run at tt (symbols +3 -3) gave a bank a residual of 137 to 213 µV on rising steps and -211 to -362 µV on falling steps. With the far ends of the input resistor chains tied to a fixed 1.65 V source instead of midp and midn, the same run gave 3 µV or less. That tie-off was a diagnostic only and is not kept.
+
+We raised gm at the same β. The pair already runs in weak inversion, so gm costs current. The tail was doubled to 200 µA (M18 200 µm), the pair was doubled to 400 µm so that it stays in weak inversion, and M10 and M11 were widened to 150 µm to carry the extra 50 µA a side. The pair's added gate capacitance is small against the summing node's, so β barely moves. The cascode and sink currents are unchanged.
+
+The settling bench drives the whole path with the symbols +3 -3 after 8 idle steps and prints the worst residual on a moving step of each bank, gain and offset fitted, and the shape error of the short pattern. Its figures from `signoff sim` at four corners are below (bank a, bank b).
+
+| corner | first cut, moving residual (µV) | first cut, shape error (dB) | 200 µA tail, moving residual (µV) | 200 µA tail, shape error (dB) |
+|---|---|---|---|---|
+| tt | 364, 362 | -67.87 | 219, 218 | -72.30 |
+| ss_cold | 437, 417 | -66.48 | 261, 249 | -71.01 |
+| ss_hot | 470, 449 | -65.87 | 282, 277 | -70.26 |
+| ff_cold | 267, 268 | -70.51 | 161, 161 | -74.96 |
+
+Doubling gm took 4.4 dB off the residual, not 6 dB. Two other sizes were run at ss_hot only:
+
+- M10 and M11 at 144 µm pulled the output common mode down to 1.601 V, and the residual rose to 314 and 306 µV (-69.32 dB). The residual depends on where the common mode sits, so M10 must not be trimmed low.
+- A 300 µA tail (pair 600 µm, M10 216 µm) gave 239 and 236 µV (-71.72 dB), but drew another 0.2 mA from vdd. We kept 200 µA, which leaves more power and phase margin in hand.
+
+With the 200 µA tail, ota_loop gives these figures.
+
+| corner | phase margin, worst of 16 (deg) | loop gain drop, ±0.2 to ±0.6 V (%) |
+|---|---|---|
+| tt | 82.7 | 0.59 |
+| ss_cold | 87.7 | 0.94 |
+| ss_hot | 86.5 | 3.11 |
+| ff_cold | 77.3 | 0.43 |
+
+The gain drop at ss_hot rose from 1.69% to 3.11%. It stays within the 5% budget.
+
+The two OTAs now draw 0.21 mA more from vdd at tt (1.278 against 1.069 mA, averaged over the settling run), about 0.69 mW, which puts the path near 4.0 mW against the 6 mW budget. The noise bench gives snr_db of 76.10 at tt, 77.37 at ss_cold, 75.45 at ss_hot and 77.02 at ff_cold, slightly above the first cut.
+
+The output common mode now sits higher. A development copy of the settling bench that also saves it gave 1.654 V at tt in the first cut, and now 1.676 V at tt, 1.672 V at ss_cold, 1.662 V at ss_hot and 1.692 V at ff_cold, averaged over the last 7 µs. The sink current is the difference between the source current and half the tail, so the common mode is now twice as sensitive to the width of M10 (about 10 mV per µm). A trim of M10 toward 148 µm has not been run.
+
+The CMFB phase changes still kick the differential output in hold, and the kick recovers faster with the larger gm. In hold steps of bank a, 200 ns after the falling clk edge, the output was within 10 to 12 µV of its sampled value at tt and 15 to 20 µV at ss_hot in the first cut, against 0.5 to 1.7 µV and 5 to 8 µV now.
+
