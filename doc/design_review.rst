@@ -35,8 +35,8 @@ does yet.
      - Reset in steps 24 to 30, step 31 idle.
      - The table tests check the reset steps. make race runs levels with
        every reset edge 50 ns behind the selects (bench levels_race, no
-       row). Its first run at tt ended at 1.6 us with "timestep too small",
-       so no figure is recorded yet (listed in signoff/pending).
+       row). At tt its eight plateaus lay within 0.0005 percentage points of
+       the levels run's, and its gain error was the same 0.455%.
    * - R3
      - A run aborted at 115 us leaves six of eight plateaus, and the fit still
        returns a figure.
@@ -142,7 +142,11 @@ does yet.
      - The filter's differential loop gain at 1 kHz is 56 dB at ff and 85 C,
        and a class-A output stage loses gain with swing.
      - serious
-     - R12_FIX
+     - The first-stage loads went to 16/3 um, and each output now sinks a
+       fixed 150 uA plus half of the opposite output device's current,
+       through a 1/20 replica and a 1:10 mirror, so both halves keep their
+       gain at full swing. The drop is at most 3.1% at every corner and
+       crossing, against 10 to 45% before.
      - opamp_loop prints the loop gain with the output at zero and at
        +-0.75 V per side and the drop between them, at every corner.
    * - R13
@@ -153,6 +157,9 @@ does yet.
        resistors tied to a fixed 1.65 V in a diagnostic run, the residual
        fell to 3 uV or less.
      - serious
-     - R13_FIX
+     - The summing OTA's gm is doubled (200 uA tail, 400/0.5 um pair in weak
+       inversion). On the settling bench at ss_hot the worst moving-step
+       residual fell from 470 to 282 uV and the short pattern's shape error
+       from -65.9 to -70.3 dB.
      - The settling bench prints each bank's worst moving-step residual at
        every corner; path at every corner.

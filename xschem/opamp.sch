@@ -44,17 +44,17 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M3 l=6u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M3 l=3u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {loads mirror M13} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=M4 l=6u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {loads mirror M13; 16 / 3 puts vdsat near 0.3 V, under the 0.7 V left at full swing} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=M4 l=3u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} 20 270 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l22 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 330 0 0 {name=l23 sig_type=std_logic lab=d2}
@@ -74,15 +74,15 @@ C {lab_pin.sym} 620 270 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 300 0 0 {name=l30 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 620 330 0 0 {name=l31 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 620 300 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=M8 l=2u w=4u ng=1 m=30 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=M8 l=2u w=4u ng=1 m=15 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 920 270 0 0 {name=l33 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 880 300 0 0 {name=l34 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 920 330 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 300 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {class-A sink, 300 uA} 940 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=M9 l=2u w=4u ng=1 m=30 model=sg13_hv_nmos spiceprefix=X
+T {fixed half of the sink, 150 uA} 940 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=M9 l=2u w=4u ng=1 m=15 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1220 270 0 0 {name=l37 sig_type=std_logic lab=outn}
@@ -112,21 +112,67 @@ C {lab_pin.sym} 580 600 0 0 {name=l50 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 630 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {CMFB tail, 20 uA} 640 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=M13 l=6u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=M13 l=3u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} 920 570 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 600 0 0 {name=l54 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 920 630 0 0 {name=l55 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 920 600 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=M14 l=6u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=M14 l=3u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} 1220 570 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l58 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1220 630 0 0 {name=l59 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1220 600 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {balances M10 and M11 drains} 1240 640 0 0 0.2 0.2 {}
+T {balances M10 and M11 drains; sized as M13} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=M15 l=0.6u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.1p ad=5.1p ps=30.68u pd=30.68u}
+C {lab_pin.sym} 20 770 0 0 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 800 0 0 {name=l90 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 20 830 0 0 {name=l91 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 20 800 0 0 {name=l92 sig_type=std_logic lab=vdd}
+T {replica of M7 at 1/20} 40 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 800 0 0 {name=M16 l=0.6u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.1p ad=5.1p ps=30.68u pd=30.68u}
+C {lab_pin.sym} 320 770 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 800 0 0 {name=l94 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 320 830 0 0 {name=l95 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 320 800 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=M17 l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 620 770 0 0 {name=l97 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 580 800 0 0 {name=l98 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 620 830 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 800 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=M18 l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 920 770 0 0 {name=l101 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 880 800 0 0 {name=l102 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 920 830 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 800 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=M19 l=2u w=4u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1220 770 0 0 {name=l105 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1180 800 0 0 {name=l106 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1220 830 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 800 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {Each output sinks half of the opposite source current (M15 at 1/20 of M7, mirrored 10 times),
+so both halves keep nearly the same gain at full swing. The quiescent current is the fixed sink
+over (1 - 0.5), so that fraction must stay well below one.} 1240 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 800 0 0 {name=M20 l=2u w=4u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1520 770 0 0 {name=l109 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1480 800 0 0 {name=l110 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1520 830 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 800 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=Cc1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l69 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 800 1030 0 0 {name=l70 sig_type=std_logic lab=zp}
@@ -169,10 +215,16 @@ C {lab_pin.sym} 300 1330 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 450 1300 0 0 {name=Cw4 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 450 1270 0 0 {name=l83 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 450 1330 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1300 0 0 {name=Cw5 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 1300 0 0 {name=Cw5 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 600 1270 0 0 {name=l85 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 600 1330 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 750 1300 0 0 {name=Cw6 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 750 1300 0 0 {name=Cw6 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 750 1270 0 0 {name=l87 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 750 1330 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {estimated wire loads} 0 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1300 0 0 {name=Cw7 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 900 1270 0 0 {name=l113 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 900 1330 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1050 1300 0 0 {name=Cw8 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1050 1270 0 0 {name=l115 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1050 1330 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {estimated wire loads; d1 and d2 also reach the replicas} 0 1380 0 0 0.2 0.2 {}

@@ -1,0 +1,50 @@
+# Crossings
+
+Each block's shortest bench runs once, outside CI, at the crossings of the specification's ranges. `make crossings` runs them through benches/crossings.toml, which includes signoff/ashfir.toml and adds the corners below, and collects what signoff printed for each run in build/crossings/results.txt, with signoff's own verdict on every row of signoff/ashfir.toml, the budget lines on loop gain over swing among them. A run that gives no figure shows the reason it printed. The configuration must stay out of signoff/, because CI runs every configuration there.
+
+## Corners
+
+| corner | transistors | vdd (V) | temp (C) | res, cap, hbt | vddd (V) |
+|---|---|---|---|---|---|
+| ss_cold | ss | 3.0 | -40 | wcs | 1.08 |
+| ff_hot_low | ff | 3.0 | 85 | bcs | 1.08 |
+| ff_hot_high | ff | 3.6 | 85 | bcs | 1.32 |
+| ss_bcs_cold | ss | 3.0 | -40 | bcs | 1.08 |
+| ss_bcs_hot | ss | 3.0 | 85 | bcs | 1.08 |
+| ff_wcs_cold | ff | 3.6 | -40 | wcs | 1.32 |
+| ff_wcs_hot | ff | 3.6 | 85 | wcs | 1.32 |
+| sf_cold, sf_hot | sf | 3.6 | -40, 85 | typ | 1.08 |
+| fs_cold, fs_hot | fs | 3.6 | -40, 85 | typ | 1.08 |
+
+ss_cold is also a locked corner. startup (both supply ramps), ota_loop, opamp_loop and noise run at the first seven. clockgen and drivers run at all eleven and at the locked corners tt, ss_hot and ff_cold, because no configuration in signoff/ holds them yet.
+
+## Clock generator and driver benches
+
+- clockgen drives clk at vddd through 1 kohm with 2 ns edges for six periods, with both OTAs' CMFB switches on the phase lines. gap_ns is the smallest time over two of each phase change from the old phase reaching 10% of vdd (its complement 90%) to the new phase leaving 10% (its complement 90%). phases_at_rails is 1 when every phase line comes within 1% of both rails.
+- drivers puts one unitdrive on node 8 (two units) of the bank's array and one levelshift on its reset lines, with the OTA in place and the inputs at vddd through 1 kohm with 2 ns edges. delay_ns is the worst of the ten delays from input at vddd/2 to output at vdd/2. overlap_ns is the time in which a vcm switch and a bus switch could both conduct. A gate on the conducting side of 1.65 V is counted as conducting, since a bottom plate stays between refn and refp and no switch threshold is below 0.73 V at any corner (ff at 85 C, source at refn). With gates counted as conducting above 10% of vdd instead, a development run at tt (array from its schematic) reads 0.45 ns of overlap.
+
+## Results
+
+The run on the tree of commit 007c873, with the op-amp of the op-amp note, took 15.7 minutes on two cores. 108 judged figures passed and 4 failed. The netlists, decks and configuration were unchanged between its start and its end.
+
+| bench | figure | limit | worst | where |
+|---|---|---|---|---|
+| startup | settle_us, 1 us ramp | at most 10 | 0.273 | ff_hot_low |
+| startup | settle_us, 1 ms ramp | at most 10 | 0 | every corner that gave a figure |
+| ota_loop | pm_deg | at least 60 | 79.7 | ss_bcs_hot |
+| ota_loop | gain_change_pct | at most 5 (budget) | 11.22 | ss_bcs_hot |
+| opamp_loop | pm_deg | at least 60 | 94.4 | ff_hot_high |
+| opamp_loop | cm_pm_deg | at least 60 | 77.0 | ff_hot_low |
+| opamp_loop | dm_gain_drop_pct | at most 5 (budget) | 3.08 | ff_wcs_cold |
+| noise | snr_db | at least 70 | 75.05 | ss_bcs_hot |
+| clockgen | gap_ns | at least 5 (proposed) | 5.77 | ff_cold |
+| clockgen | phases_at_rails | 1 (proposed) | 1 | every corner |
+| drivers | delay_ns | at most 50 (proposed) | 7.64 | sf_hot |
+| drivers | overlap_ns | 0 (proposed) | 0 | every corner |
+
+The failures:
+
+- startup gives no figure at ss_bcs_hot for either ramp. The bias output ends at 14.43 uA, which the bench refuses as more than 40% from its 10 uA design value. With bcs resistors at 85 C the bias cell runs 44% high, and the op-amp draws 1009 uA there.
+- ota_loop's loop gain falls by 7.32% from +-0.2 V to +-0.6 V per side at ff_hot_low and by 11.22% at ss_bcs_hot, against the 5% budget. It stays under 1.3% at the other five crossings. The same run on commit 0de443f, before the OTA's gm was doubled, read 3.96% and 6.19% there.
+
+The clock gap is smallest at ff_cold (5.77 ns) and ff_wcs_cold (6.38 ns), where the slow inverter that sets it is fastest.
