@@ -227,10 +227,17 @@ proc table::stimulus {rows args} {
         lappend lines "v$node ${node}_source 0 pwl([join $points { }])" "r$node ${node}_source $node 1k"
     }
 
-    set end [expr {$t0 + [llength $rows] * $period}]
+    # clk as a PWL with every edge at its own time: a pulse source's edges, worked out from
+    # its period, stopped whole-path runs with "timestep too small" at quiet rising edges
     set half [expr {$period / 2}]
-    lappend lines "vclk clk_source 0 pulse(0 {vddd} [Seconds $t0] [Seconds $edge_time] [Seconds $edge_time] [Seconds [expr {$half - $edge_time}]] [Seconds $period])" \
-        "rclk clk_source clk 1k"
+    set points [expr {$t0 > 0 ? [list 0 0] : {}}]
+    for {set step 0} {$step < [llength $rows]} {incr step} {
+        set rise [expr {$t0 + $step * $period}]
+        set fall [expr {$rise + $half}]
+        lappend points [Seconds $rise] 0 [Seconds [expr {$rise + $edge_time}]] "{vddd}" \
+            [Seconds $fall] "{vddd}" [Seconds [expr {$fall + $edge_time}]] 0
+    }
+    lappend lines "vclk clk_source 0 pwl([join $points { }])" "rclk clk_source clk 1k"
     return [join $lines \n]\n
 }
 

@@ -144,3 +144,13 @@ test table-phases-held-in-operating-point {both CMFB phases are held high while 
     set text [table::nodesets [table::build [table::pattern levels]]]
     regexp {\.ic v\(xdut\.p1\)=\{vdd\} v\(xdut\.p2\)=\{vdd\} v\(xdut\.p1b\)=0 v\(xdut\.p2b\)=0\n} $text
 } -result 1
+
+test table-clock-edges {clk rises at every step and falls half a step later, each edge 2 ns} -body {
+    set rows [table::build {+1 +1}]
+    set text [table::stimulus $rows]
+    regexp {vclk clk_source 0 pwl\(([^)]*)\)} $text -> points
+    set last [expr {([llength $rows] - 1) * 781.25}]
+    list [string match "0n 0 2n {vddd} 390.625n {vddd} 392.625n 0 781.25n 0 783.25n {vddd} *" $points] \
+        [string match "* [format %.10gn [expr {$last + 390.625}]] {vddd} [format %.10gn [expr {$last + 392.625}]] 0" $points] \
+        [expr {[llength [regexp -all -inline {\{vddd\}} $points]] == 2 * [llength $rows]}]
+} -result {1 1 1}

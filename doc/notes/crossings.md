@@ -16,7 +16,7 @@ Each block's shortest bench runs once, outside CI, at the crossings of the speci
 | sf_cold, sf_hot | sf | 3.6 | -40, 85 | typ | 1.08 |
 | fs_cold, fs_hot | fs | 3.6 | -40, 85 | typ | 1.08 |
 
-ss_cold is also a locked corner. startup (both supply ramps), ota_loop, opamp_loop and noise run at the first seven. clockgen and drivers run at all eleven and at the locked corners tt, ss_hot and ff_cold, because no configuration in signoff/ holds them yet.
+ss_cold is also a locked corner. startup (both supply ramps), ota_loop, opamp_loop and noise run at the first seven. clockgen and drivers run at all eleven, and at tt, ss_hot and ff_cold as well.
 
 ## Clock generator and driver benches
 
@@ -37,10 +37,10 @@ The run on the tree of commit 007c873, with the op-amp of the op-amp note, took 
 | opamp_loop | cm_pm_deg | at least 60 | 77.0 | ff_hot_low |
 | opamp_loop | dm_gain_drop_pct | at most 5 (budget) | 3.08 | ff_wcs_cold |
 | noise | snr_db | at least 70 | 75.05 | ss_bcs_hot |
-| clockgen | gap_ns | at least 5 (proposed) | 5.77 | ff_cold |
-| clockgen | phases_at_rails | 1 (proposed) | 1 | every corner |
-| drivers | delay_ns | at most 50 (proposed) | 7.64 | sf_hot |
-| drivers | overlap_ns | 0 (proposed) | 0 | every corner |
+| clockgen | gap_ns | at least 5 (own row) | 5.77 | ff_cold |
+| clockgen | phases_at_rails | 1 (own row) | 1 | every corner |
+| drivers | delay_ns | at most 50 (own row) | 7.64 | sf_hot |
+| drivers | overlap_ns | 0 (own row) | 0 | every corner |
 
 The failures:
 
