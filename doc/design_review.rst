@@ -24,10 +24,11 @@ does yet.
      - Reset shorts only Cf. Each OTA sits in unity gain in reset, so both
        offsets reach the filter at all times as a constant.
      - levels prints each bank's offset in reset and in hold
-       (offset_reset_a_mv, offset_hold_a_mv and the same for b); in the
-       runs that finished they agree within 0.03 mV. The 20 seeds of row
-       plateau_mismatch run in signoff, and some end early (pending).
-       ota_loop runs the unity-gain reset state.
+       (offset_reset_a_mv, offset_hold_a_mv and the same for b). Over the
+       four corners and the 19 seeds that finished in the clean-clone CI
+       run they agree within 0.036 mV, and the worst seed's plateau is
+       0.0565%. Seed 13 stopped in ngspice (pending). ota_loop runs the
+       unity-gain reset state.
    * - R2
      - rst falls and sel[0] rises on the same edge through separate level
        shifters; a 0.1 ns overlap drains 10% of a group, 1.3% of a plateau.
@@ -123,9 +124,11 @@ does yet.
      - serious
      - One setting for every run (trtol = 50, KLU in the transient decks),
        8 idle steps with each OTA's CMFB charge held at the operating
-       point, and 595 transistors instead of about 870 (the select level
-       shifters merged into the unit drivers, one NMOS to vcm). Phases that
-       move once a step were tried and dropped (clock generator note).
+       point, and 601 transistors instead of about 870 (the select level
+       shifters merged into the unit drivers, one NMOS to vcm). The bench
+       clock is a PWL with every edge listed, because a pulse source stopped
+       the path run at ss_cold on quiet rising edges. Phases that move once
+       a step were tried and dropped (clock generator note).
      - Every path, levels and seed run of signoff/ashfir.toml. The path run
        prints first_hold_change_mv, the first symbol's held level against
        the next symbol of the same level on the same bank. The README gives

@@ -4,45 +4,86 @@ Ashfir is a 2B1Q transmit pulse-shaping filter for a two-wire line transceiver, 
 
 ```
                   clk ──► clockgen ──► p1, p2 (OTA CMFB)
- sel_a[15:0], sign_a, rst_a ──► bank a: levelshift ─► unitdrive ─► array ─► OTA ──┐
- sel_b[15:0], sign_b, rst_b ──► bank b: levelshift ─► unitdrive ─► array ─► OTA ──┴─► filter ─► outp, outn
+ sel_a[15:0], sign_a, rst_a ──► bank a: unitdrive, levelshift ─► array ─► OTA ──┐
+ sel_b[15:0], sign_b, rst_b ──► bank b: unitdrive, levelshift ─► array ─► OTA ──┴─► filter ─► outp, outn
  bias (beta multiplier) ──► OTAs, op-amp          refp, refn, vcm ──► arrays, OTAs, filter
 ```
 
-Every device is sg13_hv on a 3.0 to 3.6 V supply, except the input inverters of the level shifters, which are sg13_lv on the 1.2 V logic supply (vddd). A +-3 plateau is 1.2 V differential at the summed bank outputs and 1.5 V at outp, outn.
+Every device is sg13_hv on a 3.0 to 3.6 V supply, except the input inverters of the unit drivers, level shifters and clock generator, which are sg13_lv on the 1.2 V logic supply (vddd). Each select has its own level shifter inside its unit driver, and the sign and reset of each bank have one each. A +-3 plateau is 1.2 V differential at the summed bank outputs and 1.5 V at outp, outn. The whole circuit has 601 transistors.
 
 ## Results
 
-Every figure below comes from the schematics (xschem leaf cells netlisted by make, with junction areas and estimated wire loads). The array is not drawn yet, so nothing is extracted. Figures of path and levels come from the clean-clone run of `.ci/run` (`signoff run signoff/ashfir.toml`) of 21 December 2026. Figures of noise, ota_loop, opamp_loop and startup come from `signoff sim signoff/ashfir.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` on the same files the same day, because that run had not reached those benches when this table was written.
+Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 04:46 on 22 December 2026 and took about 46 minutes on 8 cores. The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Shape error of the summed banks (dB) | at most -60 | -69.67 | -68.26 | -67.62 | -72.38 | path |
-| Power, load included (mW) | at most 6 at tt | 3.33 | 2.28 | 3.06 | 3.64 | path |
-| Clock image at 1280 kHz (dB, stretch) | at most -55 | -68.5 | -71.6 | -72.0 | -64.9 | path |
-| Worst plateau error (%) | at most 0.15 | stopped | stopped | 0.0107 | stopped | levels |
-| Gain error of the +-3 plateau (%) | at most 2 | stopped | stopped | 0.746 | stopped | levels |
-| Worst plateau over 20 seeds (%) | at most 0.15 | 0.089 (10 seeds finished; seeds 3, 7, 9, 12, 13, 15 and 16 stopped; seeds 18 to 20 unfinished at 23:03) | | | | levels |
-| In-band SNR, estimate (dB) | at least 70 | 76.05 | 77.33 | 75.40 | 76.98 | noise |
-| OTA phase margin, worst of 16 (deg) | at least 60 | 86.9 | 89.5 | 93.8 | 83.2 | ota_loop |
-| OTA loop gain drop, +-0.2 to +-0.6 V (%) | at most 5 (budget) | 0.44 | 0.68 | 1.69 | 0.38 | ota_loop |
-| Op-amp phase margin, differential (deg) | at least 60 | 93.1 | 94.9 | 94.5 | 91.8 | opamp_loop |
-| Op-amp phase margin, common mode (deg) | at least 60 | 72.5 | 75.6 | 74.6 | 70.4 | opamp_loop |
-| Bias start-up after a 1 us ramp (us) | at most 10 | 0.19 | 0.24 | 0.37 | 0 | startup |
-| Bias start-up after a 1 ms ramp (us) | at most 10 | 0 | 0 | 0 | 0 | startup |
+| Shape error of the summed banks (dB) | at most -60 | -74.05 | -72.73 | -71.95 | -76.82 | path |
+| Shape error, stretch (dB) | at most -65 | -74.05 | -72.73 | -71.95 | -76.82 | path |
+| Power, load included (mW) | at most 6 at tt | 4.22 | 2.89 | 3.87 | 4.63 | path |
+| Clock image at 1280 kHz (dB, stretch) | at most -55 | -68.4 | -71.5 | -71.9 | -64.8 | path |
+| First symbol held against a later one, bank a (uV) | (no row) | -0.46 | -1.41 | -0.53 | -1.99 | path |
+| Worst plateau error (%) | at most 0.15 | 0.0026 | 0.0062 | 0.0047 | 0.0026 | levels |
+| Gain error of the +-3 plateau (%) | at most 2 | 0.455 | 0.450 | 0.484 | 0.423 | levels |
+| Worst plateau over 20 mismatch seeds (%) | at most 0.15 | 0.0565 (seed 9; 19 seeds, seed 13 stopped) | | | | levels |
+| In-band SNR, estimate (dB) | at least 70 | 76.10 | 77.37 | 75.45 | 77.02 | noise |
+| OTA phase margin, worst of 16 (deg) | at least 60 | 82.7 | 87.7 | 86.5 | 77.3 | ota_loop |
+| OTA loop gain drop, +-0.2 to +-0.6 V (%) | at most 5 (own row) | 0.59 | 0.94 | 3.11 | 0.43 | ota_loop |
+| Op-amp phase margin, differential (deg) | at least 60 | 95.9 | 97.2 | 97.2 | 94.8 | opamp_loop |
+| Op-amp phase margin, common mode (deg) | at least 60 | 79.0 | 80.7 | 80.3 | 77.6 | opamp_loop |
+| Op-amp loop gain drop, 0 to +-0.75 V (%) | at most 5 (own row) | 2.29 | 3.01 | 2.36 | 2.41 | opamp_loop |
+| Bias start-up after a 1 us ramp (us) | at most 10 | 0.20 | 0.24 | 0.37 | 0.00 | startup |
+| Bias start-up after a 1 ms ramp (us) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 | startup |
+| Clock non-overlap gap (ns) | at least 5 (own row) | 9.41 | 9.45 | 14.21 | 5.77 | clockgen |
+| Unit driver and level shifter delay (ns) | at most 50 (own row) | 3.79 | 5.46 | 7.06 | 2.38 | drivers |
+| Switch overlap in a unit driver (ns) | 0 (own row) | 0.00 | 0.00 | 0.00 | 0.00 | drivers |
 
-"stopped" marks a run that ngspice ended with "timestep too small" before its last plateau, so it has no figure. Those rows stay open in signoff/pending with their reasons. The levels runs that finished put each bank's offset in reset and in hold within 0.03 mV of each other (seed 1: 0.274 and 0.280 mV on bank a, 2.230 and 2.224 mV on bank b), as the reset scheme intends. A start-up of 0 us means every bias output was within 1% of its final value when the ramp ended; the bench fails with no figure if an output ends more than 40% from 10 uA.
+The extracted array's own figures, from the same run (`signoff run signoff/array.toml`, SIGNOFF PASS): DRC clean in the kit's deck, LVS matched, 54,804 µm², and on its step bench a worst unit step charge 0.00087% from the mean unit (limit 0.05%) and a mean unit 0.033% from a twentieth of Cf (limit 0.1%), both at ff_cold.
 
-The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, since ngspice has no periodic noise analysis. Rows still open, with their reasons and best figures, are in signoff/pending.
+- "stopped" marks a run that ngspice ended with "timestep too small" before it finished. Levels seed 13 stopped at 151.2 us on a falling clk edge, so row plateau_mismatch has no figure for it and stays open in signoff/pending. The other 19 seeds read 0.0097% to 0.0565%.
+- The levels runs put each bank's offset in reset and in hold within 0.036 mV of each other over the four corners and the 19 seeds that finished (worst seed 5), as the reset scheme intends.
+- A start-up of 0 us means every bias output was within 1% of its final value when the ramp ended. The bench fails with no figure if an output ends more than 40% from 10 uA.
+- The first-hold figure is the held level of the path's first symbol at bank a against the next symbol of the same level on bank a. It stays within 2 uV at every corner, so 8 idle steps with the CMFB charge held at the operating point leave the first symbol as settled as the later ones.
+- make race (levels with every reset edge 50 ns behind the selects, run with `signoff sim` at tt before the clk source became a PWL) put its eight plateaus within 0.0005 percentage points of the levels run's, with the same gain error of 0.455%.
+- The settling bench (no row, `signoff sim` at tt and ss_cold) reads a worst moving-step residual of 219 uV at tt and 261 uV at ss_cold, against 364 and 437 uV before the OTA's gm was doubled.
+
+## Simulation cost
+
+The budgets are 8 CPU-minutes for a path run, 6.5 for a levels run and 45 minutes for CI on 8 cores, against 30 minutes that the specification aims at. One ngspice run uses one thread. The whole circuit has 601 PSP transistors, and device load is about 85% of a run's CPU time. Every long run uses KLU, gear, reltol = 1e-4, trtol = 50 and a 20 ns maximum step, and saves only the nodes that it measures.
+
+| run | time points (accepted, all) | Newton iterations | CPU time of the analysis |
+|---|---|---|---|
+| path, tt, with at most two other runs on the machine (`signoff sim`, clk from a pulse) | 50,338, 64,954 | 260,012 | 745 s |
+| levels, tt, with at most two other runs on the machine (`signoff sim`, clk from a pulse) | 38,420, 49,489 | 198,106 | 560 s |
+| path, tt, in the CI run above (8 runs at once) | 50,339, 64,969 | 260,006 | 915 s |
+| levels, tt, in the CI run above | 38,433, 49,525 | 198,150 | 709 s |
+| path, ss_cold, in the CI run above | 49,621, 65,591 | 249,961 | 883 s |
+| path, ff_cold, in the CI run above | 52,021, 67,463 | 272,798 | 957 s |
+
+A path run at tt costs 12.4 CPU-minutes and a levels run 9.3, both over their budgets, and CI took about 46 minutes. signoff/pending holds the item. The first cut took about 21 CPU-minutes for a path run alone. The saving came from the device count (601 transistors against about 870, since the select level shifters went into the unit drivers and the vcm switch became one NMOS), KLU, and 8 idle steps instead of 32, with each OTA's CMFB charge held at its settled value while the operating point is solved. A step still takes about 180 time points, 85 of them after the rising clk edge and 72 after the falling edge, where only the CMFB phases move. doc/notes/integration.md and doc/notes/clockgen.md record what was tried, including phases that move once a step, which stopped runs in ngspice.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, at the crossings of the specification's ranges (ss at -40 C, ff at 85 C with 3.0 V and with 3.6 V, ss transistors with bcs passives and ff transistors with wcs passives at both ends of the temperature range, and sf and fs at 3.6 V with vddd at 1.08 V for the clock generator and drivers). It writes build/crossings/results.txt. The run of 22 December 2026 on the present circuit (with the array extracted, and the bench clock still a pulse source) judged 112 figures, and doc/notes/crossings.md lists them all. Four missed, and they stand in signoff/pending:
+
+| bench | crossing | figure | limit | result |
+|---|---|---|---|---|
+| startup, both ramps | ss, 85 C, 3.0 V, bcs passives | settle_us | at most 10 us | no figure: the bias settles at 14.4 uA, 44% above its design value, which the measurement refuses |
+| ota_loop | ff, 85 C, 3.0 V, bcs passives | gain_change_pct | at most 5% (budget) | 7.32% |
+| ota_loop | ss, 85 C, 3.0 V, bcs passives | gain_change_pct | at most 5% (budget) | 11.22% |
+
+The smallest clock gap at any crossing is 6.38 ns (ff, -40 C, wcs passives), the worst driver delay 7.64 ns (sf, 85 C), no driver overlaps, the op-amp's loop gain drops by at most 3.08% over the swing, and the noise estimate reads at least 75.05 dB.
 
 ## Running it
 
-The project needs signoff, the sign-off command of this machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45, xschem, Tcl 8.6 with tcltest, GNU make, and the IHP SG13G2 PDK under PDK_ROOT.
+The project needs signoff, the sign-off command of this machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45, xschem, Magic, Tcl 8.6 with tcltest, GNU make, and the IHP SG13G2 PDK under PDK_ROOT.
 
 | command | what it does |
 |---|---|
-| `make path` | the main job: netlists, select tables, and the whole path bench at the typical corner |
+| `make path` | the main job: netlists, select tables, the array layout, and the whole path bench at the typical corner |
 | `make test` | the tests: the tcltest suite, then `signoff run` on each configuration in signoff/ |
+| `make race` | levels with every reset edge 50 ns behind the selects, at tt |
+| `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make layout-png` | doc/array_layout.png from the array's GDS (KLayout's Python module) |
 
 `.ci/run` installs what is missing and runs `make test` from a clean build.
 
@@ -60,31 +101,25 @@ The project needs signoff, the sign-off command of this machine (`signoff help`)
 
 Bank a takes symbols 0, 2, 4 and so on, bank b the odd ones, and symbol k starts at step 16k. Within a bank's 32-step cycle, group j moves out at step j and back at step 16 + j, the reset is asserted in steps 24 to 30, and the sign changes at step 25. tcl/table.tcl makes the select table and the benches' sources from a symbol list.
 
+## Layout
+
+One bank's array is drawn by layout/array.tcl in Magic and placed in both banks. It is 222.6 µm by 246.2 µm, with the 88 units in a common centroid inside a ring of dummies and the switches below. signoff/array.toml judges its DRC, LVS, extraction and its own step bench, and signoff/ashfir.toml simulates every bench on its extracted capacitance. doc/notes/layout.md describes the floorplan.
+
+![array layout](doc/array_layout.png)
+
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: bias, clockgen, levelshift, unitdrive, array, ota, opamp |
 | spice/ | bank, filter and ashfir |
-| benches/ | ngspice decks of the signoff benches |
+| layout/ | the array's Magic script and its make rules |
+| benches/ | ngspice decks of the signoff benches, and the crossings configuration |
 | tcl/ | select table generator, raw-file reader and measurements |
-| tests/ | tcltest cases; tests/cases holds test inputs written here |
-| signoff/ | the configuration, the locked limits and the list of open items |
-| doc/ | design review table and design notes |
-
-## Simulation cost
-
-The budgets are 8 CPU-minutes for a path run, 5 for a levels run and 30 minutes for CI on 8 cores. We are far over them, and doc/notes/integration.md tells how we got here. One ngspice run uses one thread, and each of the 900 or so PSP transistors costs about 11 us per Newton iteration.
-
-| run | settings | time points | CPU time of the analysis |
-|---|---|---|---|
-| first path run, tt (`signoff sim`, earlier clock generator) | trtol = 1000 | 21,181 | 838 s |
-| path, tt (clean-clone CI run) | trtol = 50 | 54,096 | 3,794 s |
-| first levels run that finished, ss_hot (clean-clone CI run) | trtol = 300 | 21,639 | 1,262 s |
-| levels, tt, mismatch seed 1 (clean-clone CI run) | trtol = 300 | 23,117 | 1,430 s |
-
-Both benches save only the nodes that they measure, with a 20 ns maximum step and reltol = 1e-4. The clean-clone CI run started at 21:36 and had not finished at 22:45, when its four path runs had each taken about 63 CPU-minutes and 12 of its 20 levels seeds had ended (17 by 23:03). Its wall time is therefore not recorded here. The four path runs at trtol = 50 alone keep 4 of the 8 cores busy for about an hour.
+| tests/ | tcltest cases; tests/cases holds test inputs written here, tests/faults the planted faults |
+| signoff/ | the configurations, the locked limits and the list of open items |
+| doc/ | design review table, design notes and the layout plot |
 
 ## Design review
 
-doc/design_review.rst lists the faults found in the plan, their fixes and the test or run that covers each. doc/notes holds a note for each design failure met on the way.
+doc/design_review.rst lists the faults found in the plan and in the first cut, their fixes and the test or run that covers each. doc/notes holds a note for each design failure met on the way.

@@ -53,3 +53,10 @@ Failures met while putting the blocks together and building the benches, each wi
 - The idle steps before the first symbol were there only for each OTA's switched-capacitor CMFB to charge from a rail. The stimulus now holds both CMFB phases high while the operating point is solved (.ic on p1, p2 and their complements), so C1 to C4 and cmfb start at their settled charge and are released at the first time point. The path run prints first_hold_change_mv, the held level of the first symbol against the next symbol of the same level on bank a, and it read -0.03 uV in the path run at tt on the schematic with 8 idle steps.
 - The wire loads on the select, sign, reset and clk inputs are back in (30 fF each), with 20 fF on every unit driver gate line.
 
+## Path run stopped at ss_cold on a quiet rising edge
+
+- Failure: in the clean-clone CI run of 22 December (about 04:00), the path run at ss_cold stopped with "timestep too small" at 152.344 us, exactly on the rising clk edge of step 195, naming the node sel_a0. Every other run of that CI ran through. Nothing but the clock moves at step 195 (bank a in reset, bank b holding), and the run had taken 7.7 Newton iterations a time point against 4.0 at tt.
+- Attempts, each a path run at ss_cold with one setting changed: vntol = 1e-5 stopped at 67.188 us (step 86), trtol = 20 at 15.625 us (step 20) and the trapezoidal method at 89.844 us (step 115). Each stop fell exactly on a rising clk edge of a step where no select, sign or reset moves, and every stop reported a time step of 2.5e-20.
+- The clk source was a pulse, whose edges ngspice works out from its period, while every select edge comes from a PWL with its own times. The stimulus now drives clk from a PWL with every edge listed. The same path run at ss_cold then ran through (signoff sim, -72.74 dB, 49,621 time points, 3.8 Newton iterations a point, 830 CPU-seconds with the CI run beside it), and in the clean-clone CI run after the change every path and levels run ran through at every corner.
+- Failure: in that run, levels seed 13 stopped at 151.172 us, on a falling clk edge, with "timestep too small" naming sel_a0. It had taken 10.5 Newton iterations a time point where the other seeds took 5.2, so the run had been struggling long before it stopped. The same seed ran through with the pulse clock (0.0103%). The stop is not understood, and the row stays open in signoff/pending with the other 19 seeds' figures.
+

@@ -24,5 +24,5 @@ A cross-coupled stage always pulls its falling output down first, and its rising
 
 ## Design notes
 
-- The first cut had a level shifter per select followed by a driver of four inverters (14 transistors a node). The 32 drivers and 36 level shifters held about 470 of the 850 transistors of the whole path, and device load is 80% of a whole-path run's CPU time. Merging the level shifter into the driver and taking the vcm switch down to one NMOS gives 8 transistors a driver and 3 a node, and the whole circuit has 595 transistors.
+- The first cut had a level shifter per select followed by a driver of four inverters (14 transistors a node). The 32 drivers and 36 level shifters held about 470 of the 850 transistors of the whole path, and device load is 80% of a whole-path run's CPU time. Merging the level shifter into the driver and taking the vcm switch down to one NMOS gives 8 transistors a driver and 3 a node. The whole circuit then had 595 transistors, and it has 601 with the present op-amp.
 - With the same 49-step run at tt (KLU, trtol = 50), the circuit with the merged drivers took 114.8 CPU-seconds for 8,827 time points, against 198.6 s and 8,848 points for the first cut without KLU.
