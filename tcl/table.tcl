@@ -269,7 +269,7 @@ proc table::nodesets {rows} {
         lappend lines ".nodeset v(xdut.$node)=1.65"
     }
 
-    # clk starts low, so phase 2 comes on first once the phases are released
+    # clk is low at the operating point and rises at the first time point, so phase 1 comes on first
     lappend lines [Nodeset xdut.xclock.clkb 1 vddd] [Nodeset xdut.xclock.ck 0] [Nodeset xdut.xclock.ckb 1] \
         [Nodeset xdut.xclock.d1 1] [Nodeset xdut.xclock.d2 1]
     lappend lines ".ic v(xdut.p1)={vdd} v(xdut.p2)={vdd} v(xdut.p1b)=0 v(xdut.p2b)=0"
