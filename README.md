@@ -103,7 +103,7 @@ Bank a takes symbols 0, 2, 4 and so on, bank b the odd ones, and symbol k starts
 
 ## Layout
 
-One bank's array is drawn by layout/array.tcl in Magic and placed in both banks. It is 222.6 µm by 246.2 µm, with the 88 units in a common centroid inside a ring of dummies and the switches below. signoff/array.toml judges its DRC, LVS, extraction and its own step bench, and signoff/ashfir.toml simulates every bench on its extracted capacitance. doc/notes/layout.md describes the floorplan.
+One bank's array is drawn by layout/array.tcl in Magic and placed in both banks. It is 222.6 µm by 246.2 µm, with the 88 units in a common centroid inside a ring of dummies and the switches below. signoff/array.toml judges its DRC, LVS, extraction and its own step bench, and signoff/ashfir.toml simulates every bench that holds the array on its extracted capacitance. doc/notes/layout.md describes the floorplan.
 
 ![array layout](doc/array_layout.png)
 
@@ -119,6 +119,15 @@ One bank's array is drawn by layout/array.tcl in Magic and placed in both banks.
 | tests/ | tcltest cases; tests/cases holds test inputs written here, tests/faults the planted faults |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | doc/ | design review table, design notes and the layout plot |
+
+## Planted faults
+
+Each is a patch in tests/faults that signoff applies to a copy of the project. Both were caught in the clean-clone run above.
+
+| fault | slip | caught by |
+|---|---|---|
+| layout_cf_off_sum | one Cf unit's top plate left off the summing node in the layout script | lvs of signoff/array.toml |
+| clockgen_short_delay | phase 2's delay inverter drawn 1.2 um long instead of 12 um | row clock_gap (0.38 ns at ff_cold in a development run, against 5 ns) |
 
 ## Design review
 
