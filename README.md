@@ -13,7 +13,7 @@ Every device is sg13_hv on a 3.0 to 3.6 V supply, except the input inverters of 
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 04:46 on 22 December 2026 and took about 46 minutes on 8 cores. The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis.
+Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 05:40 on 22 December 2026 and took 2,503 s (about 42 minutes) on 8 cores, with signoff ending SIGNOFF PASS for the array and SIGNOFF OPEN for ashfir. The run before it, from 04:46, printed the same figures. The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -54,12 +54,12 @@ The budgets are 8 CPU-minutes for a path run, 6.5 for a levels run and 45 minute
 |---|---|---|---|
 | path, tt, with at most two other runs on the machine (`signoff sim`, clk from a pulse) | 50,338, 64,954 | 260,012 | 745 s |
 | levels, tt, with at most two other runs on the machine (`signoff sim`, clk from a pulse) | 38,420, 49,489 | 198,106 | 560 s |
-| path, tt, in the CI run above (8 runs at once) | 50,339, 64,969 | 260,006 | 915 s |
-| levels, tt, in the CI run above | 38,433, 49,525 | 198,150 | 709 s |
-| path, ss_cold, in the CI run above | 49,621, 65,591 | 249,961 | 883 s |
-| path, ff_cold, in the CI run above | 52,021, 67,463 | 272,798 | 957 s |
+| path, tt, in the CI run above (8 runs at once) | 50,339, 64,969 | 260,006 | 803 s |
+| levels, tt, in the CI run above | 38,433, 49,525 | 198,150 | 622 s |
+| path, ss_cold, in the CI run above | 49,621, 65,591 | 249,961 | 791 s |
+| path, ff_cold, in the CI run above | 52,021, 67,463 | 272,798 | 845 s |
 
-A path run at tt costs 12.4 CPU-minutes and a levels run 9.3, both over their budgets, and CI took about 46 minutes. signoff/pending holds the item. The first cut took about 21 CPU-minutes for a path run alone. The saving came from the device count (601 transistors against about 870, since the select level shifters went into the unit drivers and the vcm switch became one NMOS), KLU, and 8 idle steps instead of 32, with each OTA's CMFB charge held at its settled value while the operating point is solved. A step still takes about 180 time points, 85 of them after the rising clk edge and 72 after the falling edge, where only the CMFB phases move. doc/notes/integration.md and doc/notes/clockgen.md record what was tried, including phases that move once a step, which stopped runs in ngspice.
+A path run at tt costs 12.4 CPU-minutes and a levels run 9.3, both over their budgets, and signoff/pending holds the item. CI took 42 minutes, within the 45 planned but over the specification's aim of 30. The first cut took about 21 CPU-minutes for a path run alone. The saving came from the device count (601 transistors against about 870, since the select level shifters went into the unit drivers and the vcm switch became one NMOS), KLU, and 8 idle steps instead of 32, with each OTA's CMFB charge held at its settled value while the operating point is solved. A step still takes about 180 time points, 85 of them after the rising clk edge and 72 after the falling edge, where only the CMFB phases move. doc/notes/integration.md and doc/notes/clockgen.md record what was tried, including phases that move once a step, which stopped runs in ngspice.
 
 ## Crossings
 
