@@ -40,5 +40,5 @@ race: all
 clean:
 	rm -rf $(BUILD)
 
--include layout/layout.mk
--include benches/crossings.mk
+include layout/layout.mk
+include benches/crossings.mk
