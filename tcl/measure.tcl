@@ -465,6 +465,12 @@ proc measure::main {arguments} {
     }
     switch -- $bench {
         path {
+            set options [dict merge [list -idle $idle] [lrange $arguments 2 end]]
+            if {[llength [lrange $arguments 2 end]] % 2 || [dict keys $options] ne {-idle}
+                || ![string is integer -strict [dict get $options -idle]]} {
+                error "usage: measure.tcl path RAWFILE ?-idle STEPS?"
+            }
+            set idle [dict get $options -idle]
             set shape [shape_error $plot $symbols $idle]
             set figures [dict create shape_error_db [dict get $shape shape_error_db] \
                 bank_gain_v [dict get $shape bank_gain_v] bank_offset_mv [dict get $shape bank_offset_mv]]

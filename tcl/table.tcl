@@ -123,17 +123,18 @@ proc table::build {symbols {idle ""}} {
     }
 
     foreach bank {a b} first {0 1} {
-        # the first symbol's sign stands from the start, while the bank sits in reset
         set mine {}
         for {set index $first} {$index < [llength $symbols]} {incr index 2} {
             lappend mine $index
         }
-        if {[llength $mine] == 0} {
-            continue
-        }
-        set sign [expr {[lindex $symbols [lindex $mine 0]] > 0}]
-        for {set step 0} {$step < $total} {incr step} {
-            lset rows $step [dict replace [lindex $rows $step] sign_$bank $sign]
+
+        # Each sign, the first included, is set at step 25 of the bank's previous cycle, as the
+        # sequencer sets it. Before the first symbol's sign the bank shows the reset value, 1.
+        foreach index $mine {
+            set sign [expr {[lindex $symbols $index] > 0}]
+            for {set step [expr {$idle + $steps_per_symbol * ($index - 2) + $sign_step}]} {$step < $total} {incr step} {
+                lset rows $step [dict replace [lindex $rows $step] sign_$bank $sign]
+            }
         }
 
         foreach index $mine {
@@ -158,14 +159,6 @@ proc table::build {symbols {idle ""}} {
                 lset rows $step [dict replace [lindex $rows $step] sel_$bank [expr {$moved & $groups}]]
             }
 
-            # next symbol's sign, set inside this symbol's trailing reset
-            set next [expr {$index + 2}]
-            if {$next < [llength $symbols]} {
-                set sign [expr {[lindex $symbols $next] > 0}]
-                for {set step [expr {$start + $sign_step}]} {$step < $total} {incr step} {
-                    lset rows $step [dict replace [lindex $rows $step] sign_$bank $sign]
-                }
-            }
         }
     }
     return $rows

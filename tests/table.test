@@ -87,7 +87,23 @@ test table-sign-inside-reset {each sign edge falls in reset with every select lo
     }
     set wrong [lsearch -all -inline -not -regexp $edges {^[ab] [0-9]+ 1 0$}]
     list [llength $edges] $wrong
-} -result {8 {}}
+} -result {9 {}}
+
+test table-first-sign-step {each bank's first sign is set at step 25 of the cycle before its symbol} -body {
+    set rows [table::build {-1 -3 +1} 16]
+    set steps {}
+    foreach bank {a b} {
+        set step 0
+        foreach row $rows {
+            if {[dict get $row sign_$bank] == 0} {
+                lappend steps $step
+                break
+            }
+            incr step
+        }
+    }
+    set steps
+} -result {9 25}
 
 test table-sign-follows-symbol {the sign during a symbol is the symbol's} -body {
     set symbols [table::pattern path]
@@ -134,7 +150,7 @@ test table-nodesets-first-row {operating-point guesses follow the first row} -bo
     list [regexp {\.nodeset v\(xdut\.xbank_a\.bon0\)=0\n} $text] \
         [regexp {\.nodeset v\(xdut\.xbank_a\.con0\)=\{vdd\}\n} $text] \
         [regexp {\.nodeset v\(xdut\.xbank_a\.sgn\)=\{vdd\}\n} $text] \
-        [regexp {\.nodeset v\(xdut\.xbank_b\.sgn\)=0\n} $text] \
+        [regexp {\.nodeset v\(xdut\.xbank_b\.sgn\)=\{vdd\}\n} $text] \
         [regexp {\.nodeset v\(xdut\.xbank_a\.reset\)=\{vdd\}\n} $text] \
         [regexp {\.nodeset v\(xdut\.xbank_a\.xdrive0\.inb\)=\{vddd\}\n} $text] \
         [regexp {\.nodeset v\(xdut\.xclock\.ck\)=0\n} $text]

@@ -1,0 +1,3 @@
+# A 30% reserve on each layer, with the cell-grid tracks, keeps global routing short and clean.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -1,0 +1,294 @@
+// Real-number model of Ashfir: two switched-capacitor banks summed by the smoothing filter.
+`timescale 1ns / 1ps
+
+module ashfir #(
+    // BANK, DIFFERENTIAL AT ITS OUTPUT
+    parameter real UNIT_GAIN    = 50.0e-3,  // volts per moved unit
+    parameter real SQUARE       = 0.0,      // volts per unit squared
+    parameter real CUBE         = 0.0,      // volts per unit cubed
+    parameter real OFFSET_RESET = 0.0,
+    parameter real OFFSET_HOLD  = 0.0,
+    parameter real DELAY        = 5.0,      // ns from a select edge to the start of the move
+    parameter real TAU          = 10.0,     // ns
+    parameter real SLEW         = 0.0,      // V/ns, 0 for none
+
+    // FILTER, FROM THE SUM OF THE BANKS TO OUTP - OUTN
+    parameter real GAIN          = 1.25,
+    parameter real F0            = 290.0e3, // Hz
+    parameter real Q             = 0.573,
+    parameter real POLE          = 1.53e6,  // Hz, the resistor chains' excess phase
+    parameter real OFFSET_FILTER = 0.0,
+    parameter real VCM           = 1.65,
+    parameter real STEP          = 1.0      // ns
+) (
+    input  logic        clk,
+    input  logic [15:0] sel_a,
+    input  logic        sign_a,
+    input  logic        rst_a,
+    input  logic [15:0] sel_b,
+    input  logic        sign_b,
+    input  logic        rst_b,
+    output real         outp,
+    output real         outn
+);
+
+    // PARAMETERS, EACH OVERRIDDEN BY +ashfir_NAME=VALUE
+    real unit_gain, square, cube, offset_reset, offset_hold, delay, tau, slew;
+    real gain, f0, q, pole, offset_filter, vcm, step;
+
+    function automatic real argument(input string name, input real value);
+        real given;
+        if ($value$plusargs({"ashfir_", name, "=%f"}, given)) begin
+            return given;
+        end
+        return value;
+    endfunction
+
+    initial begin
+        unit_gain = argument("unit_gain", UNIT_GAIN);
+        square = argument("square", SQUARE);
+        cube = argument("cube", CUBE);
+        offset_reset = argument("offset_reset", OFFSET_RESET);
+        offset_hold = argument("offset_hold", OFFSET_HOLD);
+        delay = argument("delay", DELAY);
+        tau = argument("tau", TAU);
+        slew = argument("slew", SLEW);
+        gain = argument("gain", GAIN);
+        f0 = argument("f0", F0);
+        q = argument("q", Q);
+        pole = argument("pole", POLE);
+        offset_filter = argument("offset_filter", OFFSET_FILTER);
+        vcm = argument("vcm", VCM);
+        step = argument("step", STEP);
+        if (tau <= 0.0 || f0 <= 0.0 || q <= 0.0 || pole <= 0.0 || step <= 0.0 || delay < 0.0 || slew < 0.0) begin
+            $fatal(1, "ashfir: tau, f0, q, pole and step must be positive, delay and slew not negative");
+        end
+    end
+
+    // CHARGE SUM
+    // Bits j and j + 8 are group j's a-unit and its two b-units.
+    function automatic integer units(input logic [15:0] select, input logic sign);
+        integer count;
+        count = 0;
+        for (int bit_index = 0; bit_index < 16; bit_index++) begin
+            if (select[bit_index]) begin
+                count += bit_index < 8 ? 1 : 2;
+            end
+        end
+        return sign ? count : -count;
+    endfunction
+
+    function automatic real level(input integer moved);
+        real m;
+        m = moved;
+        return offset_hold + unit_gain * m + square * m * m + cube * m * m * m;
+    endfunction
+
+    // First-order settling with a slew limit, solved exactly over span ns.
+    function automatic real settle(input real value, input real target, input real span);
+        real error, limit, slewing, direction;
+        error = target - value;
+        direction = error < 0.0 ? -1.0 : 1.0;
+        limit = slew * tau;
+        if (slew > 0.0 && error * direction > limit) begin
+            slewing = (error * direction - limit) / slew;
+            if (slewing >= span) begin
+                return value + direction * slew * span;
+            end
+            span -= slewing;
+            error = direction * limit;
+        end
+        return target - error * $exp(-span / tau);
+    endfunction
+
+    // BANKS
+    // A select, sign or reset edge sets a new target, which takes effect DELAY later. The
+    // charge taken at the reset release is the zero of the held level.
+    real bank_a, bank_b;                     // differential bank outputs
+    real target_a, target_b;
+    real pending_a, pending_b;               // target waiting for its time
+    realtime due_a, due_b;                   // -1 when nothing waits
+    integer released_a, released_b;          // signed units at the reset release
+    logic held_a, held_b;
+    bit warned;
+
+    task automatic bank_target(input logic [15:0] select, input logic sign, input logic reset,
+                               inout logic held, inout integer released, output real target);
+        integer moved;
+        moved = units(select, sign);
+        if (reset) begin
+            held = 1'b0;
+            target = offset_reset;
+        end else begin
+            if (!held) begin
+                held = 1'b1;
+                released = moved;
+            end
+            target = level(moved - released);
+        end
+    endtask
+
+    function automatic bit known(input logic [15:0] select, input logic sign, input logic reset);
+        return !$isunknown({select, sign, reset});
+    endfunction
+
+    initial begin
+        held_a = 1'b0;
+        held_b = 1'b0;
+        released_a = 0;
+        released_b = 0;
+        due_a = -1.0;
+        due_b = -1.0;
+        warned = 1'b0;
+    end
+
+    always @(sel_a or sign_a or rst_a) begin
+        if (known(sel_a, sign_a, rst_a)) begin
+            if (due_a >= 0.0 && due_a < $realtime) begin
+                target_a = pending_a;
+            end
+            bank_target(sel_a, sign_a, rst_a, held_a, released_a, pending_a);
+            due_a = $realtime + delay;
+        end else if (!warned) begin
+            warned = 1'b1;
+            $display("ashfir: bank a inputs unknown at %0t ns, its level is held", $realtime);
+        end
+    end
+
+    always @(sel_b or sign_b or rst_b) begin
+        if (known(sel_b, sign_b, rst_b)) begin
+            if (due_b >= 0.0 && due_b < $realtime) begin
+                target_b = pending_b;
+            end
+            bank_target(sel_b, sign_b, rst_b, held_b, released_b, pending_b);
+            due_b = $realtime + delay;
+        end else if (!warned) begin
+            warned = 1'b1;
+            $display("ashfir: bank b inputs unknown at %0t ns, its level is held", $realtime);
+        end
+    end
+
+    // FILTER
+    // States: the excess-phase pole, the second-order section's output and its slope. The
+    // input is taken as linear over each step (first-order hold), discretised exactly from
+    // the matrix exponential of the augmented system.
+    localparam int ORDER = 3;
+    localparam int SIZE = ORDER + 2;
+    real transition [ORDER][ORDER];
+    real hold_start [ORDER];
+    real hold_ramp [ORDER];
+    real state [ORDER];
+    real input_previous;
+
+    task automatic discretise();
+        real augmented [SIZE][SIZE];
+        real power [SIZE][SIZE];
+        real sum [SIZE][SIZE];
+        real product [SIZE][SIZE];
+        real omega, norm, scale, h;
+        int squarings;
+        omega = 2.0 * 3.14159265358979323846 * f0 * 1.0e-9;   // per ns
+        h = step;
+        foreach (augmented[row, column]) augmented[row][column] = 0.0;
+        augmented[0][0] = -2.0 * 3.14159265358979323846 * pole * 1.0e-9 * h;
+        augmented[0][ORDER] = 2.0 * 3.14159265358979323846 * pole * 1.0e-9 * h;
+        augmented[1][2] = h;
+        augmented[2][0] = omega * omega * h;
+        augmented[2][1] = -omega * omega * h;
+        augmented[2][2] = -omega / q * h;
+        augmented[ORDER][ORDER + 1] = 1.0;
+
+        // scaling and squaring with a Taylor series
+        norm = 0.0;
+        foreach (augmented[row, column]) norm = norm + (augmented[row][column] < 0.0 ? -augmented[row][column] : augmented[row][column]);
+        squarings = 0;
+        scale = 1.0;
+        while (norm * scale > 0.5) begin
+            scale = scale / 2.0;
+            squarings++;
+        end
+        foreach (augmented[row, column]) begin
+            augmented[row][column] = augmented[row][column] * scale;
+            power[row][column] = row == column ? 1.0 : 0.0;
+            sum[row][column] = power[row][column];
+        end
+        for (int term = 1; term <= 20; term++) begin
+            foreach (product[row, column]) begin
+                product[row][column] = 0.0;
+                for (int k = 0; k < SIZE; k++) product[row][column] += power[row][k] * augmented[k][column];
+                product[row][column] = product[row][column] / term;
+            end
+            foreach (power[row, column]) begin
+                power[row][column] = product[row][column];
+                sum[row][column] += power[row][column];
+            end
+        end
+        repeat (squarings) begin
+            foreach (product[row, column]) begin
+                product[row][column] = 0.0;
+                for (int k = 0; k < SIZE; k++) product[row][column] += sum[row][k] * sum[k][column];
+            end
+            foreach (sum[row, column]) sum[row][column] = product[row][column];
+        end
+
+        for (int row = 0; row < ORDER; row++) begin
+            for (int column = 0; column < ORDER; column++) transition[row][column] = sum[row][column];
+            hold_start[row] = sum[row][ORDER];
+            hold_ramp[row] = sum[row][ORDER + 1];
+        end
+    endtask
+
+    // Banks over one step, each through its pending target if that falls due inside it.
+    task automatic advance_bank(inout real value, inout real target, input real pending, inout realtime due,
+                                input realtime start, input realtime stop);
+        if (due >= 0.0 && due <= stop) begin
+            if (due > start) begin
+                value = settle(value, target, due - start);
+                start = due;
+            end
+            target = pending;
+            due = -1.0;
+        end
+        value = settle(value, target, stop - start);
+    endtask
+
+    // TIME STEPS
+    realtime now;
+    real sum_next, next [ORDER];
+
+    initial begin
+        #0;
+        discretise();
+        target_a = offset_reset;
+        target_b = offset_reset;
+        if (known(sel_a, sign_a, rst_a)) bank_target(sel_a, sign_a, rst_a, held_a, released_a, target_a);
+        if (known(sel_b, sign_b, rst_b)) bank_target(sel_b, sign_b, rst_b, held_b, released_b, target_b);
+        due_a = -1.0;
+        due_b = -1.0;
+        bank_a = target_a;
+        bank_b = target_b;
+        input_previous = bank_a + bank_b;
+        state[0] = input_previous;
+        state[1] = input_previous;
+        state[2] = 0.0;
+        outp = vcm + 0.5 * (gain * state[1] + offset_filter);
+        outn = vcm - 0.5 * (gain * state[1] + offset_filter);
+        now = $realtime;
+        forever begin
+            #(step);
+            advance_bank(bank_a, target_a, pending_a, due_a, now, $realtime);
+            advance_bank(bank_b, target_b, pending_b, due_b, now, $realtime);
+            now = $realtime;
+            sum_next = bank_a + bank_b;
+            for (int row = 0; row < ORDER; row++) begin
+                next[row] = hold_start[row] * input_previous + hold_ramp[row] * (sum_next - input_previous);
+                for (int column = 0; column < ORDER; column++) next[row] += transition[row][column] * state[column];
+            end
+            for (int row = 0; row < ORDER; row++) state[row] = next[row];
+            input_previous = sum_next;
+            outp = vcm + 0.5 * (gain * state[1] + offset_filter);
+            outn = vcm - 0.5 * (gain * state[1] + offset_filter);
+        end
+    end
+
+endmodule

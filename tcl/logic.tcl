@@ -1,0 +1,144 @@
+package provide ashfir::logic 1.0
+
+source [file join [file dirname [info script]] table.tcl]
+
+namespace eval logic {
+    variable idle 16                    ;# code 0 is strobed at the first rising edge after reset
+    variable patterns {path levels}
+    variable time_limit 300             ;# seconds for one compile or one run
+    variable codes [dict create 3 10 1 11 -1 01 -3 00]
+}
+
+# Two-bit 2B1Q codes of a symbol list, one a line.
+proc logic::codes {symbols} {
+    variable codes
+    set lines {}
+    foreach symbol [table::check_symbols $symbols] {
+        lappend lines [dict get $codes $symbol]
+    }
+    return [join $lines \n]\n
+}
+
+proc logic::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Writes each pattern's table and codes; returns each pattern's row count.
+proc logic::write_tables {directory} {
+    variable idle
+    variable patterns
+    set counts {}
+    foreach name $patterns {
+        set symbols [table::pattern $name]
+        set rows [table::build $symbols $idle]
+        write [file join $directory ${name}_table.txt] [table::format_rows $symbols $idle $rows]
+        write [file join $directory ${name}_codes.txt] [codes $symbols]
+        dict set counts $name [llength $rows]
+    }
+    return $counts
+}
+
+# Runs a command with a time limit; a non-zero exit or a time-out is an error. The output,
+# stderr included, goes to the log file and is returned.
+proc logic::run {log args} {
+    variable time_limit
+    set status [catch {exec timeout $time_limit {*}$args 2>@1} output options]
+    write $log $output\n
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            set exit [lindex [dict get $options -errorcode] 2]
+            set reason [expr {$exit == 124 ? "timed out after $time_limit s" : "exited with $exit"}]
+        } else {
+            set reason [dict get $options -errorinfo]
+        }
+        error "[file tail [lindex $args 0]] $reason, see $log"
+    }
+    return $output
+}
+
+# Reads the counts that a bench prints as "name = N". Every name must be printed exactly
+# once as a whole number, and steps must equal the rows that the bench had to check.
+proc logic::counts {output names steps} {
+    set found {}
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        foreach name [list steps {*}$names] {
+            if {![regexp "^$name\\M" $line]} {
+                continue
+            }
+            if {![regexp "^$name = (\[0-9\]+)\$" $line -> value]} {
+                error "garbled count: '$line'"
+            }
+            if {[dict exists $found $name]} {
+                error "$name is printed twice"
+            }
+            dict set found $name [scan $value %d]
+        }
+    }
+    foreach name [list steps {*}$names] {
+        if {![dict exists $found $name]} {
+            error "the bench printed no count named $name"
+        }
+    }
+    if {[dict get $found steps] != $steps} {
+        error "the bench checked [dict get $found steps] steps of $steps"
+    }
+    return [dict remove $found steps]
+}
+
+proc logic::main {arguments} {
+    variable patterns
+    if {[llength $arguments] > 0} {
+        error "usage: tclsh tcl/logic.tcl"
+    }
+    set model model/ashfir.sv
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set directory $::env(SIGNOFF_DIR)
+    } else {
+        set directory build/logic
+    }
+    file mkdir $directory
+    foreach source [list rtl/sequencer.sv $model benches/sequencer_tb.sv benches/sequencer_reset_tb.sv] {
+        if {![file exists $source]} {
+            error "$source is missing"
+        }
+    }
+    set steps [write_tables $directory]
+
+    # COMPILE
+    set bench [file join $directory sequencer_tb.vvp]
+    set reset_bench [file join $directory sequencer_reset_tb.vvp]
+    run [file join $directory compile.log] iverilog -g2012 -o $bench rtl/sequencer.sv $model benches/sequencer_tb.sv
+    run [file join $directory compile_reset.log] iverilog -g2012 -o $reset_bench rtl/sequencer.sv benches/sequencer_reset_tb.sv
+
+    # SELF-CHECKING BENCH
+    set failures 0
+    foreach name $patterns {
+        set output [run [file join $directory sequencer_tb_$name.log] vvp -n $bench \
+            +table=[file join $directory ${name}_table.txt] +codes=[file join $directory ${name}_codes.txt]]
+        if {[catch {counts $output failures [dict get $steps $name]} found]} {
+            error "sequencer_tb on $name: $found"
+        }
+        incr failures [dict get $found failures]
+    }
+
+    # RESET BENCH
+    set output [run [file join $directory sequencer_reset_tb.log] vvp -n $reset_bench \
+        +codes=[file join $directory path_codes.txt] +steps=[dict get $steps path]]
+    if {[catch {counts $output unknowns [dict get $steps path]} found]} {
+        error "sequencer_reset_tb: $found"
+    }
+
+    puts "failures = $failures"
+    puts "unknowns = [dict get $found unknowns]"
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "logic.tcl"} {
+    if {[catch {logic::main $::argv} message]} {
+        puts stderr "logic.tcl: $message"
+        exit 1
+    }
+}
