@@ -2,24 +2,26 @@
 `timescale 1ns / 1ps
 
 module ashfir #(
+    // Defaults are the typical corner's, as in model/typical.args; a run overrides them
+    // with +ashfir_NAME=VALUE.
+
     // BANK, DIFFERENTIAL AT ITS OUTPUT
-    parameter real UNIT_GAIN    = 50.0e-3,  // volts per moved unit
-    parameter real SQUARE       = 0.0,      // volts per unit squared
-    parameter real CUBE         = 0.0,      // volts per unit cubed
+    parameter real UNIT_GAIN    = 49.805e-3,  // volts per moved unit
+    parameter real SQUARE       = 6.43e-8,    // volts per unit squared
+    parameter real CUBE         = 1.49e-9,    // volts per unit cubed
     parameter real OFFSET_RESET = 0.0,
-    parameter real OFFSET_HOLD  = 0.0,
-    parameter real DELAY        = 5.0,      // ns from a select edge to the start of the move
-    parameter real TAU          = 10.0,     // ns
-    parameter real SLEW         = 0.0,      // V/ns, 0 for none
+    parameter real OFFSET_HOLD  = -18.9e-6,
+    parameter real DELAY        = 7.20,       // ns from a select edge to the start of the move
+    parameter real TAU          = 11.32,      // ns
 
     // FILTER, FROM THE SUM OF THE BANKS TO OUTP - OUTN
-    parameter real GAIN          = 1.25,
-    parameter real F0            = 290.0e3, // Hz
-    parameter real Q             = 0.573,
-    parameter real POLE          = 1.53e6,  // Hz, the resistor chains' excess phase
-    parameter real OFFSET_FILTER = 0.0,
-    parameter real VCM           = 1.65,
-    parameter real STEP          = 1.0      // ns
+    parameter real GAIN          = 1.24957,
+    parameter real F0            = 292.44e3,  // Hz
+    parameter real Q             = 0.5705,
+    parameter real POLE          = 1.523e6,   // Hz, the resistor chains' excess phase
+    parameter real OFFSET_FILTER = 0.8e-6,
+    parameter real VCM           = 1.650,
+    parameter real STEP          = 1.0        // ns
 ) (
     input  logic        clk,
     input  logic [15:0] sel_a,
@@ -33,7 +35,7 @@ module ashfir #(
 );
 
     // PARAMETERS, EACH OVERRIDDEN BY +ashfir_NAME=VALUE
-    real unit_gain, square, cube, offset_reset, offset_hold, delay, tau, slew;
+    real unit_gain, square, cube, offset_reset, offset_hold, delay, tau, decay;
     real gain, f0, q, pole, offset_filter, vcm, step;
 
     function automatic real argument(input string name, input real value);
@@ -52,7 +54,6 @@ module ashfir #(
         offset_hold = argument("offset_hold", OFFSET_HOLD);
         delay = argument("delay", DELAY);
         tau = argument("tau", TAU);
-        slew = argument("slew", SLEW);
         gain = argument("gain", GAIN);
         f0 = argument("f0", F0);
         q = argument("q", Q);
@@ -60,9 +61,10 @@ module ashfir #(
         offset_filter = argument("offset_filter", OFFSET_FILTER);
         vcm = argument("vcm", VCM);
         step = argument("step", STEP);
-        if (tau <= 0.0 || f0 <= 0.0 || q <= 0.0 || pole <= 0.0 || step <= 0.0 || delay < 0.0 || slew < 0.0) begin
-            $fatal(1, "ashfir: tau, f0, q, pole and step must be positive, delay and slew not negative");
+        if (tau <= 0.0 || f0 <= 0.0 || q <= 0.0 || pole <= 0.0 || step <= 0.0 || delay < 0.0) begin
+            $fatal(1, "ashfir: tau, f0, q, pole and step must be positive, delay not negative");
         end
+        decay = $exp(-step / tau);
     end
 
     // CHARGE SUM
@@ -84,21 +86,12 @@ module ashfir #(
         return offset_hold + unit_gain * m + square * m * m + cube * m * m * m;
     endfunction
 
-    // First-order settling with a slew limit, solved exactly over span ns.
+    // First-order settling, solved exactly over span ns
     function automatic real settle(input real value, input real target, input real span);
-        real error, limit, slewing, direction;
-        error = target - value;
-        direction = error < 0.0 ? -1.0 : 1.0;
-        limit = slew * tau;
-        if (slew > 0.0 && error * direction > limit) begin
-            slewing = (error * direction - limit) / slew;
-            if (slewing >= span) begin
-                return value + direction * slew * span;
-            end
-            span -= slewing;
-            error = direction * limit;
+        if (span == step) begin
+            return target - (target - value) * decay;
         end
-        return target - error * $exp(-span / tau);
+        return target - (target - value) * $exp(-span / tau);
     endfunction
 
     // BANKS
@@ -128,8 +121,10 @@ module ashfir #(
         end
     endtask
 
+    // Icarus 13 reads $isunknown of a concatenation of these ports as true, so the
+    // reduction is used instead.
     function automatic bit known(input logic [15:0] select, input logic sign, input logic reset);
-        return !$isunknown({select, sign, reset});
+        return ^{select, sign, reset} !== 1'bx;
     endfunction
 
     initial begin
@@ -254,7 +249,7 @@ module ashfir #(
 
     // TIME STEPS
     realtime now;
-    real sum_next, next [ORDER];
+    real sum_next, ramp, next [ORDER];
 
     initial begin
         #0;
@@ -280,11 +275,16 @@ module ashfir #(
             advance_bank(bank_b, target_b, pending_b, due_b, now, $realtime);
             now = $realtime;
             sum_next = bank_a + bank_b;
-            for (int row = 0; row < ORDER; row++) begin
-                next[row] = hold_start[row] * input_previous + hold_ramp[row] * (sum_next - input_previous);
-                for (int column = 0; column < ORDER; column++) next[row] += transition[row][column] * state[column];
-            end
-            for (int row = 0; row < ORDER; row++) state[row] = next[row];
+            ramp = sum_next - input_previous;
+            next[0] = hold_start[0] * input_previous + hold_ramp[0] * ramp
+                + transition[0][0] * state[0] + transition[0][1] * state[1] + transition[0][2] * state[2];
+            next[1] = hold_start[1] * input_previous + hold_ramp[1] * ramp
+                + transition[1][0] * state[0] + transition[1][1] * state[1] + transition[1][2] * state[2];
+            next[2] = hold_start[2] * input_previous + hold_ramp[2] * ramp
+                + transition[2][0] * state[0] + transition[2][1] * state[1] + transition[2][2] * state[2];
+            state[0] = next[0];
+            state[1] = next[1];
+            state[2] = next[2];
             input_previous = sum_next;
             outp = vcm + 0.5 * (gain * state[1] + offset_filter);
             outn = vcm - 0.5 * (gain * state[1] + offset_filter);

@@ -17,14 +17,20 @@ if {[file exists [file join $here misses.txt]]} {
     close $channel
 }
 
+# Each file's cleanupTests resets tcltest's counts, so the counts are kept here.
 set failed_names {}
+set passed 0
 proc tcltest::ReportFailure {name} {}
 rename tcltest::test tcltest::PlainTest
 proc tcltest::test {name args} {
-    set before $::tcltest::numTests(Failed)
+    set before_failed $::tcltest::numTests(Failed)
+    set before_passed $::tcltest::numTests(Passed)
     uplevel 1 [list tcltest::PlainTest $name {*}$args]
-    if {$::tcltest::numTests(Failed) > $before} {
+    if {$::tcltest::numTests(Failed) > $before_failed} {
         lappend ::failed_names $name
+    }
+    if {$::tcltest::numTests(Passed) > $before_passed} {
+        incr ::passed
     }
 }
 
@@ -32,8 +38,7 @@ foreach file [lsort [glob -directory $here *.test]] {
     uplevel #0 [list source $file]
 }
 
-set passed $tcltest::numTests(Passed)
-set failed $tcltest::numTests(Failed)
+set failed [llength $failed_names]
 set unlisted {}
 foreach name $failed_names {
     if {$name in $misses} {

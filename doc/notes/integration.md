@@ -60,3 +60,16 @@ Failures met while putting the blocks together and building the benches, each wi
 - The clk source was a pulse, whose edges ngspice works out from its period, while every select edge comes from a PWL with its own times. The stimulus now drives clk from a PWL with every edge listed. The same path run at ss_cold then ran through (signoff sim, -72.74 dB, 49,621 time points, 3.8 Newton iterations a point, 830 CPU-seconds with the CI run beside it), and in the clean-clone CI run after the change every path and levels run ran through at every corner.
 - Failure: in that run, levels seed 13 stopped at 151.172 us, on a falling clk edge, with "timestep too small" naming sel_a0. It had taken 10.5 Newton iterations a time point where the other seeds took 5.2, so the run had been struggling long before it stopped. The same seed ran through with the pulse clock (0.0103%). The stop is not understood, and the row stays open in signoff/pending with the other 19 seeds' figures.
 
+
+## Levels seed 13 stops under KLU
+
+We reran seed 13 of the levels bench at tt as plain ngspice decks made from the signoff run's deck, one run at a time, each with one other run on the machine. The stop repeats at 151.172 us with "timestep too small" (2.5e-20 s). The node that the message names is only the first one that fails the convergence test, so sel_a0 says nothing about the cause.
+
+- Runs cut at 25, 50 and 100 us take about 4.05 Newton iterations a time point, as the other seeds do. From 100 us to the stop it takes about 16 a point, while the time points a step stay at 170 to 199. The solution goes bad slowly, not at one edge.
+- itl4 = 30 stops at the same time point with the same counts.
+- abstol = 1e-11 stops earlier, at 116.797 us.
+- trtol = 40 runs through (214,793 iterations, 55,196 points, 732 CPU-seconds).
+- The same deck without `.options klu`, on ngspice's Sparse 1.3 solver, runs through at 4.05 iterations a point (200,435 iterations, 49,461 points, 858 CPU-seconds). The cause therefore lies with the KLU solve of this circuit and seed, not with the circuit's own behaviour. The plateau figure of that run was not kept.
+- Without KLU, seed 1 takes 899 CPU-seconds against 662 with it, with the same 199.6k iterations, and the nominal levels run 874 s against 763 s. Dropping KLU would add about 36% to every long run and take CI past its 45 minutes.
+
+We keep KLU and trtol = 50 for every run, and row plateau_mismatch stays open in signoff/pending with the other 19 seeds' figures. trtol = 40 was tried on seed 13 alone. Since trtol = 20 stopped a path run at ss_cold, it would have to be proven on every long run before it could replace 50.

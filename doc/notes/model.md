@@ -1,0 +1,56 @@
+# Real-number model
+
+model/ashfir.sv is the IP written as its equations, for chip simulation in SystemVerilog. It has the IP's logic ports (clk and each bank's sel, sign and rst) and gives outp and outn as reals. Nothing in it is fitted to a transistor waveform of the path. Its parameters come from two block simulations, which the model bench makes at the corner of its run.
+
+## Equations
+
+Each bank output is the charge sum of the units it has moved since its reset was released, where an a-unit counts one unit and a b-unit pair two, with the sign taken from the bank's sign input:
+
+    v_bank = offset_hold + unit_gain m + square m^2 + cube m^3
+
+While rst is high the bank output is offset_reset. A select, sign or reset edge sets a new target, which takes effect delay ns later. The output then settles to it with a single time constant tau, solved exactly over each time step.
+
+The filter takes the sum of the two bank outputs. It is a second-order low-pass with gain, f0 and Q, in series with one real pole that stands for the excess phase of the long rppd resistor chains. The input is taken as linear over each 1 ns step, and the state-space system is discretised exactly from the matrix exponential of the augmented system (scaling and squaring of a Taylor series). outp and outn are vcm plus and minus half of the differential output.
+
+## Parameters
+
+tcl/model.tcl runs the block simulations through the corner header and netlist that signoff gives it.
+
+| block simulation | what it holds | parameters |
+|---|---|---|
+| model_bank | bank a with the clock generator, bias and the filter as its load, bank b left out. It steps through the path's rise and fall one group a step, then holds whole-bank levels of +24, +8, 0, -8 and -24 units | unit_gain, square, cube and offset_hold from a least-squares cubic through the held levels. offset_reset from the reset. delay and tau from the 16 one-group moves |
+| model_filter | the filter with its transistor op-amp, the OTAs as the bias cell's other loads, both bank inputs driven from one source | gain from the response at 1 kHz, f0, Q and pole from a fit up to 5 MHz, offset_filter and vcm from the operating point |
+
+For each move we normalise the step response s(t) from the select edge. The area over it equals delay + tau and it crosses one half at delay + ln 2 tau, which gives both. The filter fit minimises the complex error over the gain at 1 kHz by Nelder-Mead on the logarithms of f0, Q and pole, with a fixed count of 3,000 evaluations.
+
+The development run below (`signoff sim signoff/ashfir.toml model --corner tt`, 22 December 2026) gave these values, which model/typical.args holds for the records and the model's defaults repeat.
+
+| parameter | value |
+|---|---|
+| unit_gain | 49.805 mV a unit |
+| square, cube | 0.064 uV, 0.0015 uV |
+| offset_hold, offset_reset | -18.9 uV, 0.0 uV |
+| delay, tau | 7.20 ns, 11.32 ns |
+| gain | 1.24957 |
+| f0, Q | 292.44 kHz, 0.5705 |
+| pole | 1.523 MHz |
+| offset_filter | 0.8 uV |
+
+## Agreement with the transistors
+
+The model bench drives the model in Icarus (benches/model_tb.sv) and the whole path on transistors with the same 16-symbol table, and compares outp - outn at the 264 samples, 20 ns before each rising clk edge.
+
+| run | error_pct (of peak) | model CPU | path CPU | ratio |
+|---|---|---|---|---|
+| development run above, tt | 0.1215% | 1.44 s | 685.5 s | 476 |
+
+The model row's limit is 0.3% at tt. The largest differences sit on the steps where both banks move, and they come from the bank's settling, which depends on the level. On the rise, the one-group moves fit tau from 10.7 ns at the first group to 19.3 ns at the last, and on the fall from 8.0 to 10.0 ns. The model takes the mean. A whole-bank move lags by 57 ns (delay + tau), but the path never moves more than one group a step.
+
+The model has no noise, no clock feedthrough and no CMFB disturbance, so a clock image from the model holds the staircase alone.
+
+## Problems met
+
+- Every output of the model stayed at its reset value in Icarus 13. $isunknown of a concatenation of the bank's ports read true for known values, so every select edge was taken as unknown and ignored. The same happens with a memory word at a variable index in the testbench. Both now test the reduction XOR against x.
+- The first filter fit weighted each frequency by its own response and read 19% RMS error, because it chased the phase of the resistor chains far out of band, where the response is below 1e-4. Weighting by the gain at 1 kHz puts the error where the signal is, and the fit reads 0.30% RMS.
+- With gain fitted along with f0 and Q, the plateaus came out 0.09% high. The gain is now the measured response at 1 kHz.
+- Delay and tau first came from whole-bank moves, which settle about twice as slowly as one group, and the model lagged the transistors on every moving step (0.478% of peak). The bank simulation now steps one group a step as the path does (0.1215%).
