@@ -37,6 +37,21 @@ test: all
 race: all
 	signoff sim $(CONFIG) levels_race --corner tt
 
+# RECORDS FROM THE REAL-NUMBER MODEL
+MODEL_ARGS ?= model/typical.args
+NOISE_DB ?= 76.10
+
+.PHONY: records linearity spectrum budget
+
+records: linearity spectrum budget
+
+linearity spectrum:
+	tclsh tcl/records.tcl $@ -args "$(MODEL_ARGS)"
+
+# the budget takes the model's figure from the linearity record
+budget: linearity
+	tclsh tcl/records.tcl budget -args "$(MODEL_ARGS)" -noise_db "$(NOISE_DB)"
+
 # the model's parameters at tt, for the records
 model-args: all
 	signoff sim $(CONFIG) model --corner tt
