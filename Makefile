@@ -5,14 +5,17 @@ CONFIG := signoff/ashfir.toml
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 TABLES := $(BUILD)/tables/path_stimulus.sp $(BUILD)/tables/levels_stimulus.sp $(BUILD)/tables/levels_race_stimulus.sp \
 	$(BUILD)/tables/settling_stimulus.sp
+COSIM := $(BUILD)/cosim/path_stimulus.sp $(BUILD)/cosim/sequencer.vvp
 
-.PHONY: all netlists tables path test race model-args clean
+.PHONY: all netlists tables cosim-build path test race cosim model-args clean
 
-all: netlists tables
+all: netlists tables cosim-build
 
 netlists: $(NETLISTS)
 
 tables: $(TABLES)
+
+cosim-build: $(COSIM)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch scripts/netlist.sh
 	@mkdir -p $(dir $@)
@@ -27,6 +30,11 @@ $(BUILD)/tables/levels_race_stimulus.sp: tcl/table.tcl
 	@mkdir -p $(dir $@)
 	tclsh tcl/table.tcl levels $@ $(BUILD)/tables/levels_race_table.txt -reset_delay 50e-9
 
+# the d_cosim bench's stimulus and its compiled sequencer
+$(COSIM) &: tcl/cosim.tcl tcl/table.tcl tcl/logic.tcl rtl/sequencer.sv
+	@mkdir -p $(BUILD)/cosim
+	tclsh tcl/cosim.tcl path $(BUILD)/cosim/path_stimulus.sp $(BUILD)/cosim/sequencer.vvp
+
 # main job: the whole path at the typical corner
 path: all
 	signoff sim $(CONFIG) path --corner tt
@@ -36,6 +44,9 @@ test: all
 
 race: all
 	signoff sim $(CONFIG) levels_race --corner tt
+
+cosim: all
+	signoff sim $(CONFIG) path_cosim --corner tt
 
 # RECORDS FROM THE REAL-NUMBER MODEL
 MODEL_ARGS ?= model/typical.args

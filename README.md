@@ -82,6 +82,7 @@ The project needs signoff, the sign-off command of this machine (`signoff help`)
 | `make path` | the main job: netlists, select tables, the array layout, and the whole path bench at the typical corner |
 | `make test` | the tests: the tcltest suite, then `signoff run` on each configuration in signoff/ |
 | `make race` | levels with every reset edge 50 ns behind the selects, at tt |
+| `make cosim` | the whole path bench with the sequencer in d_cosim in place of the select table, at tt |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make layout-png` | doc/array_layout.png from the array's GDS (KLayout's Python module) |
 
@@ -115,7 +116,7 @@ One bank's array is drawn by layout/array.tcl in Magic and placed in both banks.
 | spice/ | bank, filter and ashfir |
 | layout/ | the array's Magic script and its make rules |
 | benches/ | ngspice decks of the signoff benches, and the crossings configuration |
-| tcl/ | select table generator, raw-file reader and measurements |
+| tcl/ | select table generator, the sequencer's d_cosim wrapper and stimulus, raw-file reader and measurements |
 | tests/ | tcltest cases; tests/cases holds test inputs written here, tests/faults the planted faults |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | doc/ | design review table, design notes and the layout plot |
