@@ -216,6 +216,7 @@ foreach state 0 3
   set gain_{$state} = "$&gain_1k"
   set crossing_{$state} = "$&crossing"
   echo "state $state differential: gain $&gain_1k dB at 1 kHz, crossing $&crossing Hz, margin $&margin deg"
+  wrdata opamp_loop_state{$state}.txt loop_db loop_deg
   if margin < $pm_worst
     set pm_worst = "$&margin"
   end

@@ -189,6 +189,9 @@ foreach state 0 1 3 9
     meas ac dm_phase find loop_deg when loop_db=0
     let pm = 180 + dm_phase
     echo "state $state, p$phase differential: gain $&dm_gain_db dB, crossing $&dm_crossing Hz, margin $&pm deg"
+    if $phase = 1
+      wrdata ota_loop_state{$state}.txt loop_db loop_deg
+    end
     if pm < worst
       let worst = pm
     end
