@@ -74,3 +74,4 @@ clean:
 
 include layout/layout.mk
 include benches/crossings.mk
+include doc/plots/plots.mk
