@@ -58,7 +58,10 @@ does yet.
        and the d_cosim run is then fitted one symbol early.
      - serious
      - Code k is sampled at the first step of slot k-1.
-     - Not covered yet: the sequencer is not built (pending).
+     - The sequencer strobes each code in the slot before its symbol runs.
+       logic_bench compares it with the stored table at every step, and the
+       d_cosim twin of the path bench (make cosim) is measured with its own
+       17 idle steps, so symbol 0 is judged where it starts.
    * - R6
      - A loop gain of 100 that is 10% lower at +-0.6 V leaves 0.10% on each
        +-1 plateau, and the worst of 20 seeds reaches 0.19%.
@@ -114,9 +117,11 @@ does yet.
      - serious
      - The logic bench must compare every select, sign and reset with the
        stored table at every step.
-     - Not covered yet: the sequencer and its bench are not built (pending).
-       The table tests check that the stored table resets every bank in
-       steps 24 to 30.
+     - logic_bench compares every select, sign and reset with the stored
+       table at every step, reset steps 24 to 30 included, over the path and
+       levels patterns. The planted fault logic_reset_idle (reset decoded
+       only while idle) must fail it. The table tests check that the stored
+       table resets every bank in steps 24 to 30.
    * - R10
      - A path run took about 21 CPU-minutes alone, and at trtol = 300 the
        levels runs stopped at three corners and seven of seventeen seeds.

@@ -75,7 +75,7 @@ The smallest clock gap at any crossing is 6.38 ns (ff, -40 C, wcs passives), the
 
 ## Running it
 
-The project needs signoff, the sign-off command of this machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45, xschem, Magic, Tcl 8.6 with tcltest, GNU make, and the IHP SG13G2 PDK under PDK_ROOT.
+The project needs signoff, the sign-off command of this machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog 13, Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), KLayout, jq, Tcl 8.6 with tcltest, GNU make, and the IHP SG13G2 PDK under PDK_ROOT. `make plots` needs gnuplot (Debian's gnuplot-nox), which CI does not use.
 
 | command | what it does |
 |---|---|
@@ -84,6 +84,9 @@ The project needs signoff, the sign-off command of this machine (`signoff help`)
 | `make race` | levels with every reset edge 50 ns behind the selects, at tt |
 | `make cosim` | the whole path bench with the sequencer in d_cosim in place of the select table, at tt |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make records` | the model's records: `make linearity`, `make spectrum` and `make budget` (model/typical.args) |
+| `make model-args` | the model bench at tt, and model/typical.args from its block simulations |
+| `make plots` | the datasheet's PNGs in doc/ from the run in build/signoff/ashfir and the spectrum record |
 | `make layout-png` | doc/array_layout.png from the array's GDS (KLayout's Python module) |
 
 `.ci/run` installs what is missing and runs `make test` from a clean build.
@@ -114,12 +117,15 @@ One bank's array is drawn by layout/array.tcl in Magic and placed in both banks.
 |---|---|
 | xschem/ | leaf cells: bias, clockgen, levelshift, unitdrive, array, ota, opamp |
 | spice/ | bank, filter and ashfir |
+| model/ | the real-number SystemVerilog model and its typical parameters |
+| rtl/ | the sequencer |
+| flow/ | the sequencer's OpenROAD flow script and its settings |
 | layout/ | the array's Magic script and its make rules |
 | benches/ | ngspice decks of the signoff benches, and the crossings configuration |
-| tcl/ | select table generator, the sequencer's d_cosim wrapper and stimulus, raw-file reader and measurements |
+| tcl/ | select table generator, the sequencer's d_cosim wrapper and stimulus, raw-file reader, measurements, the model and logic benches and the records |
 | tests/ | tcltest cases; tests/cases holds test inputs written here, tests/faults the planted faults |
 | signoff/ | the configurations, the locked limits and the list of open items |
-| doc/ | design review table, design notes and the layout plot |
+| doc/ | datasheet, design review table, design notes, plots and their gnuplot scripts |
 
 ## Planted faults
 

@@ -72,4 +72,19 @@ We reran seed 13 of the levels bench at tt as plain ngspice decks made from the 
 - The same deck without `.options klu`, on ngspice's Sparse 1.3 solver, runs through at 4.05 iterations a point (200,435 iterations, 49,461 points, 858 CPU-seconds). The cause therefore lies with the KLU solve of this circuit and seed, not with the circuit's own behaviour. The plateau figure of that run was not kept.
 - Without KLU, seed 1 takes 899 CPU-seconds against 662 with it, with the same 199.6k iterations, and the nominal levels run 874 s against 763 s. Dropping KLU would add about 36% to every long run and take CI past its 45 minutes.
 
-We keep KLU and trtol = 50 for every run, and row plateau_mismatch stays open in signoff/pending with the other 19 seeds' figures. trtol = 40 was tried on seed 13 alone. Since trtol = 20 stopped a path run at ss_cold, it would have to be proven on every long run before it could replace 50.
+We first kept KLU and trtol = 50 and left row plateau_mismatch open. The clean-clone CI run of 22 December 2026 (14:40, with the sign of each symbol now set at step 25 of the bank's previous cycle) stopped seed 13 at exactly the same time point, 151.172 us.
+
+KLU in ngspice pivots by the relative pivot tolerance pivrel alone (default 1e-3), and refactors with the pivot order of its last full factorisation. With a small pivrel it keeps pivots that have become poor as the circuit's state drifts, which fits a Newton loop that converges more and more slowly. We tried the option on seed 13, with the CI run's own deck:
+
+- pivrel = 1e-2 stopped earlier, at 70.7 us (176,710 iterations, 21,518 points, 251 CPU-seconds).
+- pivrel = 0.1 ran through at 4.05 iterations a point (200,325 iterations, 49,438 points, 582 CPU-seconds), and read a worst plateau error of 0.0103%.
+
+pivrel = 0.1 costs nothing on the runs that already finished. With the CI run's decks and only the option changed:
+
+| run | CI run (pivrel 1e-3) | pivrel = 0.1 |
+|---|---|---|
+| levels, tt | 561 s, 198,150 iterations, plateau 0.00258% | 559 s, 198,090 iterations, plateau 0.00257% |
+| path, ss_cold | 718 s, 250,032 iterations, -72.7345 dB | 700 s, 250,020 iterations, -72.7335 dB |
+| path, ff_cold | 757 s, 272,912 iterations, -76.8174 dB | 769 s, 272,906 iterations, -76.8180 dB |
+
+The CPU times were taken with three to four runs on the machine. pivrel = 0.1 is now part of the one options line in the configuration for every run.
