@@ -13,53 +13,74 @@ Every device is sg13_hv on a 3.0 to 3.6 V supply, except the input inverters of 
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 05:40 on 22 December 2026 and took 2,503 s (about 42 minutes) on 8 cores, with signoff ending SIGNOFF PASS for the array and SIGNOFF OPEN for ashfir. The run before it, from 04:46, printed the same figures. The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis.
+Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 15:48 on 22 December 2026 and took 4,021 s (about 67 minutes) on 8 cores, on commit cd7e6ed, with signoff ending SIGNOFF PASS for the array and for ashfir. The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis. doc/datasheet.md holds the same figures with the IP's description and plots.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Simulated on |
 |---|---|---|---|---|---|---|
-| Shape error of the summed banks (dB) | at most -60 | -74.05 | -72.73 | -71.95 | -76.82 | path |
-| Shape error, stretch (dB) | at most -65 | -74.05 | -72.73 | -71.95 | -76.82 | path |
-| Power, load included (mW) | at most 6 at tt | 4.22 | 2.89 | 3.87 | 4.63 | path |
-| Clock image at 1280 kHz (dB, stretch) | at most -55 | -68.4 | -71.5 | -71.9 | -64.8 | path |
-| First symbol held against a later one, bank a (uV) | (no row) | -0.46 | -1.41 | -0.53 | -1.99 | path |
-| Worst plateau error (%) | at most 0.15 | 0.0026 | 0.0062 | 0.0047 | 0.0026 | levels |
-| Gain error of the +-3 plateau (%) | at most 2 | 0.455 | 0.450 | 0.484 | 0.423 | levels |
-| Worst plateau over 20 mismatch seeds (%) | at most 0.15 | 0.0565 (seed 9; 19 seeds, seed 13 stopped) | | | | levels |
-| In-band SNR, estimate (dB) | at least 70 | 76.10 | 77.37 | 75.45 | 77.02 | noise |
-| OTA phase margin, worst of 16 (deg) | at least 60 | 82.7 | 87.7 | 86.5 | 77.3 | ota_loop |
-| OTA loop gain drop, +-0.2 to +-0.6 V (%) | at most 5 (own row) | 0.59 | 0.94 | 3.11 | 0.43 | ota_loop |
-| Op-amp phase margin, differential (deg) | at least 60 | 95.9 | 97.2 | 97.2 | 94.8 | opamp_loop |
-| Op-amp phase margin, common mode (deg) | at least 60 | 79.0 | 80.7 | 80.3 | 77.6 | opamp_loop |
-| Op-amp loop gain drop, 0 to +-0.75 V (%) | at most 5 (own row) | 2.29 | 3.01 | 2.36 | 2.41 | opamp_loop |
-| Bias start-up after a 1 us ramp (us) | at most 10 | 0.20 | 0.24 | 0.37 | 0.00 | startup |
-| Bias start-up after a 1 ms ramp (us) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 | startup |
-| Clock non-overlap gap (ns) | at least 5 (own row) | 9.41 | 9.45 | 14.21 | 5.77 | clockgen |
-| Unit driver and level shifter delay (ns) | at most 50 (own row) | 3.79 | 5.46 | 7.06 | 2.38 | drivers |
-| Switch overlap in a unit driver (ns) | 0 (own row) | 0.00 | 0.00 | 0.00 | 0.00 | drivers |
+| shape error of the summed banks (dB) | at most -60 | -74.06 | -72.73 | -71.95 | -76.82 | transistors, extracted array |
+| power, load included (mW) | at most 6 at tt | 4.22 | 2.89 | 3.87 | 4.63 | transistors, extracted array |
+| clock image at 1280 kHz (dB) | at most -55 (stretch) | -68.4 | -71.5 | -71.9 | -64.8 | transistors, extracted array |
+| worst plateau error (%) | at most 0.15 | 0.0026 | 0.0062 | 0.0047 | 0.0026 | transistors, extracted array |
+| gain error of the +-3 plateau (%) | at most 2 | 0.455 | 0.450 | 0.484 | 0.423 | transistors, extracted array |
+| worst plateau over 20 mismatch seeds (%) | at most 0.15 | 0.0566 (seed 9) | | | | transistors, extracted array |
+| in-band SNR (dB) | at least 70 | 76.10 | 77.37 | 75.45 | 77.02 | transistors, estimate |
+| OTA phase margin, worst of 16 cases (deg) | at least 60 | 82.7 | 87.7 | 86.5 | 77.3 | transistors |
+| op-amp phase margin, differential (deg) | at least 60 | 95.9 | 97.2 | 97.2 | 94.8 | transistors |
+| op-amp phase margin, common mode (deg) | at least 60 | 79.0 | 80.7 | 80.3 | 77.6 | transistors |
+| bias start-up after a 1 us ramp (us) | at most 10 | 0.20 | 0.24 | 0.37 | 0.00 | transistors |
+| bias start-up after a 1 ms ramp (us) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
+| OTA loop gain drop, +-0.2 to +-0.6 V (%) | at most 5 (own row) | 0.59 | 0.94 | 3.11 | 0.43 | transistors |
+| op-amp loop gain drop, 0 to +-0.75 V (%) | at most 5 (own row) | 2.29 | 3.01 | 2.36 | 2.41 | transistors |
+| clock non-overlap gap (ns) | at least 5 (own row) | 9.41 | 9.45 | 14.21 | 5.77 | transistors |
+| unit driver and level shifter delay (ns) | at most 50 (own row) | 3.79 | 5.46 | 7.06 | 2.38 | transistors |
+| switch overlap in a unit driver (ns) | 0 (own row) | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
+| model against transistors, worst sample (% of peak) | at most 0.3 | 0.1215 |  |  |  | model and transistors |
+| sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | | Icarus |
+| sequencer setup, hold slack (ns), slow and fast corners with 5% derate | at least 0 | 18.744, 0.119 | | | | OpenROAD, routed |
+| sequencer routing violations | 0 | 0 | | | | OpenROAD, routed |
 
 The extracted array's own figures, from the same run (`signoff run signoff/array.toml`, SIGNOFF PASS): DRC clean in the kit's deck, LVS matched, 54,804 µm², and on its step bench a worst unit step charge 0.00087% from the mean unit (limit 0.05%) and a mean unit 0.033% from a twentieth of Cf (limit 0.1%), both at ff_cold.
 
-- "stopped" marks a run that ngspice ended with "timestep too small" before it finished. Levels seed 13 stopped at 151.2 us on a falling clk edge, so row plateau_mismatch has no figure for it and stays open in signoff/pending. The other 19 seeds read 0.0097% to 0.0565%.
-- The levels runs put each bank's offset in reset and in hold within 0.036 mV of each other over the four corners and the 19 seeds that finished (worst seed 5), as the reset scheme intends.
+- The 20 mismatch seeds of levels at tt read 0.0097% to 0.0566% (seed 9). Seed 13, which ngspice had stopped at 151.2 us in every run before KLU was given pivrel = 0.1, ran through and read 0.0103%.
 - A start-up of 0 us means every bias output was within 1% of its final value when the ramp ended. The bench fails with no figure if an output ends more than 40% from 10 uA.
-- The first-hold figure is the held level of the path's first symbol at bank a against the next symbol of the same level on bank a. It stays within 2 uV at every corner, so 8 idle steps with the CMFB charge held at the operating point leave the first symbol as settled as the later ones.
+- The path bench also prints the held level of its first symbol at bank a against the next symbol of the same level on bank a (first_hold_change_mv, no row). It stays within 2.2 uV at every corner, so 8 idle steps with the CMFB charge held at the operating point leave the first symbol as settled as the later ones.
 - make race (levels with every reset edge 50 ns behind the selects, run with `signoff sim` at tt before the clk source became a PWL) put its eight plateaus within 0.0005 percentage points of the levels run's, with the same gain error of 0.455%.
 - The settling bench (no row, `signoff sim` at tt and ss_cold) reads a worst moving-step residual of 219 uV at tt and 261 uV at ss_cold, against 364 and 437 uV before the OTA's gm was doubled.
+- make cosim (the path bench with the sequencer in d_cosim in place of the stored table, `signoff sim` at tt) read a shape error of -74.0532 dB against -74.0541 dB from the table, the same bank gain of 0.398446 V and the same power of 4.221 mW (doc/notes/sequencer.md).
+
+## Model and records
+
+The real-number model (model/ashfir.sv) takes its parameters from a bank and a filter block simulation made by its own bench at the same corner, and is held to the transistors on the 16-symbol path pattern (row model, 0.3% of peak at tt). In the CI run it read 0.1215% and ran the pattern in 1.72 CPU-seconds in Icarus against 744 s for the transistor path in the same bench, 433 times faster. doc/notes/model.md describes its equations and parameters.
+
+The records come from the model with model/typical.args, through `make records` on 22 December 2026 (doc/notes/records.md). Each figure is the model's except the noise.
+
+| record | figure | line |
+|---|---|---|
+| level nonlinearity, 2048 random symbols | 94.61 dB below the RMS signal (worst plateau 0.0019% of the +-3 level) | at least 67 dB |
+| clock image of the path pattern | -69.74 dB against the +-3 plateau | at most -55 dB |
+| clock image of 1024 random symbols, 78 Hz bins | -79.53 dB | at most -55 dB |
+| noise, the transistor estimate at tt | 76.10 dB | at least 70 dB |
+| noise and nonlinearity together | 76.04 dB | at least 65.2 dB |
+
+Mismatch is not in the model. The 20 transistor seeds bound it: their worst plateau error leaves a fitted residual about 75 dB below the RMS signal.
 
 ## Simulation cost
 
-The budgets are 8 CPU-minutes for a path run, 6.5 for a levels run and 45 minutes for CI on 8 cores, against 30 minutes that the specification aims at. One ngspice run uses one thread. The whole circuit has 601 PSP transistors, and device load is about 85% of a run's CPU time. Every long run uses KLU, gear, reltol = 1e-4, trtol = 50 and a 20 ns maximum step, and saves only the nodes that it measures.
+The budgets are 8 CPU-minutes for a path run, 6.5 for a levels run and 45 minutes for CI on 8 cores, against 30 minutes that the specification aims at. One ngspice run uses one thread. The whole circuit has 601 PSP transistors, and device load is about 85% of a run's CPU time. Every long run uses KLU with pivrel = 0.1, gear, reltol = 1e-4, trtol = 50 and a 20 ns maximum step, and saves only the nodes that it measures.
 
 | run | time points (accepted, all) | Newton iterations | CPU time of the analysis |
 |---|---|---|---|
 | path, tt, with at most two other runs on the machine (`signoff sim`, clk from a pulse) | 50,338, 64,954 | 260,012 | 745 s |
 | levels, tt, with at most two other runs on the machine (`signoff sim`, clk from a pulse) | 38,420, 49,489 | 198,106 | 560 s |
-| path, tt, in the CI run above (8 runs at once) | 50,339, 64,969 | 260,006 | 803 s |
-| levels, tt, in the CI run above | 38,433, 49,525 | 198,150 | 622 s |
-| path, ss_cold, in the CI run above | 49,621, 65,591 | 249,961 | 791 s |
-| path, ff_cold, in the CI run above | 52,021, 67,463 | 272,798 | 845 s |
+| path, tt, alone but for two development runs (`signoff sim` of the model bench) | 50,346, 64,979 | 260,003 | 684 s |
+| path, tt, in the CI run above (8 runs at once) | 50,348, 64,982 | 260,053 | 824 s |
+| path, ss_cold, in the CI run above | 49,633, 65,606 | 250,020 | 802 s |
+| path, ff_cold, in the CI run above | 52,040, 67,494 | 272,906 | 870 s |
+| levels, tt, in the CI run above | 38,427, 49,503 | 198,090 | 648 s |
+| levels, seed 13, in the CI run above | 38,415, 49,438 | 200,325 | 632 s |
+| path inside the model bench, tt, in the CI run above | 50,348, 64,982 | 260,053 | 743 s |
 
-A path run at tt costs 12.4 CPU-minutes and a levels run 9.3, both over their budgets, and signoff/pending holds the item. CI took 42 minutes, within the 45 planned but over the specification's aim of 30. The first cut took about 21 CPU-minutes for a path run alone. The saving came from the device count (601 transistors against about 870, since the select level shifters went into the unit drivers and the vcm switch became one NMOS), KLU, and 8 idle steps instead of 32, with each OTA's CMFB charge held at its settled value while the operating point is solved. A step still takes about 180 time points, 85 of them after the rising clk edge and 72 after the falling edge, where only the CMFB phases move. doc/notes/integration.md and doc/notes/clockgen.md record what was tried, including phases that move once a step, which stopped runs in ngspice.
+A path run at tt costs 11.4 CPU-minutes alone and 13.7 in CI, and a levels run 9.3 to 10.8, both over their budgets, and signoff/pending holds the item. CI took 67 minutes, over the 45 planned and the specification's aim of 30, and signoff/pending holds that too. The spec check took 3,165 s, with the model bench started last among the long runs, and the planted faults another 838 s after it, almost all of it the model fault's transistor path at tt, which cannot start before the spec check ends. The first cut took about 21 CPU-minutes for a path run alone. The saving came from the device count (601 transistors against about 870, since the select level shifters went into the unit drivers and the vcm switch became one NMOS), KLU, and 8 idle steps instead of 32, with each OTA's CMFB charge held at its settled value while the operating point is solved. A step still takes about 180 time points, 85 of them after the rising clk edge and 72 after the falling edge, where only the CMFB phases move. doc/notes/integration.md and doc/notes/clockgen.md record what was tried, including phases that move once a step, which stopped runs in ngspice, and the pivot tolerance that lets levels seed 13 run through.
 
 ## Crossings
 
@@ -129,12 +150,14 @@ One bank's array is drawn by layout/array.tcl in Magic and placed in both banks.
 
 ## Planted faults
 
-Each is a patch in tests/faults that signoff applies to a copy of the project. Both were caught in the clean-clone run above.
+Each is a patch in tests/faults that signoff applies to a copy of the project. All four were caught in the clean-clone run above.
 
 | fault | slip | caught by |
 |---|---|---|
 | layout_cf_off_sum | one Cf unit's top plate left off the summing node in the layout script | lvs of signoff/array.toml |
-| clockgen_short_delay | phase 2's delay inverter drawn 1.2 um long instead of 12 um | row clock_gap (0.38 ns at ff_cold in a development run, against 5 ns) |
+| clockgen_short_delay | phase 2's delay inverter drawn 1.2 um long instead of 12 um | row clock_gap (0.38 ns at ff_cold, against 5 ns) |
+| unitdrive_neighbour_select | group 5's a-unit driver wired to group 4's select | row model (3.77% of peak at tt, against 0.3%) |
+| logic_reset_idle | the sequencer decodes each bank's reset only while the bank is idle | row logic_bench (202 failed checks) |
 
 ## Design review
 

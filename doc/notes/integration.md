@@ -88,3 +88,5 @@ pivrel = 0.1 costs nothing on the runs that already finished. With the CI run's 
 | path, ff_cold | 757 s, 272,912 iterations, -76.8174 dB | 769 s, 272,906 iterations, -76.8180 dB |
 
 The CPU times were taken with three to four runs on the machine. pivrel = 0.1 is now part of the one options line in the configuration for every run.
+
+In the clean-clone CI run that followed (22 December 2026, 15:48, commit cd7e6ed), every levels seed ran through, seed 13 read 0.0103% in 632 CPU-seconds with 200,325 iterations, and row plateau_mismatch was met with a worst seed of 0.0566% (seed 9).
