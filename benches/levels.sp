@@ -27,7 +27,7 @@ cload outp outn 20p
 
 .control
 save v(outp) v(outn) v(xdut.oa_p) v(xdut.oa_n) v(xdut.ob_p) v(xdut.ob_n)
-tran 2n 163.28125u 0 20n
+tran 2n 156.640625u 0 20n
 let bank_a = v(xdut.oa_p) - v(xdut.oa_n)
 let bank_b = v(xdut.ob_p) - v(xdut.ob_n)
 let out = v(outp) - v(outn)
