@@ -12,7 +12,6 @@ module model_tb;
     logic        sign_a, rst_a, sign_b, rst_b;
     real         outp, outn;
 
-    logic [35:0] rows [0:4095];                 // sel_a, sign_a, rst_a, sel_b, sign_b, rst_b
     integer      steps, first_sample, samples, output_file;
     string       table_path, output_path;
 
@@ -28,25 +27,27 @@ module model_tb;
         .outn   (outn)
     );
 
+    `include "table_rows.svh"
+
     task automatic apply(input integer step);
-        {sel_a, sign_a, rst_a, sel_b, sign_b, rst_b} = rows[step];
+        sel_a = table_sel_a[step];
+        sign_a = table_sign_a[step];
+        rst_a = table_rst_a[step];
+        sel_b = table_sel_b[step];
+        sign_b = table_sign_b[step];
+        rst_b = table_rst_b[step];
     endtask
 
     // ARGUMENTS
     initial begin
         if (!$value$plusargs("table=%s", table_path) || !$value$plusargs("output=%s", output_path)
-            || !$value$plusargs("steps=%d", steps) || !$value$plusargs("first_sample=%d", first_sample)
-            || !$value$plusargs("samples=%d", samples)) begin
-            $fatal(1, "model_tb: give +table, +output, +steps, +first_sample and +samples");
+            || !$value$plusargs("first_sample=%d", first_sample) || !$value$plusargs("samples=%d", samples)) begin
+            $fatal(1, "model_tb: give +table, +output, +first_sample and +samples");
         end
-        if (steps < 1 || steps > 4096 || first_sample < 0 || first_sample + samples > steps) begin
+        load_table(table_path);
+        steps = table_sel_a.size();
+        if (first_sample < 0 || first_sample + samples > steps) begin
             $fatal(1, "model_tb: %0d samples from step %0d do not fit %0d steps", samples, first_sample, steps);
-        end
-        $readmemh(table_path, rows, 0, steps - 1);
-        // Icarus 13 reads $isunknown of a memory word with a variable index as true, so the
-        // reduction is used instead.
-        if (^rows[steps - 1] === 1'bx) begin
-            $fatal(1, "model_tb: %s holds fewer than %0d rows", table_path, steps);
         end
         output_file = $fopen(output_path, "w");
         if (output_file == 0) begin

@@ -1,28 +1,7 @@
 // Real-number model of Ashfir: two switched-capacitor banks summed by the smoothing filter.
 `timescale 1ns / 1ps
 
-module ashfir #(
-    // Defaults are the typical corner's, as in model/typical.args; a run overrides them
-    // with +ashfir_NAME=VALUE.
-
-    // BANK, DIFFERENTIAL AT ITS OUTPUT
-    parameter real UNIT_GAIN    = 49.805e-3,  // volts per moved unit
-    parameter real SQUARE       = 6.43e-8,    // volts per unit squared
-    parameter real CUBE         = 1.49e-9,    // volts per unit cubed
-    parameter real OFFSET_RESET = 0.0,
-    parameter real OFFSET_HOLD  = -18.9e-6,
-    parameter real DELAY        = 7.20,       // ns from a select edge to the start of the move
-    parameter real TAU          = 11.32,      // ns
-
-    // FILTER, FROM THE SUM OF THE BANKS TO OUTP - OUTN
-    parameter real GAIN          = 1.24957,
-    parameter real F0            = 292.44e3,  // Hz
-    parameter real Q             = 0.5705,
-    parameter real POLE          = 1.523e6,   // Hz, the resistor chains' excess phase
-    parameter real OFFSET_FILTER = 0.8e-6,
-    parameter real VCM           = 1.650,
-    parameter real STEP          = 1.0        // ns
-) (
+module ashfir (
     input  logic        clk,
     input  logic [15:0] sel_a,
     input  logic        sign_a,
@@ -34,33 +13,35 @@ module ashfir #(
     output real         outn
 );
 
-    // PARAMETERS, EACH OVERRIDDEN BY +ashfir_NAME=VALUE
-    real unit_gain, square, cube, offset_reset, offset_hold, delay, tau, decay;
-    real gain, f0, q, pole, offset_filter, vcm, step;
+    // PARAMETERS, EACH GIVEN AS +ashfir_NAME=VALUE
+    // There are no defaults, so that a run takes every value from the block simulations of
+    // its corner (model.args of the model bench) or from model/typical.args.
+    real unit_gain, square, cube, offset_reset, offset_hold, delay, tau, decay;  // bank, differential at its output
+    real gain, f0, q, pole, offset_filter, vcm, step;                            // filter, from the banks' sum to outp - outn
 
-    function automatic real argument(input string name, input real value);
+    function automatic real argument(input string name);
         real given;
-        if ($value$plusargs({"ashfir_", name, "=%f"}, given)) begin
-            return given;
+        if (!$value$plusargs({"ashfir_", name, "=%f"}, given)) begin
+            $fatal(1, "ashfir: no +ashfir_%s given", name);
         end
-        return value;
+        return given;
     endfunction
 
     initial begin
-        unit_gain = argument("unit_gain", UNIT_GAIN);
-        square = argument("square", SQUARE);
-        cube = argument("cube", CUBE);
-        offset_reset = argument("offset_reset", OFFSET_RESET);
-        offset_hold = argument("offset_hold", OFFSET_HOLD);
-        delay = argument("delay", DELAY);
-        tau = argument("tau", TAU);
-        gain = argument("gain", GAIN);
-        f0 = argument("f0", F0);
-        q = argument("q", Q);
-        pole = argument("pole", POLE);
-        offset_filter = argument("offset_filter", OFFSET_FILTER);
-        vcm = argument("vcm", VCM);
-        step = argument("step", STEP);
+        unit_gain = argument("unit_gain");
+        square = argument("square");
+        cube = argument("cube");
+        offset_reset = argument("offset_reset");
+        offset_hold = argument("offset_hold");
+        delay = argument("delay");
+        tau = argument("tau");
+        gain = argument("gain");
+        f0 = argument("f0");
+        q = argument("q");
+        pole = argument("pole");
+        offset_filter = argument("offset_filter");
+        vcm = argument("vcm");
+        step = argument("step");
         if (tau <= 0.0 || f0 <= 0.0 || q <= 0.0 || pole <= 0.0 || step <= 0.0 || delay < 0.0) begin
             $fatal(1, "ashfir: tau, f0, q, pole and step must be positive, delay not negative");
         end

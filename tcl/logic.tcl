@@ -40,6 +40,31 @@ proc logic::write_tables {directory} {
     return $counts
 }
 
+# The model's parameters from a file of +ashfir_NAME=VALUE lines, with # starting a comment.
+proc logic::model_arguments {path} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set arguments {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^\+ashfir_[a-z_0-9]+=\S+$} $line]} {
+            error "$path: '$line' is not +ashfir_NAME=VALUE"
+        }
+        lappend arguments $line
+    }
+    if {[llength $arguments] == 0} {
+        error "$path sets no parameter"
+    }
+    return $arguments
+}
+
 # Runs a command with a time limit; a non-zero exit or a time-out is an error. The output,
 # stderr included, goes to the log file and is returned.
 proc logic::run {log args} {
@@ -101,6 +126,7 @@ proc logic::main {arguments} {
         set directory build/logic
     }
     file mkdir $directory
+    set parameters [model_arguments model/typical.args]
     foreach source [list rtl/sequencer.sv $model benches/sequencer_tb.sv benches/sequencer_reset_tb.sv] {
         if {![file exists $source]} {
             error "$source is missing"
@@ -111,14 +137,14 @@ proc logic::main {arguments} {
     # COMPILE
     set bench [file join $directory sequencer_tb.vvp]
     set reset_bench [file join $directory sequencer_reset_tb.vvp]
-    run [file join $directory compile.log] iverilog -g2012 -o $bench rtl/sequencer.sv $model benches/sequencer_tb.sv
+    run [file join $directory compile.log] iverilog -g2012 -I benches -o $bench rtl/sequencer.sv $model benches/sequencer_tb.sv
     run [file join $directory compile_reset.log] iverilog -g2012 -o $reset_bench rtl/sequencer.sv benches/sequencer_reset_tb.sv
 
     # SELF-CHECKING BENCH
     set failures 0
     foreach name $patterns {
         set output [run [file join $directory sequencer_tb_$name.log] vvp -n $bench \
-            +table=[file join $directory ${name}_table.txt] +codes=[file join $directory ${name}_codes.txt]]
+            +table=[file join $directory ${name}_table.txt] +codes=[file join $directory ${name}_codes.txt] {*}$parameters]
         if {[catch {counts $output failures [dict get $steps $name]} found]} {
             error "sequencer_tb on $name: $found"
         }

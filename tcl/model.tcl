@@ -601,18 +601,6 @@ proc model::filter_parameters {response_path log_path} {
 
 # MODEL RUN
 
-# One row a line for $readmemh: sel_a, sign_a, rst_a, sel_b, sign_b, rst_b in 36 bits.
-proc model::memory_rows {rows} {
-    set lines {}
-    foreach row $rows {
-        set word [expr {([dict get $row sel_a] << 20) | ([dict get $row sign_a] << 19) \
-            | ([dict get $row rst_a] << 18) | ([dict get $row sel_b] << 2) \
-            | ([dict get $row sign_b] << 1) | [dict get $row rst_b]}]
-        lappend lines [format %09X $word]
-    }
-    return [join $lines \n]\n
-}
-
 proc model::plusargs {parameters} {
     variable model_names
     set arguments {}
@@ -624,16 +612,17 @@ proc model::plusargs {parameters} {
 
 # Compiles and runs the model on the path's rows; returns the sampled outp - outn and
 # the simulation's CPU time.
-proc model::run_model {directory rows first samples parameters} {
+proc model::run_model {directory symbols rows first samples parameters} {
     variable root
     set sources [list [file join $root model ashfir.sv] [file join $root benches model_tb.sv]]
     foreach source $sources {
         read_path $source
     }
-    write_text [file join $directory path_rows.mem] [memory_rows $rows]
-    timed $directory iverilog.log [list iverilog -g2012 -o model_tb.vvp {*}$sources] {}
-    set cpu [timed $directory model_tb.log [list vvp -n model_tb.vvp +table=path_rows.mem \
-        +output=model_samples.txt +steps=[llength $rows] +first_sample=$first +samples=$samples \
+    write_text [file join $directory path_table.txt] [table::format_rows $symbols $first $rows]
+    timed $directory iverilog.log [list iverilog -g2012 -I [file join $root benches] -o model_tb.vvp \
+        {*}$sources] {}
+    set cpu [timed $directory model_tb.log [list vvp -n model_tb.vvp +table=path_table.txt \
+        +output=model_samples.txt +first_sample=$first +samples=$samples \
         {*}[plusargs $parameters]] {(?i)error|fatal}]
     set values {}
     set expected $first
@@ -715,7 +704,7 @@ proc model::main {arguments} {
     # BLOCK SIMULATIONS AND THE MODEL
     if {[catch {
         lassign [Blocks $directory] parameters bank_cpu filter_cpu
-        lassign [run_model $directory $rows $idle $samples $parameters] model model_cpu
+        lassign [run_model $directory $symbols $rows $idle $samples $parameters] model model_cpu
     } message options]} {
         foreach shell [pid [dict get $path_run channel]] {
             catch {exec pkill -TERM -P $shell}

@@ -122,7 +122,7 @@ proc records::compile {name} {
     file mkdir $directory
     set image [file join $directory $name.vvp]
     set logic::time_limit $time_limit
-    logic::run [file join $directory compile_$name.log] iverilog -g2012 -o $image $model $bench
+    logic::run [file join $directory compile_$name.log] iverilog -g2012 -I [file dirname $bench] -o $image $model $bench
     return $image
 }
 

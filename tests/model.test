@@ -94,10 +94,6 @@ test model-response-garbled {a response line with a missing column fails} -body 
 
 # MODEL RUN
 
-test model-memory-rows {one 36-bit word a row} -body {
-    model::memory_rows [list [dict create sel_a 0xFFFF sign_a 1 rst_a 0 sel_b 0x0101 sign_b 0 rst_b 1]]
-} -result "FFFF80405\n"
-
 test model-error-pct {worst difference over the transistors' peak} -body {
     format %.3f [model::error_pct {0.0 1.003 -1.5} {0.0 1.0 -1.5}]
 } -result 0.200

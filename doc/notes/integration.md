@@ -90,3 +90,26 @@ pivrel = 0.1 costs nothing on the runs that already finished. With the CI run's 
 The CPU times were taken with three to four runs on the machine. pivrel = 0.1 is now part of the one options line in the configuration for every run.
 
 In the clean-clone CI run that followed (22 December 2026, 15:48, commit cd7e6ed), every levels seed ran through, seed 13 read 0.0103% in 632 CPU-seconds with 200,325 iterations, and row plateau_mismatch was met with a worst seed of 0.0566% (seed 9).
+
+## Cost of the long runs, third pass
+
+The clean-clone CI runs of cd7e6ed and e90d016 took 67 and 64 minutes against the 45 planned. In the second of them the spec check started the model bench only after every earlier row's runs had been handed out (2,162 s into the check), because runs start in the order of the locked rows, and the bench then ran its block simulations before its transistor path, 843 s in all. The planted model fault added 804 s after the check, almost all of it the same path at tt. The critical path is therefore about an eighth of the path and levels work, plus two path runs.
+
+- The model bench now starts its transistor path first and runs the bank and filter simulations and the model beside it, which takes the block runs (about 105 s) off both the spec check and the model fault.
+- The levels decks stop at 156.64 us (200.5 steps) instead of 163.28 us, because the last plateau and the last hold window end at step 200. This saves 4% of each of the 24 levels runs.
+
+We measured where a path run spends its time on the first 40 steps of the path bench at tt (31.25 us, the deck of the CI run of e90d016), with one to seven runs on the machine:
+
+| run | accepted points | all points | Newton iterations | CPU (s) |
+|---|---|---|---|---|
+| the deck as it stands | 7,203 | 9,286 | 37,277 | 99.9 |
+| both OTAs' CMFB phases held, the clock generator still switching | 6,982 | 9,060 | 37,375 | 99.0 |
+| clk held low, so the clock generator never moves | 2,570 | 2,884 | 8,749 | 29.2 |
+| trtol = 7 (reference for the waveform) | 13,860 | 19,284 | 65,891 | 177.3 |
+
+The OTAs' recovery from the CMFB switching costs almost nothing. The clock generator's own switching takes three quarters of the Newton iterations. On its own, with 40 fF on each phase line and 20 clk periods, the generator took 4,423 points, and 2,057 without its two slow delay inverters. A chain of three or five fast inverters, or an rhigh resistor into the NOR input, cost as much as the slow inverter. Every node that moves costs three to five points a nanosecond, so the cost follows the time during which the generator is switching, and the non-overlap gap must last at least 5 ns at ff_cold.
+
+Two levers were tried and not kept:
+
+- chgtol, the charge floor of the local error test (default 1e-14). At 1e-13, 3e-13 and 1e-12 the 40-step run took 75.9, 51.3 and 47.3 CPU-seconds. The bank outputs at the sample points moved by at most 1.5, 2.4 and 2.8 uV, but the smoothed output moved by up to 122, 127 and 317 uV against the trtol = 7 run, where the deck as it stands is within 38 uV. The clock generator bench at ff_cold read a gap of 5.53 ns at 1e-13 against 5.77 ns, and stopped with "timestep too small" at 3e-13. The setting makes the timing figures less true, so the default stays.
+- A clock generator whose phases change once a step (third attempt). A master-slave divider of gated NAND latches on the level shifter's ck and ckb (they are never both high) toggles at each rising edge, and each phase is the master's state gated by ck, so exactly one phase is on during the high half of each step and the gap is half a period. Without wiring on the latch nodes, a standalone generator stopped at ff_cold about 0.6 ns into a falling clk edge with gear, as the earlier dividers did, and ran through with the trapezoidal method. With 5 fF on each latch and clock node it ran through at tt, ss_cold, ss_hot and ff_cold, and so did the 40-step path runs, whose Newton iterations fell from 37,277, 36,365, 35,195 and 39,298 to 28,153, 31,577, 30,280 and 29,183 (13% to 26% fewer), with 28 more transistors. Every latch node then needs an initial condition in every deck, because the operating point settles the symmetric latches halfway. The saving would take CI to about 50 minutes, still over its 45, against a new architecture for the CMFB phases that every long run would have to prove again, so it was not taken at this stop.

@@ -23,7 +23,7 @@ tcl/model.tcl runs the block simulations through the corner header and netlist t
 
 For each move we normalise the step response s(t) from the select edge. The area over it equals delay + tau and it crosses one half at delay + ln 2 tau, which gives both. The filter fit minimises the complex error over the gain at 1 kHz by Nelder-Mead on the logarithms of f0, Q and pole, with a fixed count of 3,000 evaluations.
 
-The development run below (`signoff sim signoff/ashfir.toml model --corner tt`, 22 December 2026) gave these values, which model/typical.args holds for the records and the model's defaults repeat.
+The development run below (`signoff sim signoff/ashfir.toml model --corner tt`, 22 December 2026) gave these values, which model/typical.args holds for the records and the sequencer's bench. The model has no defaults of its own, and a run that leaves out a parameter stops with an error.
 
 | parameter | value |
 |---|---|
@@ -38,7 +38,7 @@ The development run below (`signoff sim signoff/ashfir.toml model --corner tt`, 
 
 ## Agreement with the transistors
 
-The model bench drives the model in Icarus (benches/model_tb.sv) and the whole path on transistors with the same 16-symbol table, and compares outp - outn at the 264 samples, 20 ns before each rising clk edge.
+The model bench starts the whole path on transistors first and runs the block simulations and the model in Icarus (benches/model_tb.sv) beside it, with the same 16-symbol table in the text form that the sequencer's bench reads (benches/table_rows.svh), and compares outp - outn at the 264 samples, 20 ns before each rising clk edge.
 
 | run | error_pct (of peak) | model CPU | path CPU | ratio |
 |---|---|---|---|---|
