@@ -25,14 +25,7 @@ module model_records_tb;
 
     `include "table_rows.svh"
 
-    task automatic apply(input int step);
-        sel_a = table_sel_a[step];
-        sign_a = table_sign_a[step];
-        rst_a = table_rst_a[step];
-        sel_b = table_sel_b[step];
-        sign_b = table_sign_b[step];
-        rst_b = table_rst_b[step];
-    endtask
+    `include "table_apply.svh"
 
     // Every wait runs to an absolute time, so that rounding to the 1 ps grid never builds up.
     task automatic wait_until(input real time_ns);
