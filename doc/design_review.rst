@@ -132,8 +132,12 @@ does yet.
        point, and 601 transistors instead of about 870 (the select level
        shifters merged into the unit drivers, one NMOS to vcm). The bench
        clock is a PWL with every edge listed, because a pulse source stopped
-       the path run at ss_cold on quiet rising edges. Phases that move once
-       a step were tried and dropped (clock generator note).
+       the path run at ss_cold on quiet rising edges. The model bench runs
+       its transistor path beside its block runs, and the levels runs end
+       half a step after their last plateau. Phases that move once a step
+       were tried three times and not taken (clock generator note), and a
+       looser chgtol was measured and refused, because it moved the clock
+       gap and the smoothed output.
      - Every path, levels and seed run of signoff/ashfir.toml. The path run
        prints first_hold_change_mv, the first symbol's held level against
        the next symbol of the same level on the same bank. The README gives

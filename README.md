@@ -13,7 +13,7 @@ Every device is sg13_hv on a 3.0 to 3.6 V supply, except the input inverters of 
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 15:48 on 22 December 2026 and took 4,021 s (about 67 minutes) on 8 cores, on commit cd7e6ed, with signoff ending SIGNOFF PASS for the array and for ashfir. The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis. doc/datasheet.md holds the same figures with the IP's description and plots.
+Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 21:03 on 22 December 2026 and took 3,916 s (about 65 minutes) on 8 cores, on commit b6d0794, with signoff ending SIGNOFF PASS for the array and for ashfir. The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis. doc/datasheet.md holds the same figures with the IP's description and plots.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Simulated on |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The extracted array's own figures, from the same run (`signoff run signoff/array
 
 ## Model and records
 
-The real-number model (model/ashfir.sv) takes its parameters from a bank and a filter block simulation made by its own bench at the same corner, and is held to the transistors on the 16-symbol path pattern (row model, 0.3% of peak at tt). In the CI run it read 0.1215% and ran the pattern in 1.72 CPU-seconds in Icarus against 744 s for the transistor path in the same bench, 433 times faster. doc/notes/model.md describes its equations and parameters.
+The real-number model (model/ashfir.sv) takes its parameters from a bank and a filter block simulation made by its own bench at the same corner, and is held to the transistors on the 16-symbol path pattern (row model, 0.3% of peak at tt). In the CI run it read 0.1215% and ran the pattern in 1.48 CPU-seconds in Icarus against 822.5 s for the transistor path in the same bench, 556 times faster. doc/notes/model.md describes its equations and parameters.
 
 The records come from the model with model/typical.args, through `make records` on 22 December 2026 (doc/notes/records.md). Each figure is the model's except the noise.
 
@@ -70,17 +70,19 @@ The budgets are 8 CPU-minutes for a path run, 6.5 for a levels run and 45 minute
 
 | run | time points (accepted, all) | Newton iterations | CPU time of the analysis |
 |---|---|---|---|
-| path, tt, with at most two other runs on the machine (`signoff sim`, clk from a pulse) | 50,338, 64,954 | 260,012 | 745 s |
-| levels, tt, with at most two other runs on the machine (`signoff sim`, clk from a pulse) | 38,420, 49,489 | 198,106 | 560 s |
-| path, tt, alone but for two development runs (`signoff sim` of the model bench) | 50,346, 64,979 | 260,003 | 684 s |
-| path, tt, in the CI run above (8 runs at once) | 50,348, 64,982 | 260,053 | 824 s |
-| path, ss_cold, in the CI run above | 49,633, 65,606 | 250,020 | 802 s |
-| path, ff_cold, in the CI run above | 52,040, 67,494 | 272,906 | 870 s |
-| levels, tt, in the CI run above | 38,427, 49,503 | 198,090 | 648 s |
-| levels, seed 13, in the CI run above | 38,415, 49,438 | 200,325 | 632 s |
-| path inside the model bench, tt, in the CI run above | 50,348, 64,982 | 260,053 | 743 s |
+| path, tt, plain ngspice on the CI run's deck, with the levels run below beside it for 9 of its 12 minutes | 50,348, 64,982 | 260,053 | 741 s |
+| levels, tt, plain ngspice on the CI run's deck, beside the path run above | 36,883, 47,535 | 190,164 | 531 s |
+| path, tt, in the CI run above (8 runs at once) | 50,348, 64,982 | 260,053 | 788 s |
+| path, ss_cold, in the CI run above | 49,633, 65,606 | 250,020 | 771 s |
+| path, ff_cold, in the CI run above | 52,040, 67,494 | 272,906 | 828 s |
+| levels, tt, in the CI run above | 36,883, 47,535 | 190,164 | 578 s |
+| levels, ff_cold, in the CI run above | 38,146, 49,486 | 199,934 | 631 s |
+| levels, seed 13, in the CI run above | 36,850, 47,422 | 192,136 | 599 s |
+| path inside the model bench, tt, in the CI run above | 50,348, 64,982 | 260,053 | 829 s |
 
-A path run at tt costs 11.4 CPU-minutes alone and 13.7 in CI, and a levels run 9.3 to 10.8, both over their budgets, and signoff/pending holds the item. CI took 67 minutes, over the 45 planned and the specification's aim of 30, and signoff/pending holds that too. The spec check took 3,165 s, with the model bench started last among the long runs, and the planted faults another 838 s after it, almost all of it the model fault's transistor path at tt, which cannot start before the spec check ends. The first cut took about 21 CPU-minutes for a path run alone. The saving came from the device count (601 transistors against about 870, since the select level shifters went into the unit drivers and the vcm switch became one NMOS), KLU, and 8 idle steps instead of 32, with each OTA's CMFB charge held at its settled value while the operating point is solved. A step still takes about 180 time points, 85 of them after the rising clk edge and 72 after the falling edge, where only the CMFB phases move. doc/notes/integration.md and doc/notes/clockgen.md record what was tried, including phases that move once a step, which stopped runs in ngspice, and the pivot tolerance that lets levels seed 13 run through.
+A path run at tt costs 12.3 CPU-minutes alone and 13.1 in CI, and a levels run 8.9 alone and 9.3 to 10.5 in CI, both over their budgets, and signoff/pending holds the item. CI took 65 minutes, over the 45 planned and the specification's aim of 30, and signoff/pending holds that too. The spec check took 3,062 s and the planted faults another 834 s after it. Runs start in the order of the locked rows, so the model bench, whose row comes after every path and levels row, started 2,230 s into the check, and the model fault's transistor path at tt can only start once the check has ended. The model bench now starts its path before its block simulations, and the levels runs stop half a step after their last plateau (4% fewer iterations), but in this run every path took 4% to 13% more CPU time for the same iterations than in the run of e90d016, which took 3,826 s, so CI was not faster.
+
+The first cut took about 21 CPU-minutes for a path run alone. The saving came from the device count (601 transistors against about 870, since the select level shifters went into the unit drivers and the vcm switch became one NMOS), KLU, and 8 idle steps instead of 32, with each OTA's CMFB charge held at its settled value while the operating point is solved. A step still takes about 180 time points. On the first 40 steps of the path at tt, the clock generator's switching takes three quarters of the Newton iterations (37,277, against 8,749 with clk held low), and the OTAs' recovery from their CMFB switching almost none. doc/notes/integration.md and doc/notes/clockgen.md record what was tried: phases that move once a step, which stopped runs in ngspice twice and saved 13% to 26% of the iterations on the third attempt, a looser charge tolerance, which moved the clock gap and the smoothed output and was refused, and the pivot tolerance that lets levels seed 13 run through.
 
 ## Crossings
 

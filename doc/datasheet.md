@@ -42,7 +42,7 @@ A +-3 plateau is 1.2 V differential at the summed bank outputs and 1.5 V at outp
 
 ## Results
 
-The figures come from the clean-clone CI run of 22 December 2026 that started at 15:48 on commit cd7e6ed (`.ci/run`, which runs `signoff run` on each configuration in signoff/), in which both configurations ended SIGNOFF PASS. The leaf cells are simulated from their xschem schematics with junction areas and estimated wire loads, and the capacitor array from its extracted layout (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -40 C, bcs passives).
+The figures come from the clean-clone CI run of 22 December 2026 that started at 21:03 on commit b6d0794 (`.ci/run`, which runs `signoff run` on each configuration in signoff/), in which both configurations ended SIGNOFF PASS. The leaf cells are simulated from their xschem schematics with junction areas and estimated wire loads, and the capacitor array from its extracted layout (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -40 C, bcs passives).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | simulated on |
 |---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The model's nonlinearity holds only the bank's own curvature, taken from its hel
 
 ## Real-number model
 
-model/ashfir.sv models the IP for chip simulation in SystemVerilog, with the same logic ports and outp and outn as reals. Each bank is the charge sum of its moved units with its gain, curvature, offsets, delay and settling time constant, and the filter is a second-order section with one excess pole, integrated exactly at a 1 ns step. Its parameters come from a bank and a filter block simulation at the corner of the run, and model/typical.args holds those of tt. In the CI run it matched the transistors within 0.1215% of peak and ran the 16-symbol path pattern in 1.72 CPU-seconds, against 744 s for the transistor path. doc/notes/model.md gives its equations and how each parameter is taken.
+model/ashfir.sv models the IP for chip simulation in SystemVerilog, with the same logic ports and outp and outn as reals. Each bank is the charge sum of its moved units with its gain, curvature, offsets, delay and settling time constant, and the filter is a second-order section with one excess pole, integrated exactly at a 1 ns step. Its parameters come from a bank and a filter block simulation at the corner of the run, and model/typical.args holds those of tt. In the CI run it matched the transistors within 0.1215% of peak and ran the 16-symbol path pattern in 1.48 CPU-seconds, against 822.5 s for the transistor path. Every parameter must be given as a plusarg (+ashfir_NAME=VALUE), because the model has no defaults. doc/notes/model.md gives its equations and how each parameter is taken.
 
 ## Sequencer
 

@@ -58,4 +58,4 @@ The falling clk edge, where only the CMFB phases move, costs about 72 of the 182
 
 - Failure: with a transmission-gate master-slave divider, and again with an edge-triggered divider of six NAND gates, whole-path runs stopped with "timestep too small" about 0.6 ns into a falling clk edge, after 2 to 41 steps. The step where it stopped moved with the solver (KLU or Sparse), the local error setting (trtol 20, 50 or 100), the method and the wire loads, and no node was near a rail at the last accepted point. gmin = 1e-10 or vntol = 1e-5 let a 16-step run through, but neither is an accuracy we want to give up, and the stop is not understood.
 - The generator without the divider ran every one of those cases through, so we kept it. Sharpening d1 and d2 with an inverter pair each was tried as well and cost more (10,116 points against 8,827 on the same 49-step run).
-
+- A third divider, of gated NAND latches on the level shifter's ck and ckb, with each phase the master's state gated by ck, stopped in the same way until each latch and clock node carried 5 fF of wiring. With it, 40-step path runs ran through at all four corners with 13% to 26% fewer Newton iterations. We did not take it at this stop, because the saving leaves CI over its 45 minutes and every latch node needs an initial condition in every deck (integration note, third pass over the cost of the long runs).

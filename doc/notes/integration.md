@@ -98,6 +98,8 @@ The clean-clone CI runs of cd7e6ed and e90d016 took 67 and 64 minutes against th
 - The model bench now starts its transistor path first and runs the bank and filter simulations and the model beside it, which takes the block runs (about 105 s) off both the spec check and the model fault.
 - The levels decks stop at 156.64 us (200.5 steps) instead of 163.28 us, because the last plateau and the last hold window end at step 200. This saves 4% of each of the 24 levels runs.
 
+The clean-clone CI run of b6d0794, which has both changes, passed in 3,916 s: the spec check took 3,062 s and the faults 834 s. The levels runs took 4% fewer Newton iterations (190,164 at tt against 198,090), but every path took 4% to 13% more CPU time for the same 260,053 iterations than in the run of e90d016, and the model bench started later (2,230 s), so CI was no faster. On the same decks, with two runs on the machine, a path run at tt took 741 CPU-seconds and a levels run 531.
+
 We measured where a path run spends its time on the first 40 steps of the path bench at tt (31.25 us, the deck of the CI run of e90d016), with one to seven runs on the machine:
 
 | run | accepted points | all points | Newton iterations | CPU (s) |
@@ -112,4 +114,4 @@ The OTAs' recovery from the CMFB switching costs almost nothing. The clock gener
 Two levers were tried and not kept:
 
 - chgtol, the charge floor of the local error test (default 1e-14). At 1e-13, 3e-13 and 1e-12 the 40-step run took 75.9, 51.3 and 47.3 CPU-seconds. The bank outputs at the sample points moved by at most 1.5, 2.4 and 2.8 uV, but the smoothed output moved by up to 122, 127 and 317 uV against the trtol = 7 run, where the deck as it stands is within 38 uV. The clock generator bench at ff_cold read a gap of 5.53 ns at 1e-13 against 5.77 ns, and stopped with "timestep too small" at 3e-13. The setting makes the timing figures less true, so the default stays.
-- A clock generator whose phases change once a step (third attempt). A master-slave divider of gated NAND latches on the level shifter's ck and ckb (they are never both high) toggles at each rising edge, and each phase is the master's state gated by ck, so exactly one phase is on during the high half of each step and the gap is half a period. Without wiring on the latch nodes, a standalone generator stopped at ff_cold about 0.6 ns into a falling clk edge with gear, as the earlier dividers did, and ran through with the trapezoidal method. With 5 fF on each latch and clock node it ran through at tt, ss_cold, ss_hot and ff_cold, and so did the 40-step path runs, whose Newton iterations fell from 37,277, 36,365, 35,195 and 39,298 to 28,153, 31,577, 30,280 and 29,183 (13% to 26% fewer), with 28 more transistors. Every latch node then needs an initial condition in every deck, because the operating point settles the symmetric latches halfway. The saving would take CI to about 50 minutes, still over its 45, against a new architecture for the CMFB phases that every long run would have to prove again, so it was not taken at this stop.
+- A clock generator whose phases change once a step (third attempt). A master-slave divider of gated NAND latches on the level shifter's ck and ckb (they are never both high) toggles at each rising edge, and each phase is the master's state gated by ck, so exactly one phase is on during the high half of each step and the gap is half a period. Without wiring on the latch nodes, a standalone generator with gear stopped at ff_cold about 0.6 ns into a falling clk edge (clk from a PWL) and at ss_hot on a rising edge (clk from a pulse), as the earlier dividers did, and ran through at ff_cold with the trapezoidal method. With 5 fF on each latch and clock node it ran through at tt, ss_cold, ss_hot and ff_cold, and so did the 40-step path runs, whose Newton iterations fell from 37,277, 36,365, 35,195 and 39,298 to 28,153, 31,577, 30,280 and 29,183 (13% to 26% fewer), with 28 more transistors. Every latch node then needs an initial condition in every deck, because the operating point settles the symmetric latches halfway. By our estimate the saving would take CI to about 50 minutes, still over its 45, against a new architecture for the CMFB phases that every long run would have to prove again, so it was not taken at this stop.

@@ -22,7 +22,7 @@ ota_loop writes ota_loop_stateN.txt for each held state in phase 1, and opamp_lo
 
 signoff puts sample N of a bench in the folder CORNER_sample_N and runs it with seed N, and values.csv names it "tt sample N". When one sample of a row fails, values.csv holds none of that row's samples, so data.tcl also reads the plateau error that the levels post script prints into each sample's post.log. A seed counts as missing when its post.log has no figure or its run.log shows an ngspice stop. Missing seeds are drawn as dotted lines and named in the key, never as points. The sample count and the limit are read from row plateau_mismatch in signoff/ashfir.limits.toml.
 
-We saw this layout with `signoff sim --samples` on short benches. The seed plot has not yet been drawn from a CI run.
+We saw this layout with `signoff sim --samples` on short benches. doc/plateau_seeds.png is drawn from the clean-clone CI run of b6d0794, in which every seed has a figure.
 
 ## Failures
 
