@@ -4,7 +4,7 @@ CONFIG := signoff/ashfir.toml
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 TABLES := $(BUILD)/tables/path_stimulus.sp $(BUILD)/tables/levels_stimulus.sp $(BUILD)/tables/levels_race_stimulus.sp \
-	$(BUILD)/tables/settling_stimulus.sp
+	$(BUILD)/tables/settling_stimulus.sp $(BUILD)/tables/quiet_stimulus.sp $(BUILD)/tables/wake_stimulus.sp
 COSIM := $(BUILD)/cosim/path_stimulus.sp $(BUILD)/cosim/sequencer.vvp
 
 .PHONY: all netlists tables cosim-build path test race cosim model-args clean
@@ -29,6 +29,12 @@ $(BUILD)/tables/%_stimulus.sp: tcl/table.tcl
 $(BUILD)/tables/levels_race_stimulus.sp: tcl/table.tcl
 	@mkdir -p $(dir $@)
 	tclsh tcl/table.tcl levels $@ $(BUILD)/tables/levels_race_table.txt -reset_delay 50e-9
+
+# wake from power-down: pd falls after about 2 us, so 16 idle steps leave 10.5 us to the
+# first symbol, and the run starts from no starting guesses at all; pd rises again in step 81
+$(BUILD)/tables/wake_stimulus.sp: tcl/table.tcl
+	@mkdir -p $(dir $@)
+	tclsh tcl/table.tcl wake $@ $(BUILD)/tables/wake_table.txt -idle 16 -nodesets no -halt 82
 
 # the d_cosim bench's stimulus and its compiled sequencer
 $(COSIM) &: tcl/cosim.tcl tcl/table.tcl tcl/logic.tcl rtl/sequencer.sv

@@ -9,19 +9,19 @@ vvddd vddd 0 {vddd}
 vvcm vcm_source 0 1.65
 rvcm vcm_source vcm 100
 cvcm vcm 0 100p
-xbias vdd 0 ib_ota_a ib_ota_b ib_opamp bias
+xbias vdd 0 0 vdd ib_ota_a ib_ota_b ib_opamp clamp_open clamp_b_open bias
 xspare ib_opamp ib_opamp 0 0 sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * CLOCK AT 1280 KHZ THROUGH 1 KOHM
 vclk clk_source 0 pulse(0 {vddd} 100n 2n 2n 388.625n 781.25n)
 rclk clk_source clk 1k
 
-xclock vdd 0 vddd clk p1 p1b p2 p2b clockgen
+xclock vdd 0 vddd clk 0 p1 p1b p2 p2b clockgen
 
 * PHASE LOADS: THE CMFB SWITCHES OF BOTH OTAS
 * Each OTA sits in unity gain, as its bank does in reset.
-xota_a vdd 0 ib_ota_a vcm p1 p1b p2 p2b ota_a_n ota_a_p ota_a_p ota_a_n ota_a_p ota_a_n ota
-xota_b vdd 0 ib_ota_b vcm p1 p1b p2 p2b ota_b_n ota_b_p ota_b_p ota_b_n ota_b_p ota_b_n ota
+xota_a vdd 0 ib_ota_a vcm p1 p1b p2 p2b ota_a_n ota_a_p ota_a_p ota_a_n ota_a_p ota_a_n 0 vdd ota
+xota_b vdd 0 ib_ota_b vcm p1 p1b p2 p2b ota_b_n ota_b_p ota_b_p ota_b_n ota_b_p ota_b_n 0 vdd ota
 
 * CMFB LEVEL AT DC
 * The switched-capacitor CMFB node holds its level only by charge. The control script sets it

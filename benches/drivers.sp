@@ -16,7 +16,7 @@ crefn refn 0 100p
 vvcm vcm_source 0 1.65
 rvcm vcm_source vcm 100
 cvcm vcm 0 100p
-xbias vdd 0 ib_ota ib_spare ib_opamp bias
+xbias vdd 0 0 vdd ib_ota ib_spare ib_opamp clamp_open clamp_b_open bias
 xspare ib_spare ib_spare 0 0 sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xspare_opamp ib_opamp ib_opamp 0 0 sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
@@ -59,7 +59,7 @@ xarray vdd 0 vcm refp refn sump sumn outp outn reset reset_b sgn sgnb
 + idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb
 + idle_con idle_con idle_con idle_con idle_con idle_con idle_con idle_con con idle_con idle_con idle_con idle_con idle_con idle_con idle_con
 + array
-xota vdd 0 ib_ota vcm p1 p1b p2 p2b sumn sump outp outn outp outn ota
+xota vdd 0 ib_ota vcm p1 p1b p2 p2b sumn sump outp outn outp outn 0 vdd ota
 
 * CMFB LEVEL AT DC
 * The switched-capacitor CMFB node holds its level only by charge. The control script sets it

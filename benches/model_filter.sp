@@ -7,11 +7,11 @@ vvdd vdd 0 {vdd}
 vvcm vcm_source 0 1.65
 rvcm vcm_source vcm 100
 cvcm vcm 0 100p
-xbias vdd 0 ib_ota_a ib_ota_b ib_opamp bias
+xbias vdd 0 0 vdd ib_ota_a ib_ota_b ib_opamp clamp_open clamp_b_open bias
 
 * OTAs as the bias cell's other loads, in unity gain with the clocks held in phase 1
-xota_a vdd 0 ib_ota_a vcm vdd 0 0 vdd ota_a_n ota_a_p ota_a_p ota_a_n ota_a_p ota_a_n ota
-xota_b vdd 0 ib_ota_b vcm vdd 0 0 vdd ota_b_n ota_b_p ota_b_p ota_b_n ota_b_p ota_b_n ota
+xota_a vdd 0 ib_ota_a vcm vdd 0 0 vdd ota_a_n ota_a_p ota_a_p ota_a_n ota_a_p ota_a_n 0 vdd ota
+xota_b vdd 0 ib_ota_b vcm vdd 0 0 vdd ota_b_n ota_b_p ota_b_p ota_b_n ota_b_p ota_b_n 0 vdd ota
 
 * BANK OUTPUTS
 * Both banks see the same differential source through 100 ohm, about the OTA's output
@@ -28,7 +28,7 @@ xwire_oa_n oa_n 0 cparasitic c=60f
 xwire_ob_p ob_p 0 cparasitic c=60f
 xwire_ob_n ob_n 0 cparasitic c=60f
 
-xfilter vdd 0 ib_opamp vcm oa_p oa_n ob_p ob_n outp outn filter
+xfilter vdd 0 ib_opamp vcm oa_p oa_n ob_p ob_n outp outn vdd 0 vdd filter
 
 * LINE DRIVER LOAD
 rload outp outn 10k

@@ -7,12 +7,14 @@ module model_records_tb;
     localparam real SAMPLE_LEAD = 20.0; // samples sit this long before the next rising edge
 
     logic        clk = 1'b0;
+    logic        pd = 1'b0;
     logic [15:0] sel_a, sel_b;
     logic        sign_a, rst_a, sign_b, rst_b;
     real         outp, outn;
 
     ashfir model (
         .clk    (clk),
+        .pd     (pd),
         .sel_a  (sel_a),
         .sign_a (sign_a),
         .rst_a  (rst_a),

@@ -8,6 +8,7 @@ module model_tb;
     localparam real SAMPLE_LEAD = 20.0;         // ns before the next rising edge
 
     logic        clk;
+    logic        pd;
     logic [15:0] sel_a, sel_b;
     logic        sign_a, rst_a, sign_b, rst_b;
     real         outp, outn;
@@ -17,6 +18,7 @@ module model_tb;
 
     ashfir dut (
         .clk    (clk),
+        .pd     (pd),
         .sel_a  (sel_a),
         .sign_a (sign_a),
         .rst_a  (rst_a),
@@ -30,6 +32,19 @@ module model_tb;
     `include "table_rows.svh"
 
     `include "table_apply.svh"
+
+    // POWER-DOWN
+    // pd is high from the start until +pd_until ns when that is given, and low otherwise
+    initial begin
+        real pd_until;
+        if (!$value$plusargs("pd_until=%f", pd_until)) begin
+            pd_until = 0.0;
+        end
+        pd = pd_until > 0.0;
+        if (pd) begin
+            #(pd_until) pd = 1'b0;
+        end
+    end
 
     // ARGUMENTS
     initial begin

@@ -14,7 +14,7 @@ crefn refn 0 100p
 vvcm vcm_source 0 1.65
 rvcm vcm_source vcm 100
 cvcm vcm 0 100p
-xbias vdd 0 ib_ota_a ib_ota_b ib_opamp bias
+xbias vdd 0 0 vdd ib_ota_a ib_ota_b ib_opamp clamp_open clamp_b_open bias
 
 * STATIC CONTROLS THROUGH 1 KOHM
 * Bank a holds +3 and bank b holds -3: every node on its bus, reset open.
@@ -57,13 +57,13 @@ xarray_a vdd 0 vcm refp refn sum_ap sum_an oa_p oa_n rst rstb sgn sgnb
 + bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b
 + con_a con_a con_a con_a con_a con_a con_a con_a con_b con_b con_b con_b con_b con_b con_b con_b
 + array
-xota_a vdd 0 ib_ota_a vcm p1 p1b p2 p2b sum_an sum_ap oa_p oa_n oa_p oa_n ota
+xota_a vdd 0 ib_ota_a vcm p1 p1b p2 p2b sum_an sum_ap oa_p oa_n oa_p oa_n 0 vdd ota
 xarray_b vdd 0 vcm refp refn sum_bp sum_bn ob_p ob_n rst rstb sgn_b sgnb_b
 + bon_a bon_a bon_a bon_a bon_a bon_a bon_a bon_a bon_b bon_b bon_b bon_b bon_b bon_b bon_b bon_b
 + bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b
 + con_a con_a con_a con_a con_a con_a con_a con_a con_b con_b con_b con_b con_b con_b con_b con_b
 + array
-xota_b vdd 0 ib_ota_b vcm p1 p1b p2 p2b sum_bn sum_bp ob_p ob_n ob_p ob_n ota
+xota_b vdd 0 ib_ota_b vcm p1 p1b p2 p2b sum_bn sum_bp ob_p ob_n ob_p ob_n 0 vdd ota
 
 * HELD CHARGE AT DC
 * Noiseless resistors that copy the capacitor ratios (0.1 ms per unit) give the held level
@@ -101,7 +101,7 @@ rcmfb_level_a cmfb_level xota_a.cmfb 10meg noisy=0
 rcmfb_level_b cmfb_level xota_b.cmfb 10meg noisy=0
 
 * FILTER
-xfilter vdd 0 ib_opamp vcm oa_p oa_n ob_p ob_n outp outn filter
+xfilter vdd 0 ib_opamp vcm oa_p oa_n ob_p ob_n outp outn vdd 0 vdd filter
 
 * LINE DRIVER LOAD
 rload outp outn 10k

@@ -14,7 +14,7 @@ crefn refn 0 100p
 vvcm vcm_source 0 1.65
 rvcm vcm_source vcm 100
 cvcm vcm 0 100p
-xbias vdd 0 ib_ota_a ib_ota_b ib_opamp bias
+xbias vdd 0 0 vdd ib_ota_a ib_ota_b ib_opamp clamp_open clamp_b_open bias
 
 * STATIC CONTROLS THROUGH 1 KOHM
 * Bank a takes its selects, sign and reset from the control script. Bank b stays in reset
@@ -64,13 +64,13 @@ xarray_a vdd 0 vcm refp refn sum_ap sum_an oa_p oa_n rst rstb sgn sgnb
 + bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b
 + con_a con_a con_a con_a con_a con_a con_a con_a con_b con_b con_b con_b con_b con_b con_b con_b
 + array
-xota_a vdd 0 ib_ota_a vcm p1 p1b p2 p2b sum_an sum_ap oa_p oa_n oa_p oa_n ota
+xota_a vdd 0 ib_ota_a vcm p1 p1b p2 p2b sum_an sum_ap oa_p oa_n oa_p oa_n 0 vdd ota
 xarray_b vdd 0 vcm refp refn sum_bp sum_bn ob_p ob_n idle_rst idle_rstb sgn sgnb
 + idle_bon idle_bon idle_bon idle_bon idle_bon idle_bon idle_bon idle_bon idle_bon idle_bon idle_bon idle_bon idle_bon idle_bon idle_bon idle_bon
 + idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb idle_bonb
 + idle_con idle_con idle_con idle_con idle_con idle_con idle_con idle_con idle_con idle_con idle_con idle_con idle_con idle_con idle_con idle_con
 + array
-xota_b vdd 0 ib_ota_b vcm p1 p1b p2 p2b sum_bn sum_bp ob_p ob_n ob_p ob_n ota
+xota_b vdd 0 ib_ota_b vcm p1 p1b p2 p2b sum_bn sum_bp ob_p ob_n ob_p ob_n 0 vdd ota
 
 * HELD CHARGE OF BANK A AT DC
 * A capacitor-only summing node has no DC level in an operating point. These resistors
@@ -94,7 +94,7 @@ rcmfb_level_b cmfb_level_b xota_b.cmfb 1g
 * FILTER, PROBES AT THE OP-AMP PINS
 * The op-amp's supply passes through vmeter_opamp, so that its current can be read.
 xnetwork 0 oa_p oa_n ob_p ob_n sump sumn outp outn cms_network filter_network
-xamp vdd_opamp 0 ib_opamp vcm cms_amp sump sumn amp_p amp_n opamp
+xamp vdd_opamp 0 ib_opamp vcm cms_amp sump sumn amp_p amp_n vdd 0 vdd opamp
 vmeter_opamp vdd vdd_opamp 0
 vprobe_p outp amp_p dc 0 ac 0
 iprobe_p 0 amp_p dc 0 ac 0

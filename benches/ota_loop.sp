@@ -14,7 +14,7 @@ crefn refn 0 100p
 vvcm vcm_source 0 1.65
 rvcm vcm_source vcm 100
 cvcm vcm 0 100p
-xbias vdd 0 ib_ota ib_spare ib_opamp bias
+xbias vdd 0 0 vdd ib_ota ib_spare ib_opamp clamp_open clamp_b_open bias
 xspare ib_spare ib_spare 0 0 sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * STATIC CONTROLS THROUGH 1 KOHM
@@ -54,7 +54,7 @@ xarray vdd 0 vcm refp refn sump sumn outp outn rst rstb sgn sgnb
 + bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_a bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b bonb_b
 + con_a con_a con_a con_a con_a con_a con_a con_a con_b con_b con_b con_b con_b con_b con_b con_b
 + array
-xota vdd 0 ib_ota vcm p1 p1b p2 p2b ota_inp ota_inn outp outn sensep sensen ota
+xota vdd 0 ib_ota vcm p1 p1b p2 p2b ota_inp ota_inn outp outn sensep sensen 0 vdd ota
 
 vprobe_p ota_inn sump dc 0 ac 0
 iprobe_p 0 sump dc 0 ac 0
@@ -78,21 +78,23 @@ rhold_vn sumn vcm 179meg
 
 * CMFB LEVEL AT DC
 * The switched-capacitor CMFB node holds its level only by charge, so an operating point
-* needs it from outside. The control script sets it where the output common mode sits at
-* vcm, as the clocked CMFB does. Through 1 Gohm it leaves the loop alone above about 1 kHz.
-vcmfb_level cmfb_level 0 0.8
+* needs it from outside. Settled, the CMFB holds vcm - v(ibias) across C1 and C2, so cmfb
+* sits at v(ibias) plus the output common mode less vcm, and this source puts it there.
+* Through 1 Gohm it leaves the loop alone above about 1 kHz. A bisection on a fixed level
+* stopped at -40 C, because the wide sinks turn a millivolt of cmfb into a large output move
+* and the operating points at the rails did not converge.
+bcmfb_level cmfb_level 0 v = v(ib_ota) + (v(outp) + v(outn))/2 - v(vcm)
 rcmfb_level cmfb_level xota.cmfb 1g
 
 * FILTER AS LOAD, THE OTHER BANK AT VCM
-xfilter vdd 0 ib_opamp vcm outp outn vcm vcm filter_p filter_n filter
+xfilter vdd 0 ib_opamp vcm outp outn vcm vcm filter_p filter_n vdd 0 vdd filter
 rload filter_p filter_n 10k
 cload filter_p filter_n 20p
 
 .control
 let worst = 1000
-let level = vdd_value/2
-let span = vdd_value/2
-set iterations = 20
+let branch_least = 1
+let share_least = 1000
 let unit = 4.63e9
 let parasitic = 3.3e9
 * 0, 1 and 3 hold that symbol, 9 is reset
@@ -145,24 +147,27 @@ foreach state 0 1 3 9
       alter vp2b dc = vdd_value
     end
 
-    * CMFB level for an output common mode of 1.65 V, by bisection near the last one
-    let low = max(level - span, 0)
-    let high = min(level + span, vdd_value)
-    repeat $iterations
-      let level = (low + high)/2
-      alter vcmfb_level dc = level
-      op
-      if (v(outp) + v(outn))/2 > 1.65
-        let low = level
-      else
-        let high = level
-      end
-    end
-    let span = 0.02
-    set iterations = 10
-    alter vcmfb_level dc = level
     op
     echo "state $state, p$phase operating point: outputs $&v(outp) $&v(outn), summing nodes $&v(sump) $&v(sumn)"
+
+    * cascode branch against its fold source, both sides
+    let branch_p = @n.xota.xm12.nsg13_hv_pmos[ids]
+    let branch_n = @n.xota.xm13.nsg13_hv_pmos[ids]
+    let share_p = 100*branch_p/@n.xota.xm10.nsg13_hv_pmos[ids]
+    let share_n = 100*branch_n/@n.xota.xm11.nsg13_hv_pmos[ids]
+    echo "state $state, p$phase branches: $&branch_p $&branch_n A, $&share_p $&share_n % of the fold sources, cmfb $&v(xota.cmfb) V against $&v(ib_ota) V"
+    if branch_p < branch_least
+      let branch_least = branch_p
+    end
+    if branch_n < branch_least
+      let branch_least = branch_n
+    end
+    if share_p < share_least
+      let share_least = share_p
+    end
+    if share_n < share_least
+      let share_least = share_n
+    end
 
     * differential loop at the summing nodes
     alter vprobe_p acmag = 0.5
@@ -245,5 +250,8 @@ print gain_hold0_db gain_hold1_db gain_hold3_db
 * loop gain at +-0.6 V per side against +-0.2 V
 let gain_change_pct = 100*(1 - 10^((gain_hold3_db - gain_hold1_db)/20))
 print gain_change_pct
+let branch_ua = 1e6*branch_least
+let branch_share_pct = share_least
+print branch_ua branch_share_pct
 .endc
 .end

@@ -21,12 +21,13 @@ rvcm vcm_source vcm 100
 cvcm vcm 0 100p
 
 * SEQUENCER
-ainputs [clk rst_n strobe code1 code0] [clk_d rst_n_d strobe_d code1_d code0_d] logic_in
+* pd is tied low at the bridge, so the sequencer never powers down in this run
+ainputs [clk rst_n 0 strobe code1 code0] [clk_d rst_n_d pd_d strobe_d code1_d code0_d] logic_in
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
 
 * The clk pin crosses vddd/2 about 1 ns into its edge and the shim adds a little more, so a
 * 0.8 ns output delay starts each bridge ramp 2 ns after the clk edge, as the table's sources do.
-asequencer [clk_d rst_n_d strobe_d code1_d code0_d]
+asequencer [clk_d rst_n_d pd_d strobe_d code1_d code0_d]
 + [sel_a15_d sel_a14_d sel_a13_d sel_a12_d sel_a11_d sel_a10_d sel_a9_d sel_a8_d sel_a7_d sel_a6_d sel_a5_d sel_a4_d sel_a3_d sel_a2_d sel_a1_d sel_a0_d sign_a_b rst_a_b
 + sel_b15_d sel_b14_d sel_b13_d sel_b12_d sel_b11_d sel_b10_d sel_b9_d sel_b8_d sel_b7_d sel_b6_d sel_b5_d sel_b4_d sel_b3_d sel_b2_d sel_b1_d sel_b0_d sign_b_b rst_b_b] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer.vvp"] delay=0.8n
@@ -74,7 +75,8 @@ rsel_b15 sel_b15_source sel_b15 1k
 rsign_b sign_b_source sign_b 1k
 rrst_b rst_b_source rst_b 1k
 
-xdut vdd 0 vddd clk sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15 sign_a rst_a sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15 sign_b rst_b refp refn vcm outp outn ashfir
+vpd pd 0 0
+xdut vdd 0 vddd clk pd sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15 sign_a rst_a sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15 sign_b rst_b refp refn vcm outp outn ashfir
 
 * LINE DRIVER LOAD
 rload outp outn 10k

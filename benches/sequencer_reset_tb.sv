@@ -7,6 +7,7 @@ module sequencer_reset_tb;
 
     logic        clk;
     logic        rst_n;
+    logic        pd;
     logic        strobe;
     logic [1:0]  code;
     logic [15:0] sel_a, sel_b;
@@ -15,6 +16,7 @@ module sequencer_reset_tb;
     sequencer dut (
         .clk    (clk),
         .rst_n  (rst_n),
+        .pd     (pd),
         .code   (code),
         .strobe (strobe),
         .sel_a  (sel_a),
@@ -34,7 +36,7 @@ module sequencer_reset_tb;
     end
 
     // INPUTS IN RESET
-    // code and strobe take 0, 1, x or z at random every 37 ns while rst_n is low.
+    // pd, code and strobe take 0, 1, x or z at random every 37 ns while rst_n is low.
     logic released = 1'b0;
 
     function automatic logic any_level();
@@ -49,20 +51,24 @@ module sequencer_reset_tb;
     initial begin
         code = 2'bxx;
         strobe = 1'bx;
+        pd = 1'bx;
         rst_n = 1'bx;
         #20 rst_n = 1'b0;
         forever begin
             #37;
             if (released)
                 break;
+            pd = any_level();
             strobe = any_level();
             code = {any_level(), any_level()};
         end
     end
 
     // RUN
-    // Release falls between edges; from the next rising edge on, the codes of the file are
-    // strobed every 16 steps, with code unknown between strobes.
+    // Release falls between edges. With pd_steps above 0, pd is high at the release and falls
+    // between edges pd_steps steps later, while strobe and code take any level. From the next
+    // rising edge on, the codes of the file are strobed every 16 steps, with code unknown
+    // between strobes.
     int unknowns = 0;
     int steps = 0;
 
@@ -74,14 +80,24 @@ module sequencer_reset_tb;
         return count;
     endfunction
 
+    // one step: outputs counted just after the rising edge, inputs free to change at the falling one
+    task automatic count_step();
+        @(posedge clk);
+        #1;
+        unknowns += unknown_bits({sel_a, sign_a, rst_a, sel_b, sign_b, rst_b});
+        steps++;
+        @(negedge clk);
+    endtask
+
     initial begin
         string codes_path;
-        int channel, total;
+        int channel, total, pd_steps;
         logic [1:0] value;
         logic [1:0] codes [$];
 
-        if (!$value$plusargs("codes=%s", codes_path) || !$value$plusargs("steps=%d", total))
-            $fatal(1, "usage: vvp sequencer_reset_tb +codes=FILE +steps=N");
+        if (!$value$plusargs("codes=%s", codes_path) || !$value$plusargs("steps=%d", total) ||
+            !$value$plusargs("pd_steps=%d", pd_steps))
+            $fatal(1, "usage: vvp sequencer_reset_tb +codes=FILE +steps=N +pd_steps=N");
         channel = $fopen(codes_path, "r");
         if (channel == 0)
             $fatal(1, "cannot open %s", codes_path);
@@ -95,7 +111,18 @@ module sequencer_reset_tb;
         @(negedge clk);
         #(PERIOD / 8);
         released = 1'b1;
+        pd = pd_steps > 0;
         rst_n = 1'b1;
+
+        for (int step = 0; step < pd_steps; step++) begin
+            strobe = any_level();
+            code = {any_level(), any_level()};
+            count_step();
+        end
+        if (pd_steps > 0) begin
+            #(PERIOD / 8);
+            pd = 1'b0;
+        end
 
         for (int step = 0; step < total; step++) begin
             if (step % 16 == 0 && step / 16 < codes.size()) begin
@@ -105,11 +132,7 @@ module sequencer_reset_tb;
                 strobe = 1'b0;
                 code = 2'bxx;
             end
-            @(posedge clk);
-            #1;
-            unknowns += unknown_bits({sel_a, sign_a, rst_a, sel_b, sign_b, rst_b});
-            steps++;
-            @(negedge clk);
+            count_step();
         end
 
         $display("steps = %0d", steps);

@@ -14,15 +14,15 @@ cvcm vcm 0 100p
 
 * BIAS AND ITS LOADS
 * each output reaches its load through a 0 V source, so its current can be read
-xbias vdd 0 ib_ota_a ib_ota_b ib_opamp bias
+xbias vdd 0 0 vdd ib_ota_a ib_ota_b ib_opamp clamp_open clamp_b_open bias
 vmeter_a ib_ota_a load_a 0
 vmeter_b ib_ota_b load_b 0
 vmeter_opamp ib_opamp load_opamp 0
 
 * OTAs in unity gain with clocks held in phase 1, the filter with its inputs at vcm
-xota_a vdd 0 load_a vcm vdd 0 0 vdd ota_a_n ota_a_p ota_a_p ota_a_n ota_a_p ota_a_n ota
-xota_b vdd 0 load_b vcm vdd 0 0 vdd ota_b_n ota_b_p ota_b_p ota_b_n ota_b_p ota_b_n ota
-xfilter vdd 0 load_opamp vcm vcm vcm vcm vcm outp outn filter
+xota_a vdd 0 load_a vcm vdd 0 0 vdd ota_a_n ota_a_p ota_a_p ota_a_n ota_a_p ota_a_n 0 vdd ota
+xota_b vdd 0 load_b vcm vdd 0 0 vdd ota_b_n ota_b_p ota_b_p ota_b_n ota_b_p ota_b_n 0 vdd ota
+xfilter vdd 0 load_opamp vcm vcm vcm vcm vcm outp outn vdd 0 vdd filter
 rload outp outn 10k
 cload outp outn 20p
 

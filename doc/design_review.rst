@@ -175,3 +175,48 @@ does yet.
        from -65.9 to -70.3 dB.
      - The settling bench prints each bank's worst moving-step residual at
        every corner; path at every corner.
+   * - R14
+     - Each folded-cascode branch of the summing OTA carried the small
+       difference between M10's current (a PMOS mirror) and the input
+       device's (half of an NMOS tail), about 11 uA of 112 uA at tt and
+       8.1% of M10 at ss, 85 C with bcs passives. A shortfall of M10 starves
+       the branch, and the loop gain fell 7.3% and 11.2% between +-0.2 and
+       +-0.6 V at the two 85 C crossings with bcs passives.
+     - serious
+     - M10 and M11 carry 167 uA at tt, 40% of it down the branch, and the
+       sinks are sized for it. At +0.6 V the cascode M12 then kept only
+       69 mV of drain margin while M10 kept 253 mV, so R1 was shortened to
+       84 um and M12 widened to 264 um to split the 0.75 V between them at
+       3.0 V. Half of the bias resistor is rsil, whose positive temperature
+       coefficient takes the bias current at the hot bcs crossing from
+       14.4 to 13.1 uA.
+     - ota_loop prints the smallest branch current and its share of the
+       fold source over every state, both sides (row ota_branch, at least
+       25%, at every corner), and the swing rows at every corner; make
+       crossings. doc/notes/ota.md records the six attempts.
+   * - R15
+     - The OTAs' switched-capacitor CMFB was never shown starting from an
+       off state: every long bench starts from nodesets with both phases
+       high and the outputs at vcm.
+     - serious
+     - A power-down input pd (high = off) through its own level shifter
+       turns the bias, both OTAs and the op-amp off and stops the clock
+       phases. A clamp made by the bias holds the amplifier outputs at vcm
+       and each cmfb node at its ibias gate, which is the CMFB's settled
+       charge, until about 0.7 us after the bias runs again. The sequencer
+       holds both banks in reset while pd is high, and the model holds its
+       outputs at vcm for its wake time.
+     - The wake bench starts in power-down with clk running and nothing
+       preset, at every corner (rows pd_current, wake_time,
+       first_symbol_wake and pd_glitch). startup_pd ramps the supply with
+       pd high. logic_bench powers the sequencer down mid-symbol. The
+       planted fault fault_mode leaves the start-up disabled after the
+       wake.
+   * - R16
+     - The datasheet's plots printed the run folder of the machine that
+       made them in their footers.
+     - minor
+     - make plots names the run by the commit of the checkout that holds
+       it and the time of its values.csv.
+     - tests/plots.test checks the label of a run and of a record file,
+       and that a label without a commit fails.

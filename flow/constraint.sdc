@@ -8,9 +8,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.035 [all_outputs] ;# level shifter input and 30 fF of wire
 
 # INPUTS
-# code, strobe and rst_n come from registers of the chip's logic on the same clk. That logic may use half
-# the step, and -min 0 gives no credit for its clock-to-output delay, so the inputs get hold repair.
-set inputs [get_ports {code[*] strobe rst_n}]
+# code, strobe, rst_n and pd come from registers of the chip's logic on the same clk. That logic may use
+# half the step, and -min 0 gives no credit for its clock-to-output delay, so the inputs get hold repair.
+set inputs [get_ports {code[*] strobe rst_n pd}]
 set_input_delay -clock clk -max 390.625 $inputs
 set_input_delay -clock clk -min 0 $inputs
 

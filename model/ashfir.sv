@@ -3,6 +3,7 @@
 
 module ashfir (
     input  logic        clk,
+    input  logic        pd,
     input  logic [15:0] sel_a,
     input  logic        sign_a,
     input  logic        rst_a,
@@ -18,6 +19,7 @@ module ashfir (
     // its corner (model.args of the model bench) or from model/typical.args.
     real unit_gain, square, cube, offset_reset, offset_hold, delay, tau, decay;  // bank, differential at its output
     real gain, f0, q, pole, offset_filter, vcm, step;                            // filter, from the banks' sum to outp - outn
+    real wake;                                                                   // ns from pd falling until the IP is ready
 
     function automatic real argument(input string name);
         real given;
@@ -42,8 +44,9 @@ module ashfir (
         offset_filter = argument("offset_filter");
         vcm = argument("vcm");
         step = argument("step");
-        if (tau <= 0.0 || f0 <= 0.0 || q <= 0.0 || pole <= 0.0 || step <= 0.0 || delay < 0.0) begin
-            $fatal(1, "ashfir: tau, f0, q, pole and step must be positive, delay not negative");
+        wake = 1.0e3 * argument("wake_us");
+        if (tau <= 0.0 || f0 <= 0.0 || q <= 0.0 || pole <= 0.0 || step <= 0.0 || delay < 0.0 || wake < 0.0) begin
+            $fatal(1, "ashfir: tau, f0, q, pole and step must be positive, delay and wake_us not negative");
         end
         decay = $exp(-step / tau);
     end
@@ -75,6 +78,46 @@ module ashfir (
         return target - (target - value) * $exp(-span / tau);
     endfunction
 
+    // POWER-DOWN
+    // While pd is high, and for the wake time after it falls, the banks and the filter hold
+    // zero and outp and outn sit at vcm. An unknown pd counts as high, except at time 0 where
+    // the testbench has yet to drive it.
+    bit      sleeping;                       // pd high or unknown
+    realtime awake_from;                     // end of the last wake time
+
+    initial begin
+        sleeping = 1'b0;
+        awake_from = 0.0;
+    end
+
+    always @(pd) begin
+        if (pd === 1'b1 || (pd !== 1'b0 && $realtime > 0.0)) begin
+            if (pd !== 1'b1) begin
+                $display("ashfir: pd is %b at %0t ns, the IP is taken as powered down", pd, $realtime);
+            end
+            sleeping = 1'b1;
+        end else if (pd === 1'b0 && sleeping) begin
+            sleeping = 1'b0;
+            awake_from = $realtime + wake;
+        end
+    end
+
+    function automatic bit off();
+        return sleeping || $realtime < awake_from;
+    endfunction
+
+    // A bank that leaves reset while the IP is off starts a symbol that the IP can't send.
+    task automatic check_awake(input string bank, input logic held_before, input logic held);
+        if (held && !held_before && off()) begin
+            if (sleeping) begin
+                $display("ashfir: warning: bank %s leaves reset at %0t ns while pd is high", bank, $realtime);
+            end else begin
+                $display("ashfir: warning: bank %s leaves reset at %0t ns, %0.3f us before the wake time has passed",
+                         bank, $realtime, (awake_from - $realtime) / 1.0e3);
+            end
+        end
+    endtask
+
     // BANKS
     // A select, sign or reset edge sets a new target, which takes effect DELAY later. The
     // charge taken at the reset release is the zero of the held level.
@@ -84,6 +127,7 @@ module ashfir (
     realtime due_a, due_b;                   // -1 when nothing waits
     integer released_a, released_b;          // signed units at the reset release
     logic held_a, held_b;
+    logic held_before_a, held_before_b;
     bit warned;
 
     task automatic bank_target(input logic [15:0] select, input logic sign, input logic reset,
@@ -123,7 +167,9 @@ module ashfir (
             if (due_a >= 0.0 && due_a < $realtime) begin
                 target_a = pending_a;
             end
+            held_before_a = held_a;
             bank_target(sel_a, sign_a, rst_a, held_a, released_a, pending_a);
+            check_awake("a", held_before_a, held_a);
             due_a = $realtime + delay;
         end else if (!warned) begin
             warned = 1'b1;
@@ -136,7 +182,9 @@ module ashfir (
             if (due_b >= 0.0 && due_b < $realtime) begin
                 target_b = pending_b;
             end
+            held_before_b = held_b;
             bank_target(sel_b, sign_b, rst_b, held_b, released_b, pending_b);
+            check_awake("b", held_before_b, held_b);
             due_b = $realtime + delay;
         end else if (!warned) begin
             warned = 1'b1;
@@ -241,20 +289,37 @@ module ashfir (
         if (known(sel_b, sign_b, rst_b)) bank_target(sel_b, sign_b, rst_b, held_b, released_b, target_b);
         due_a = -1.0;
         due_b = -1.0;
-        bank_a = target_a;
-        bank_b = target_b;
+        if (pd === 1'b1) begin
+            sleeping = 1'b1;
+        end
+        bank_a = off() ? 0.0 : target_a;
+        bank_b = off() ? 0.0 : target_b;
         input_previous = bank_a + bank_b;
         state[0] = input_previous;
         state[1] = input_previous;
         state[2] = 0.0;
-        outp = vcm + 0.5 * (gain * state[1] + offset_filter);
-        outn = vcm - 0.5 * (gain * state[1] + offset_filter);
+        outp = off() ? vcm : vcm + 0.5 * (gain * state[1] + offset_filter);
+        outn = off() ? vcm : vcm - 0.5 * (gain * state[1] + offset_filter);
         now = $realtime;
         forever begin
             #(step);
             advance_bank(bank_a, target_a, pending_a, due_a, now, $realtime);
             advance_bank(bank_b, target_b, pending_b, due_b, now, $realtime);
             now = $realtime;
+
+            // off: targets keep following the inputs, every value holds zero
+            if (off()) begin
+                bank_a = 0.0;
+                bank_b = 0.0;
+                input_previous = 0.0;
+                state[0] = 0.0;
+                state[1] = 0.0;
+                state[2] = 0.0;
+                outp = vcm;
+                outn = vcm;
+                continue;
+            end
+
             sum_next = bank_a + bank_b;
             ramp = sum_next - input_previous;
             next[0] = hold_start[0] * input_previous + hold_ramp[0] * ramp

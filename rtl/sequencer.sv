@@ -2,6 +2,7 @@
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        pd,
     input  logic [1:0]  code,
     input  logic        strobe,
     output logic [15:0] sel_a,
@@ -14,12 +15,19 @@ module sequencer (
 
     logic [4:0] count;                  // step in a frame of two slots
     logic [4:0] next_count;
+    logic       clear_n;                // rst_n low or pd high
+
+    // POWER-DOWN
+    // pd clears every register as rst_n does, so the banks go to reset at once, with or without
+    // clk, and the first strobe after pd falls is taken as the first after a reset release.
+    // Like rst_n, pd comes from a register on clk, and the flow times its recovery and removal.
+    assign clear_n = rst_n & ~pd;
 
     assign next_count = count + 5'd1;
 
     // The first rising edge after reset release brings count to 0, the first step of a slot.
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
+    always_ff @(posedge clk or negedge clear_n)
+        if (!clear_n)
             count <= 5'd31;
         else
             count <= next_count;
@@ -29,7 +37,7 @@ module sequencer (
     // cycle step is the frame step shifted so that a strobe lands on its step 16.
     sequencer_bank bank_a (
         .clk    (clk),
-        .rst_n  (rst_n),
+        .rst_n  (clear_n),
         .phase  (next_count ^ 5'd16),
         .code   (code),
         .strobe (strobe),
@@ -40,7 +48,7 @@ module sequencer (
 
     sequencer_bank bank_b (
         .clk    (clk),
-        .rst_n  (rst_n),
+        .rst_n  (clear_n),
         .phase  (next_count),
         .code   (code),
         .strobe (strobe),

@@ -1,4 +1,4 @@
-.subckt bank vdd vss vddd vcm refp refn ibias p1 p1b p2 p2b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sign rst outp outn
+.subckt bank vdd vss vddd vcm refp refn ibias p1 p1b p2 p2b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sign rst outp outn clamp clamp_b
 
 * SIGN AND RESET LEVEL SHIFTERS
 xshift_sign vdd vss vddd sign sgn sgnb levelshift
@@ -24,5 +24,5 @@ xdrive15 vdd vss vddd sel15 bon15 bonb15 con15 unitdrive
 
 * ARRAY AND OTA
 xarray vdd vss vcm refp refn sump sumn outp outn reset reset_b sgn sgnb bon0 bon1 bon2 bon3 bon4 bon5 bon6 bon7 bon8 bon9 bon10 bon11 bon12 bon13 bon14 bon15 bonb0 bonb1 bonb2 bonb3 bonb4 bonb5 bonb6 bonb7 bonb8 bonb9 bonb10 bonb11 bonb12 bonb13 bonb14 bonb15 con0 con1 con2 con3 con4 con5 con6 con7 con8 con9 con10 con11 con12 con13 con14 con15 array
-xota vdd vss ibias vcm p1 p1b p2 p2b sumn sump outp outn outp outn ota
+xota vdd vss ibias vcm p1 p1b p2 p2b sumn sump outp outn outp outn clamp clamp_b ota
 .ends bank

@@ -1,6 +1,6 @@
-.subckt filter vdd vss ibias vcm inap inan inbp inbn outp outn
+.subckt filter vdd vss ibias vcm inap inan inbp inbn outp outn pd_b clamp clamp_b
 xnetwork vss inap inan inbp inbn sump sumn outp outn cms filter_network
-xamp vdd vss ibias vcm cms sump sumn outp outn opamp
+xamp vdd vss ibias vcm cms sump sumn outp outn pd_b clamp clamp_b opamp
 .ends filter
 
 * The passives sit apart from the op-amp so that opamp_loop can break both of its loops at the pins.

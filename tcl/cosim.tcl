@@ -20,7 +20,7 @@ proc cosim::wrapper {} {
 `timescale 1ns / 1ps
 
 module sequencer_cosim (
-    input  logic [4:0]  inputs,         // clk, rst_n, strobe, code[1:0]
+    input  logic [5:0]  inputs,         // clk, rst_n, pd, strobe, code[1:0]
     output logic [17:0] bank_a,         // sel_a, ~sign_a, ~rst_a
     output logic [17:0] bank_b          // sel_b, ~sign_b, ~rst_b
 );
@@ -32,8 +32,9 @@ module sequencer_cosim (
     assign bank_b = {sel_b, ~sign_b, ~rst_b};
 
     sequencer core (
-        .clk    (inputs[4]),
-        .rst_n  (inputs[3]),
+        .clk    (inputs[5]),
+        .rst_n  (inputs[4]),
+        .pd     (inputs[3]),
         .strobe (inputs[2]),
         .code   (inputs[1:0]),
         .sel_a  (sel_a),

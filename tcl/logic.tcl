@@ -7,6 +7,8 @@ namespace eval logic {
     variable patterns {path levels}
     variable time_limit 300             ;# seconds for one compile or one run
     variable codes [dict create 3 10 1 11 -1 01 -3 00]
+    variable pd_at 68                   ;# in the fall of symbol 2, with symbol 3 rising
+    variable pd_hold 24                 ;# steps of power-down, strobes arriving at random
 }
 
 # Two-bit 2B1Q codes of a symbol list, one a line.
@@ -114,8 +116,21 @@ proc logic::counts {output names steps} {
     return [dict remove $found steps]
 }
 
+# Rows that sequencer_tb checks: the table from a reset release, the table up to pd_at
+# and the power-down, then the table from the release of pd.
+proc logic::bench_steps {rows} {
+    variable pd_at
+    variable pd_hold
+    if {$pd_at >= $rows} {
+        error "pd_at ($pd_at) lies beyond the $rows rows of the table"
+    }
+    return [expr {2 * $rows + $pd_at + $pd_hold}]
+}
+
 proc logic::main {arguments} {
     variable patterns
+    variable pd_at
+    variable pd_hold
     if {[llength $arguments] > 0} {
         error "usage: tclsh tcl/logic.tcl"
     }
@@ -144,22 +159,28 @@ proc logic::main {arguments} {
     set failures 0
     foreach name $patterns {
         set output [run [file join $directory sequencer_tb_$name.log] vvp -n $bench \
-            +table=[file join $directory ${name}_table.txt] +codes=[file join $directory ${name}_codes.txt] {*}$parameters]
-        if {[catch {counts $output failures [dict get $steps $name]} found]} {
+            +table=[file join $directory ${name}_table.txt] +codes=[file join $directory ${name}_codes.txt] \
+            +pd_at=$pd_at +pd_hold=$pd_hold {*}$parameters]
+        if {[catch {counts $output failures [bench_steps [dict get $steps $name]]} found]} {
             error "sequencer_tb on $name: $found"
         }
         incr failures [dict get $found failures]
     }
 
     # RESET BENCH
-    set output [run [file join $directory sequencer_reset_tb.log] vvp -n $reset_bench \
-        +codes=[file join $directory path_codes.txt] +steps=[dict get $steps path]]
-    if {[catch {counts $output unknowns [dict get $steps path]} found]} {
-        error "sequencer_reset_tb: $found"
+    # once with pd low at the release, once with pd high for pd_hold steps after it
+    set unknowns 0
+    foreach held [list 0 $pd_hold] {
+        set output [run [file join $directory sequencer_reset_tb_pd$held.log] vvp -n $reset_bench \
+            +codes=[file join $directory path_codes.txt] +steps=[dict get $steps path] +pd_steps=$held]
+        if {[catch {counts $output unknowns [expr {[dict get $steps path] + $held}]} found]} {
+            error "sequencer_reset_tb with pd_steps $held: $found"
+        }
+        incr unknowns [dict get $found unknowns]
     }
 
     puts "failures = $failures"
-    puts "unknowns = [dict get $found unknowns]"
+    puts "unknowns = $unknowns"
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "logic.tcl"} {

@@ -7,6 +7,8 @@ namespace eval measure {
     variable boltzmann 1.380649e-23
     variable filter_gain 1.25
     variable plateau_3 1.5              ;# ideal +-3 plateau at outp - outn, volts
+    variable bias_current 10e-6         ;# bias design output, with the start-up row's 40% spread
+    variable bias_spread 0.4
 }
 
 # TRANSIENT HELPERS
@@ -144,7 +146,7 @@ proc measure::shape_error {plot symbols idle} {
     }
     set residual [expr {sqrt($square / $steps)}]
     return [dict create shape_error_db [expr {20 * log10($residual / (sqrt(5) * $gain))}] \
-        bank_gain_v $gain bank_offset_mv [expr {$offset * 1e3}] samples $steps]
+        bank_gain_v $gain bank_offset_mv [expr {$offset * 1e3}] samples $steps sums $sum]
 }
 
 proc measure::power {plot symbols idle} {
@@ -207,6 +209,75 @@ proc measure::clock_image {plot symbols idle gain} {
         error "the output spectrum is empty from 1200 to 1360 kHz"
     }
     return [expr {20 * log10($worst / $plateau)}]
+}
+
+# QUIET LINE AND SINGLE PULSES
+
+# Quiet windows in pattern steps: the steps of each 0 slot over which the ideal staircase
+# stays at zero, that is the whole slot, or its second half after a pulse's fall.
+proc measure::quiet_windows {symbols} {
+    set symbols [table::check_symbols $symbols]
+    set stair [table::staircase $symbols]
+    set windows {}
+    for {set index 0} {$index < [llength $symbols]} {incr index} {
+        if {[lindex $symbols $index] != 0} {
+            continue
+        }
+        set first ""
+        set count 0
+        for {set step [expr {$table::steps_per_symbol * $index}]} {$step < $table::steps_per_symbol * ($index + 1)} {incr step} {
+            set before [expr {$step > 0 ? [lindex $stair [expr {$step - 1}]] : 0.0}]
+            if {$before == 0 && [lindex $stair $step] == 0} {
+                if {$first eq ""} {
+                    set first $step
+                }
+                incr count
+            }
+        }
+        if {$count > 0} {
+            lappend windows [dict create slot $index first $first count $count]
+        }
+    }
+    return $windows
+}
+
+# Shape error of the isolated pulses and the mean of the bank sum in every quiet window,
+# both against one gain and offset fitted over the whole pattern.
+proc measure::quiet {plot symbols idle} {
+    set windows [quiet_windows $symbols]
+    if {[llength $windows] == 0} {
+        error "the symbol list holds no quiet slot"
+    }
+    set shape [shape_error $plot $symbols $idle]
+    set gain [dict get $shape bank_gain_v]
+    set offset [expr {[dict get $shape bank_offset_mv] / 1e3}]
+
+    # residual over the pulse steps alone, against the same reference
+    set square 0.0
+    set count 0
+    foreach s [table::staircase $symbols] v [dict get $shape sums] {
+        if {$s != 0} {
+            set square [expr {$square + ($v - $gain * $s - $offset) ** 2}]
+            incr count
+        }
+    }
+    set pulse_steps [expr {20 * log10(sqrt($square / $count) / (sqrt(5) * $gain))}]
+
+    set plateau [expr {3 * $gain}]
+    set offsets {}
+    foreach window $windows {
+        set start [step_time [expr {$idle + [dict get $window first]}]]
+        set stop [step_time [expr {$idle + [dict get $window first] + [dict get $window count]}]]
+        set sum [expr {[mean $plot bank_a $start $stop] + [mean $plot bank_b $start $stop]}]
+        lappend offsets [expr {($sum - $offset) / $plateau * 100}]
+    }
+    set worst 0.0
+    foreach value $offsets {
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return [dict create pulse_error_db [dict get $shape shape_error_db] quiet_offset_pct $worst \
+        pulse_steps_error_db $pulse_steps bank_gain_v $gain bank_offset_mv [dict get $shape bank_offset_mv] \
+        quiet_windows [llength $windows] quiet_offsets $offsets]
 }
 
 # LEVELS
@@ -370,6 +441,11 @@ proc measure::step_residuals {plot symbols idle} {
 # STARTUP
 
 # Time after the ramp until every output stays within 1% of its final value.
+# True when value lies further from design than the tolerance, a fraction of design.
+proc measure::off_design {value design tolerance} {
+    return [expr {abs($value - $design) > $tolerance * abs($design)}]
+}
+
 # An output whose final value is off its design value by more than the tolerance fails.
 proc measure::settle {plot names ramp_end design tolerance} {
     set times [raw::vector $plot time]
@@ -378,7 +454,7 @@ proc measure::settle {plot names ramp_end design tolerance} {
     foreach name $names {
         set values [raw::vector $plot $name]
         set final [lindex $values end]
-        if {abs($final - $design) > $tolerance * abs($design)} {
+        if {[off_design $final $design $tolerance]} {
             error [format "bias output %s ends at %.4g, not within %.0f%% of its design value %.4g" \
                 $name $final [expr {$tolerance * 100}] $design]
         }
@@ -399,6 +475,237 @@ proc measure::settle {plot names ramp_end design tolerance} {
         }
     }
     return $worst
+}
+
+# WAKE
+
+# A vector by its own name, or as ngspice writes a current or voltage vector, i(name) or v(name).
+proc measure::vector_name {plot name} {
+    set names [dict get $plot names]
+    foreach candidate [list $name i($name) v($name)] {
+        if {$candidate in $names} {
+            return $candidate
+        }
+    }
+    error "the raw file holds no vector $name"
+}
+
+# Times at which a vector crosses its level, rising or falling, linearly interpolated.
+proc measure::crossings {plot name level direction} {
+    set times [raw::vector $plot time]
+    set values [raw::vector $plot [vector_name $plot $name]]
+    set found {}
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne ""} {
+            set rising [expr {$previous_value < $level && $value >= $level}]
+            set falling [expr {$previous_value > $level && $value <= $level}]
+            if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
+                lappend found [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $found
+}
+
+# pd's first fall and the next rise, at half its starting level. The run must start in power-down.
+proc measure::pd_edges {plot} {
+    set start [lindex [raw::vector $plot [vector_name $plot pd]] 0]
+    if {$start <= 0} {
+        error "pd starts at [format %.4g $start] V: the run does not start in power-down"
+    }
+    set falls [crossings $plot pd [expr {$start / 2}] fall]
+    if {[llength $falls] == 0} {
+        error "pd never falls"
+    }
+    set wake [lindex $falls 0]
+    set rises [crossings $plot pd [expr {$start / 2}] rise]
+    set off ""
+    foreach rise $rises {
+        if {$rise > $wake} {
+            set off $rise
+            break
+        }
+    }
+    return [list $wake $off]
+}
+
+# Supply current averaged over the last 1 us before pd falls, every source counted by its size, uA.
+proc measure::off_current {plot wake sources} {
+    set start [expr {$wake - 1e-6}]
+    if {$start < [lindex [raw::vector $plot time] 0]} {
+        error [format "pd falls at %.4g us, before 1 us of power-down" [expr {$wake * 1e6}]]
+    }
+    set result [dict create]
+    set total 0.0
+    foreach source $sources {
+        set current [mean $plot [vector_name $plot $source] $start $wake]
+        dict set result off_${source}_ua [expr {$current * 1e6}]
+        set total [expr {$total + abs($current)}]
+    }
+    dict set result off_current_ua [expr {$total * 1e6}]
+    return $result
+}
+
+# Time from pd falling until each named vector stays in its band around its final value,
+# the final value being its sample 20 ns before the first symbol's reset opens.
+# Currents (band relative, 1%) are read at every time point, and one that ends off the bias
+# design value by more than its spread gives no figure. Common modes (band absolute, 1 mV)
+# are read at the step samples only, because the CMFB phases step them every half step.
+proc measure::wake_time {plot wake idle currents modes} {
+    variable bias_current
+    variable bias_spread
+    set final_time [expr {[step_time [expr {$idle - 1}]] - $table::sample_lead}]
+    if {$wake >= $final_time} {
+        error [format "pd falls at %.4g us, after the last idle sample at %.4g us" [expr {$wake * 1e6}] [expr {$final_time * 1e6}]]
+    }
+    require_time $plot $final_time "the last idle sample"
+    set result [dict create]
+    set worst 0.0
+
+    set times [raw::vector $plot time]
+    foreach name $currents {
+        set values [raw::vector $plot [vector_name $plot $name]]
+        set final [lindex [at $plot [vector_name $plot $name] [list $final_time]] 0]
+        if {[off_design $final $bias_current $bias_spread]} {
+            error [format "bias output %s is %.4g uA before the first symbol, not within %.0f%% of %.4g uA" \
+                $name [expr {$final * 1e6}] [expr {$bias_spread * 100}] [expr {$bias_current * 1e6}]]
+        }
+        set inside $wake
+        foreach time $times value $values {
+            if {$time < $wake} {
+                continue
+            }
+            if {$time > $final_time} {
+                break
+            }
+            if {abs($value - $final) > 0.01 * abs($final)} {
+                set inside $time
+            }
+        }
+        set settle [expr {($inside - $wake) * 1e6}]
+        dict set result wake_${name}_us $settle
+        set worst [expr {max($worst, $settle)}]
+    }
+
+    set samples {}
+    for {set step 0} {[step_time [expr {$step + 1}]] - $table::sample_lead <= $final_time + 1e-12} {incr step} {
+        set time [expr {[step_time [expr {$step + 1}]] - $table::sample_lead}]
+        if {$time > $wake} {
+            lappend samples $time
+        }
+    }
+    foreach name $modes {
+        set values [at $plot [vector_name $plot $name] $samples]
+        set final [lindex $values end]
+        set inside $wake
+        foreach time $samples value $values {
+            if {abs($value - $final) > 1e-3} {
+                set inside $time
+            }
+        }
+        # the band is entered at the sample after the last one outside it
+        set index [lsearch -exact $samples $inside]
+        if {$index >= 0} {
+            set inside [lindex $samples [expr {min($index + 1, [llength $samples] - 1)}]]
+        }
+        set settle [expr {($inside - $wake) * 1e6}]
+        dict set result wake_${name}_us $settle
+        dict set result final_${name}_mv [expr {$final * 1e3}]
+        set worst [expr {max($worst, $settle)}]
+    }
+    dict set result wake_us $worst
+    return $result
+}
+
+# Largest differential output after pd rises against the interrupted pulse's own peak,
+# which is the largest output of the symbol's sign from that symbol's start to pd rising.
+# The pulse is the last symbol started before pd rises, if its 24 steps are not over.
+# Outputs that do not end within 1 mV of vcm give no figure.
+proc measure::pd_glitch {plot symbols idle off} {
+    set symbols [table::check_symbols $symbols]
+    set elapsed [expr {$off / $table::period - $idle}]
+    set index [expr {min(int(floor($elapsed / $table::steps_per_symbol)), [llength $symbols] - 1)}]
+    if {$elapsed < 0 || $elapsed >= $table::steps_per_symbol * $index + 24} {
+        error [format "pd rises at %.4g us, in no symbol of the pattern" [expr {$off * 1e6}]]
+    }
+    set sign [expr {[lindex $symbols $index] > 0 ? 1 : -1}]
+    set start [step_time [expr {$idle + $table::steps_per_symbol * $index}]]
+    set times [raw::vector $plot time]
+    set values [raw::vector $plot [vector_name $plot out]]
+    set stop [lindex $times end]
+    if {$stop < $off + 2e-6} {
+        error [format "the run stops at %.4g us, less than 2 us after pd rises" [expr {$stop * 1e6}]]
+    }
+    set peak 0.0
+    set after 0.0
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $off} {
+            set peak [expr {max($peak, $sign * $value)}]
+        } elseif {$time > $off} {
+            set after [expr {max($after, abs($value))}]
+        }
+    }
+    if {$peak <= 0} {
+        error "symbol $index never leaves vcm with its own sign before pd rises"
+    }
+    set tail [expr {$stop - 0.5e-6}]
+    set end_diff [mean $plot [vector_name $plot out] $tail $stop]
+    set end_mode [mean $plot [vector_name $plot cm_opamp] $tail $stop]
+    if {abs($end_diff) > 1e-3 || abs($end_mode) > 1e-3} {
+        error [format "after power-down the outputs end %.4g mV apart and %.4g mV from vcm" \
+            [expr {$end_diff * 1e3}] [expr {$end_mode * 1e3}]]
+    }
+    return [dict create glitch_ratio [expr {$after / $peak}] pulse_peak_v [expr {$sign * $peak}] \
+        end_diff_mv [expr {$end_diff * 1e3}] end_cm_mv [expr {$end_mode * 1e3}]]
+}
+
+# First symbol's held level on bank a against the next symbol of the same level there, % of it.
+proc measure::first_symbol {plot symbols idle} {
+    set symbols [table::check_symbols $symbols]
+    set step $table::steps_per_symbol
+    set change [first_hold $plot $symbols $idle]
+    for {set index 2} {[lindex $symbols $index] != [lindex $symbols 0]} {incr index 2} {}
+    set start [expr {$idle + $step * $index}]
+    set later [mean $plot bank_a [step_time [expr {$start + 12}]] [step_time [expr {$start + 16}]]]
+    if {$later == 0} {
+        error "bank a holds nothing in symbol $index"
+    }
+    return [expr {abs($change * 1e-3 / $later) * 100}]
+}
+
+proc measure::wake {plot symbols idle} {
+    variable bias_current
+    variable bias_spread
+    lassign [pd_edges $plot] wake off
+    if {$off eq ""} {
+        error "pd never rises again after the wake"
+    }
+    set figures [off_current $plot $wake {i_vdd i_vddd i_refp i_refn i_vcm}]
+
+    # A bias that never comes up leaves every signal steady, so its settling would read as a
+    # short wake. If a bias output is still off its design value just before pd rises again,
+    # the IP has not woken in the whole run: that span is printed as the wake time, a bound
+    # below the true one, and nothing that needs the wake is measured.
+    set before_off [expr {$off - $table::sample_lead}]
+    foreach name {ib_ota_a ib_ota_b ib_opamp} {
+        set value [lindex [at $plot [vector_name $plot $name] [list $before_off]] 0]
+        if {[off_design $value $bias_current $bias_spread]} {
+            dict set figures wake_us [expr {($before_off - $wake) * 1e6}]
+            dict set figures bias_off_ua [expr {$value * 1e6}]
+            return $figures
+        }
+    }
+
+    set figures [dict merge $figures [wake_time $plot $wake $idle {ib_ota_a ib_ota_b ib_opamp} {cm_ota_a cm_ota_b cm_opamp}]]
+    dict set figures first_symbol_pct [first_symbol $plot $symbols $idle]
+    dict set figures first_hold_change_mv [first_hold $plot $symbols $idle]
+    set figures [dict merge $figures [pd_glitch $plot $symbols $idle $off]]
+    dict set figures wake_at_us [expr {$wake * 1e6}]
+    dict set figures pd_at_us [expr {$off * 1e6}]
+    return $figures
 }
 
 # NOISE
@@ -458,7 +765,7 @@ proc measure::print {figures} {
 
 proc measure::main {arguments} {
     lassign $arguments bench path
-    if {$bench in {path levels}} {
+    if {$bench in {path levels quiet}} {
         set plot [transient [raw::read $path]]
         set symbols [table::pattern $bench]
         set idle $table::idle_steps
@@ -479,6 +786,12 @@ proc measure::main {arguments} {
             dict set figures first_hold_change_mv [first_hold $plot $symbols $idle]
             print $figures
         }
+        quiet {
+            set result [quiet $plot $symbols $idle]
+            dict set result power_mw [power $plot $symbols $idle]
+            print $result
+            puts "quiet slot offsets, %: [join [lmap value [dict get $result quiet_offsets] {format %+.5f $value}] { }]"
+        }
         levels {
             set result [levels $plot $symbols $idle]
             print $result
@@ -487,7 +800,11 @@ proc measure::main {arguments} {
         }
         startup {
             lassign $arguments - path ramp_end design tolerance
-            set ramp_end [spice_number $ramp_end]
+            set options [dict merge {-after 0} [lrange $arguments 5 end]]
+            if {[llength [lrange $arguments 5 end]] % 2 || [dict keys $options] ne {-after}} {
+                error "usage: measure.tcl startup RAWFILE RAMP_END DESIGN TOLERANCE ?-after SECONDS?"
+            }
+            set ramp_end [expr {[spice_number $ramp_end] + [spice_number [dict get $options -after]]}]
             set plot [transient [raw::read $path]]
             set names [lrange [dict get $plot names] 1 end]
             print [dict create settle_us [settle $plot $names $ramp_end $design $tolerance]]
@@ -500,6 +817,15 @@ proc measure::main {arguments} {
             dict set figures shape_error_db [dict get [shape_error $plot $symbols $idle] shape_error_db]
             print $figures
         }
+        wake {
+            set options [dict merge [list -idle $table::idle_steps] [lrange $arguments 2 end]]
+            if {[llength [lrange $arguments 2 end]] % 2 || [dict keys $options] ne {-idle}
+                || ![string is integer -strict [dict get $options -idle]]} {
+                error "usage: measure.tcl wake RAWFILE ?-idle STEPS?"
+            }
+            set plot [transient [raw::read $path]]
+            print [wake $plot [table::pattern wake] [dict get $options -idle]]
+        }
         noise {
             lassign $arguments - path
             set plot [lindex [raw::read $path] end]
@@ -510,7 +836,7 @@ proc measure::main {arguments} {
             print [snr {*}$values]
         }
         default {
-            error "usage: measure.tcl path|levels|settle|noise RAWFILE, or startup RAWFILE RAMP_END DESIGN TOLERANCE"
+            error "usage: measure.tcl path|levels|quiet|settle|noise RAWFILE, wake RAWFILE ?-idle STEPS?, or startup RAWFILE RAMP_END DESIGN TOLERANCE ?-after SECONDS?"
         }
     }
 }

@@ -75,7 +75,7 @@ test cosim-wrapper-ports {no wrapper port is wider than the shim's 32 bits} -bod
         lappend widths [expr {$msb - $lsb + 1}]
     }
     list $widths [expr {[tcl::mathfunc::max {*}$widths] <= 32}]
-} -result {{5 18 18} 1}
+} -result {{6 18 18} 1}
 
 # A run of the given rows with every pin moving on its own table step, 2 to 4 ns after the
 # clk edge; late names a pin whose first edge comes one step late.

@@ -357,6 +357,137 @@ test settle-dead-bias {a bias that never starts fails with no figure} -body {
 
 # NOISE
 
+# WAKE
+
+# A wake run on a 50 ns grid with points 1 ns either side of each pd edge: pd falls at 2 us
+# and rises 0.25 step into step 17 of the last symbol, and the run ends at 66 us. Each
+# entry of changes replaces a vector by an expression in t.
+proc wake_case {name {changes {}}} {
+    global scratch period
+    set idle 16
+    set wake 2e-6
+    set off [expr {($idle + 48 + 17.25) * $period}]
+    set stop 66e-6
+    set hold0 [expr {($idle + 12) * $period}]
+    set hold2 [expr {($idle + 44) * $period}]
+    set vectors [dict create \
+        pd [list t [list expr {max(0.0, min(1.2, 0.6 - 0.6 * ($t - $wake) / 1e-9)) + max(0.0, min(1.2, 0.6 + 0.6 * ($t - $off) / 1e-9))}]] \
+        bank_a [list t [list expr {$t >= $hold0 && $t < $hold0 + 4 * $period || $t >= $hold2 && $t < $hold2 + 4 * $period ? 1.2 : 0.0}]] \
+        bank_b {t {expr 0.0}} \
+        out [list t [list expr {$t >= $off - 8 * $period && $t <= $off ? -1.5 : ($t > $off ? -1.5 * exp(-($t - $off) / 60e-9) : 0.0)}]] \
+        cm_ota_a [list t [list expr {$t < 5e-6 ? 0.030 : 0.020}]] \
+        cm_ota_b [list t [list expr {$t < 4e-6 ? 0.030 : 0.020}]] \
+        cm_opamp {t {expr 0.0}} \
+        i_vdd [list t [list expr {$t <= $wake ? 0.3e-6 : 1e-3}]] \
+        i_vddd {t {expr 0.1e-6}} \
+        i_refp {t {expr 0.0}} \
+        i_refn {t {expr 0.0}} \
+        i_vcm {t {expr -0.2e-6}} \
+        ib_ota_a [list t [list expr {$t <= 2.51e-6 ? 0.0 : 10e-6}]] \
+        ib_ota_b [list t [list expr {$t <= 2.51e-6 ? 0.0 : 10e-6}]] \
+        ib_opamp [list t [list expr {$t <= 2.51e-6 ? 0.0 : 10e-6}]]]
+    foreach {vector body} $changes {
+        dict set vectors $vector [list t $body]
+    }
+    set times {}
+    for {set point 0} {$point * 50e-9 <= $stop + 1e-12} {incr point} {
+        lappend times [expr {$point * 50e-9}]
+    }
+    lappend times [expr {$wake - 1e-9}] [expr {$wake + 1e-9}] [expr {$off - 1e-9}] [expr {$off + 1e-9}]
+    set times [lsort -real -unique $times]
+    set names [list time]
+    set columns [list $times]
+    dict for {vector lambda} $vectors {
+        lappend names $vector
+        set lambda [list [lindex $lambda 0] [string map [list {$wake} $wake {$off} $off {$hold0} $hold0 {$hold2} $hold2 {$period} $period] [lindex $lambda 1]]]
+        lappend columns [lmap time $times {apply $lambda $time}]
+    }
+    set path [file join $scratch $name.raw]
+    rawfile::write $path "Transient Analysis" $names $columns
+    return [measure::transient [raw::read $path]]
+}
+
+proc wake_figures {plot} {
+    return [measure::wake $plot [table::pattern wake] 16]
+}
+
+test wake-off-current {the off current adds every source by its size} -body {
+    set result [wake_figures [wake_case off]]
+    list [format %.3f [dict get $result off_current_ua]] [format %.3f [dict get $result off_i_vcm_ua]]
+} -result {0.600 -0.200}
+
+test wake-time-slowest {the wake time is the slowest signal, common modes read at the step samples} -body {
+    # cm_ota_a first reads 20 mV at the sample of step 6, 5.44875 us
+    set result [wake_figures [wake_case slowest]]
+    list [format %.5f [dict get $result wake_us]] [format %.2f [dict get $result wake_ib_ota_a_us]] \
+        [format %.1f [dict get $result final_cm_ota_a_mv]]
+} -result {3.44875 0.50 20.0}
+
+test wake-bias-late {a bias output that reaches its final value late sets the wake time} -body {
+    set result [wake_figures [wake_case bias_late {ib_opamp {expr {$t <= 9.01e-6 ? 9.8e-6 : 10e-6}}}]]
+    format %.2f [dict get $result wake_us]
+} -result 7.00
+
+test wake-dead-bias {a bias that never wakes, though its leakage is steady, reads the whole run as its wake} -body {
+    set result [wake_figures [wake_case dead {ib_ota_b {expr 4e-12}}]]
+    # pd falls at 2 us and rises again at 63.48 us
+    list [format %.2f [dict get $result wake_us]] [format %.1e [dict get $result bias_off_ua]] \
+        [dict exists $result first_symbol_pct] [dict exists $result off_current_ua]
+} -result {61.46 4.0e-06 0 1}
+
+test wake-bias-off-at-first-symbol {a bias that is off at the first symbol but up before pd rises gives no figure} -body {
+    wake_figures [wake_case dead_early {ib_ota_b {expr {$t < 12e-6 ? 4e-12 : 10e-6}}}]
+} -returnCodes error -match glob -result {bias output ib_ota_b is 4e-06 uA before the first symbol, not within 40% of 10 uA}
+
+test wake-first-symbol {a first hold 60 uV high reads 0.005%} -body {
+    set body {expr {$t >= $hold0 && $t < $hold0 + 4 * $period ? 1.20006 : ($t >= $hold2 && $t < $hold2 + 4 * $period ? 1.2 : 0.0)}}
+    format %.4f [dict get [wake_figures [wake_case first_high [list bank_a $body]]] first_symbol_pct]
+} -result 0.0050
+
+test wake-glitch-none {a plain decay after power-down reads below 1} -body {
+    expr {[dict get [wake_figures [wake_case decay]] glitch_ratio] < 1}
+} -result 1
+
+test wake-glitch-large {an output that swings past the pulse after power-down reads above 1} -body {
+    set body {expr {$t >= $off - 8 * $period && $t <= $off ? -1.5 : ($t > $off ? 1.8 * exp(-($t - $off) / 150e-9) : 0.0)}}
+    format %.2f [dict get [wake_figures [wake_case swing [list out $body]]] glitch_ratio]
+} -result 1.19
+
+test wake-end-off-vcm {outputs that do not return to vcm give no figure} -body {
+    wake_figures [wake_case stuck {cm_opamp {expr {$t > 60e-6 ? 5e-3 : 0.0}}}]
+} -returnCodes error -match glob -result {*5 mV from vcm}
+
+test wake-pd-after-pattern {pd rising after the last pulse has ended gives no figure} -body {
+    set plot [wake_case late]
+    measure::pd_glitch $plot [table::pattern wake] 16 [expr {(16 + 48 + 24.5) * $period}]
+} -returnCodes error -match glob -result {pd rises at * in no symbol of the pattern}
+
+test wake-not-in-power-down {a run that does not start in power-down fails} -body {
+    wake_figures [wake_case awake {pd {expr 0.0}}]
+} -returnCodes error -match glob -result {*does not start in power-down}
+
+test wake-no-second-power-down {a run in which pd never rises again fails} -body {
+    wake_figures [wake_case no_off {pd {expr {max(0.0, min(1.2, 0.6 - 0.6 * ($t - $wake) / 1e-9))}}}]
+} -returnCodes error -result {pd never rises again after the wake}
+
+test wake-current-names {ngspice's i() names are found} -body {
+    global scratch
+    set path [file join $scratch names.raw]
+    rawfile::write $path "Transient Analysis" {time i(ib_ota_a) v(pd)} {{0 1e-6} {1 2} {3 4}}
+    set plot [measure::transient [raw::read $path]]
+    list [measure::vector_name $plot ib_ota_a] [measure::vector_name $plot pd]
+} -result {i(ib_ota_a) v(pd)}
+
+test startup-after-release {-after moves the start of the count to the release} -body {
+    startup_case release 5e-6 2e-6 10e-6 10e-6
+    measure::main [list startup [file join $scratch release.raw] 1u 10e-6 0.3 -after 2u]
+} -output "settle_us = 3\n"
+
+test startup-after-garbled {an unknown startup option fails} -body {
+    startup_case garbled_option 5e-6 2e-6 10e-6 10e-6
+    measure::main [list startup [file join $scratch garbled_option.raw] 1u 10e-6 0.3 -later 2u]
+} -returnCodes error -match glob -result {usage: measure.tcl startup*}
+
 test snr-known-capacitors {kT/C and .noise add up as planned} -body {
     # kT at 27 C is 4.14402e-21 J; 24 moves plus a reset release hold 14.988 pF;
     # 1.25^2 * 4 * 4.14402e-21 * 14.988e-12 / (4.32e-12)^2 = 2.0801e-8 V2
@@ -376,3 +507,111 @@ test spice-number {ramp times come as SPICE numbers} -body {
 test spice-number-garbled {a word that is no number fails} -body {
     measure::spice_number ramp
 } -returnCodes error -result {'ramp' is not a number}
+
+# QUIET LINE AND SINGLE PULSES
+
+# Bank sum of the quiet pattern, gain and offset applied, with an error per pattern step;
+# each bank carries half of it.
+proc quiet_case {name gain offset error {stop_steps ""}} {
+    global scratch period idle
+    set sum {}
+    foreach s [table::staircase [table::pattern quiet]] e $error {
+        lappend sum [expr {$gain * $s + $offset + $e}]
+    }
+    set values [run_steps $sum $idle]
+    if {$stop_steps ne ""} {
+        set values [lrange $values 0 [expr {$stop_steps - 1}]]
+    }
+    lassign [rawfile::steps $values $period] times levels
+    set halves [lmap value $levels {expr {$value / 2}}]
+    set power [lmap value $levels {expr {2.5e-3}}]
+    set path [file join $scratch $name.raw]
+    rawfile::write $path "Transient Analysis" {time bank_a bank_b out power} [list $times $halves $halves $halves $power]
+    return $path
+}
+
+proc quiet_figures {path} {
+    return [measure::quiet [measure::transient [raw::read $path]] [table::pattern quiet] $::idle]
+}
+
+# Opposite shifts on the window of slot 2 (8 steps) and the whole of slot 5 (16 steps) stay
+# out of the fit, so each window reads its own shift.
+proc quiet_shift {shift} {
+    set error [lrepeat 152 0.0]
+    for {set step 40} {$step < 48} {incr step} {
+        lset error $step [expr {-2 * $shift}]
+    }
+    for {set step 80} {$step < 96} {incr step} {
+        lset error $step $shift
+    }
+    return $error
+}
+
+test quiet-windows {quiet windows: whole slots after a 0, second halves after a pulse} -body {
+    lmap window [measure::quiet_windows [table::pattern quiet]] {
+        format %d:%d+%d [dict get $window slot] [dict get $window first] [dict get $window count]
+    }
+} -result {0:0+16 2:40+8 4:72+8 5:80+16 7:120+8}
+
+test quiet-known-pulse-error {a known residual gives its own pulse error, gain and offset} -body {
+    set stair [table::staircase [table::pattern quiet]]
+    set error [orthogonal_error $stair 0.2e-3]
+    set expected [expr {20 * log10([rms $error] / (sqrt(5) * 0.4))}]
+    set result [quiet_figures [quiet_case pulses 0.4 0.002 $error]]
+    list [expr {abs([dict get $result pulse_error_db] - $expected) < 0.01}] \
+        [format %.4f [dict get $result bank_gain_v]] [format %.3f [dict get $result bank_offset_mv]] \
+        [dict get $result quiet_windows]
+} -result {1 0.4000 2.000 5}
+
+test quiet-known-offset {a shift in one quiet window reads against the +-3 plateau} -body {
+    set result [quiet_figures [quiet_case shifted 0.4 0.002 [quiet_shift 60e-6]]]
+    set expected [expr {2 * 60e-6 / 1.2 * 100}]
+    list [expr {abs([dict get $result quiet_offset_pct] - $expected) < 1e-3 * $expected}] \
+        [lmap value [dict get $result quiet_offsets] {expr {round($value * 1e4)}}]
+} -result {1 {0 -100 0 50 0}}
+
+test quiet-offset-scales {twice the shift reads twice as large} -body {
+    set single [dict get [quiet_figures [quiet_case single 0.4 0 [quiet_shift 30e-6]]] quiet_offset_pct]
+    set double [dict get [quiet_figures [quiet_case double 0.4 0 [quiet_shift 60e-6]]] quiet_offset_pct]
+    format %.3f [expr {$double / $single}]
+} -result 2.000
+
+test quiet-late-pulses {pulses one step late read far worse than -60 dB} -body {
+    set error [lrepeat 152 0.0]
+    set stair [table::staircase [table::pattern quiet]]
+    for {set step 1} {$step < 152} {incr step} {
+        lset error $step [expr {0.4 * ([lindex $stair [expr {$step - 1}]] - [lindex $stair $step])}]
+    }
+    expr {[dict get [quiet_figures [quiet_case late 0.4 0 $error]] pulse_error_db] > -30}
+} -result 1
+
+test quiet-swapped-sign {pulses of the wrong sign fail with no figure} -body {
+    quiet_figures [quiet_case swapped -0.4 0 [quiet_shift 60e-6]]
+} -returnCodes error -match glob -result {*wrong sign*}
+
+test quiet-truncated {a run that stops before the last sample fails} -body {
+    quiet_figures [quiet_case short 0.4 0 [quiet_shift 60e-6] [expr {$idle + 100}]]
+} -returnCodes error -match glob -result {the run stops at *before the last of 152 samples*}
+
+test quiet-missing-file {a missing raw file fails} -body {
+    quiet_figures [file join $scratch no_quiet.raw]
+} -returnCodes error -match glob -result {*missing*}
+
+test quiet-garbled-file {a garbled raw file fails} -body {
+    quiet_figures [file join $::here cases garbled_header.txt]
+} -returnCodes error -match glob -result {raw file *garbled*}
+
+test quiet-no-quiet-slot {a symbol list without a 0 slot fails} -body {
+    set plot [measure::transient [raw::read [quiet_case plain 0.4 0 [quiet_shift 60e-6]]]]
+    measure::quiet $plot {+3 -1 +1 -3} $idle
+} -returnCodes error -result {the symbol list holds no quiet slot}
+
+test quiet-zero-only {a symbol list of 0 slots alone fails with no figure} -body {
+    set plot [measure::transient [raw::read [quiet_case empty 0.4 0 [quiet_shift 60e-6]]]]
+    measure::quiet $plot {0 0 0} $idle
+} -returnCodes error -match glob -result {a line fit needs two different x values}
+
+test quiet-command-line {the quiet mode prints both figures} -body {
+    set path [quiet_case command 0.4 0.002 [quiet_shift 60e-6]]
+    exec [info nameofexecutable] [file join $::here .. tcl measure.tcl] quiet $path
+} -match regexp -result {pulse_error_db = -[0-9.]+\nquiet_offset_pct = 0\.0(099[0-9]*|1)\n.*power_mw = 2\.5\n}

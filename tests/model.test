@@ -98,6 +98,37 @@ test model-error-pct {worst difference over the transistors' peak} -body {
     format %.3f [model::error_pct {0.0 1.003 -1.5} {0.0 1.0 -1.5}]
 } -result 0.200
 
+test model-halves {the path pattern runs as two halves that start on bank a and cover every sample once} -body {
+    set covered 0
+    set starts {}
+    foreach half [model::halves [table::pattern path]] {
+        lassign $half name part from to
+        incr covered [expr {$to - $from + 1}]
+        lappend starts [lindex $part 0]
+    }
+    list [lmap half [model::halves [table::pattern path]] {llength [lindex $half 1]}] $covered \
+        [expr {$covered == [table::pattern_steps [table::pattern path]]}] $starts
+} -result {{9 8} 264 1 {+3 +3}}
+
+test model-halves-short {a pattern too short to split is refused} -body {
+    model::halves {+3 -3 +1 -1 +3 -3}
+} -returnCodes error -result {a pattern of 6 symbols is too short to run in halves}
+
+test model-path-deck-stop {a half's run ends with its rows} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) [makeFile "* header" model_half_header.sp]
+    set ::env(SIGNOFF_NETLIST) [makeFile "* netlist" model_half_netlist.sp]
+    set directory [makeDirectory model_half]
+} -body {
+    set rows [model::path_deck $directory {+3 -3 +1 -1 +3 -3 +1 -1 +3}]
+    set text [model::read_text [file join $directory path.sp]]
+    list [llength $rows] [regexp -line {^tran 2n (\S+) 0 20n$} $text -> stop] $stop
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+    removeDirectory model_half
+} -result {161 1 125.78125u}
+
 test model-no-environment {outside signoff the bench refuses to run} -setup {
     set saved [array get ::env SIGNOFF_HEADER]
     unset -nocomplain ::env(SIGNOFF_HEADER)
@@ -114,5 +145,57 @@ test model-plusargs {every parameter goes to the model by name} -body {
     }
     lrange [model::plusargs $parameters] 0 1
 } -result {+ashfir_unit_gain=1.5 +ashfir_square=1.5}
+
+# WAKE TIME
+
+# Stand-in for ngspice: writes the log that a wake run would leave and returns a CPU time.
+proc wake_run {text directory deck} {
+    model::write_text [file join $directory [file rootname $deck].log] $text
+    return 2.5
+}
+
+# Corner header and netlist as signoff gives them, in a folder of their own.
+proc with_signoff_files {directory body} {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) [makeFile "* corner header" header.sp $directory]
+    set ::env(SIGNOFF_NETLIST) [makeFile "* cells" netlist.sp $directory]
+    try {
+        uplevel 1 $body
+    } finally {
+        unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+        array set ::env $saved
+    }
+}
+
+test model-wake-plusarg {the wake time goes to the model with the other parameters} -body {
+    set parameters {}
+    foreach name $model::model_names {
+        dict set parameters $name 1.5
+    }
+    dict set parameters wake_us 6.25
+    lindex [model::plusargs $parameters] end
+} -result {+ashfir_wake_us=6.25}
+
+test model-wake-figure {the wake deck's one wake_us line is read} -body {
+    model::wake_figure "Transient timepoints = 3082\nwake_us = 4.250000e+00\n"
+} -result 4.250000e+00
+
+test model-wake-no-figure {a wake run that prints no wake_us fails} -body {
+    model::wake_figure "no settling: a sample after 24 steps is still off its settled value\n"
+} -returnCodes error -result {the wake deck printed 0 wake_us lines, not one}
+
+test model-wake-garbled {a wake_us that is no positive number fails} -body {
+    model::wake_figure "wake_us = nan\n"
+} -returnCodes error -result {garbled wake_us 'nan'}
+
+test model-wake-stub {the wake deck is written and its figure read} -body {
+    set directory [makeDirectory wake_stub]
+    with_signoff_files $directory {
+        set wake [model::wake_time $directory [list wake_run "wake_us = 3.5e+00\n"]]
+    }
+    set deck [model::read_text [file join $directory model_wake.sp]]
+    list $wake [regexp -line {^\.include .*header\.sp$} $deck] [regexp -line {^xbias } $deck] \
+        [regexp {\.\./spice} $deck] [regexp -line {^\s*print wake_us$} $deck]
+} -result {{3.5e+00 2.5} 1 1 0 1}
 
 cleanupTests

@@ -78,6 +78,48 @@ test plots-pulse-missing {a missing raw file fails} -body {
     plots::pulse [file join $plots_scratch nothing.raw] [file join $plots_scratch nothing.txt]
 } -returnCodes error -match glob -result {*missing*}
 
+# ISOLATED PULSES AND WAKE
+
+test plots-quiet-window {the quiet pattern from its first slot, time in us} -body {
+    set text [file join $plots_scratch quiet.txt]
+    plots::quiet [plots_path_raw quiet 160] $text
+    set lines [plots_lines $text]
+    list [lindex $lines 0] [lindex $lines end]
+} -result {{0.000000 8.000000e+00} {118.750000 1.600000e+02}}
+
+test plots-quiet-short-run {a run that stops inside the quiet pattern fails} -body {
+    plots::quiet [plots_path_raw quiet_short 100] [file join $plots_scratch quiet_short.txt]
+} -returnCodes error -match glob -result {the run stops at *before the end of the quiet pattern*}
+
+# pd high for 2 us, then low; the common modes in volts, out a ramp
+proc plots_wake_raw {name {falls 1}} {
+    set times {}
+    set pd {}
+    set cm {}
+    set out {}
+    for {set index 0} {$index <= 100} {incr index} {
+        set time [expr {$index * 0.1e-6}]
+        lappend times $time
+        lappend pd [expr {$falls && $time > 2.05e-6 ? 0.0 : 1.2}]
+        lappend cm 0.002
+        lappend out [expr {$index * 0.01}]
+    }
+    set path [file join $::plots_scratch $name.raw]
+    rawfile::write $path "Transient Analysis" {time pd cm_ota_a cm_opamp out} [list $times $pd $cm $cm $out]
+    return $path
+}
+
+test plots-wake-window {time from pd falling, common modes in mV} -body {
+    set text [file join $plots_scratch wake.txt]
+    plots::wake [plots_wake_raw wake] $text
+    set lines [plots_lines $text]
+    list [lindex $lines 0] [lindex $lines end]
+} -result {{-1.000000 2.00000 2.00000 1.100000e-01} {7.900000 2.00000 2.00000 1.000000e+00}}
+
+test plots-wake-no-release {a run in which pd never falls fails} -body {
+    plots::wake [plots_wake_raw wake_held 0] [file join $plots_scratch wake_held.txt]
+} -returnCodes error -match glob -result {*pd never falls}
+
 # LOOP GAIN
 
 test plots-loop-wrdata {a wrdata file of gain and phase gives three columns} -body {
@@ -236,12 +278,23 @@ test plots-spectrum-garbled {a line of three columns fails} -body {
 test plots-label-run {a run folder is named with the time of its values.csv} -body {
     set run [plots_run labelled "$plots_header\n" {}]
     file mtime [file join $run spec values.csv] [clock scan "2026-12-22 05:40" -format "%Y-%m-%d %H:%M"]
-    plots::label $run
-} -match glob -result {run */labelled, 2026-12-22 05:40}
+    plots::label $run 70b0fa4
+} -result {run of commit 70b0fa4, 2026-12-22 05:40}
+
+test plots-label-record {a record file is named by its own name, without its folder} -body {
+    set record [plots_file spectrum_record.txt "0 -12.5\n"]
+    file mtime $record [clock scan "2026-12-22 06:10" -format "%Y-%m-%d %H:%M"]
+    plots::label $record "70b0fa4 with uncommitted changes"
+} -result {spectrum_record.txt of commit 70b0fa4 with uncommitted changes, 2026-12-22 06:10}
+
+test plots-label-no-commit {a label without a commit fails} -body {
+    set run [plots_run unlabelled "$plots_header\n" {}]
+    plots::label $run ""
+} -returnCodes error -match glob -result {'' is not a commit*}
 
 test plots-label-no-run {a folder without values.csv fails} -body {
     file mkdir [file join $plots_scratch empty_run]
-    plots::label [file join $plots_scratch empty_run]
+    plots::label [file join $plots_scratch empty_run] 70b0fa4
 } -returnCodes error -match glob -result {*values.csv is missing}
 
 test plots-usage {a wrong argument count fails with the usage} -body {

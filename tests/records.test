@@ -150,8 +150,8 @@ test records-budget {each figure is judged against its own line} -body {
 
 test records-model-names {the model's parameter names are read from its argument calls} -body {
     set names [records::model_names [file join $here .. model ashfir.sv]]
-    list [llength $names] [expr {"unit_gain" in $names}] [expr {"square" in $names}] [expr {"cube" in $names}]
-} -result {14 1 1 1}
+    list [llength $names] [expr {"unit_gain" in $names}] [expr {"square" in $names}] [expr {"wake_us" in $names}]
+} -result {15 1 1 1}
 
 test records-args {comments and blank lines are skipped} -body {
     set path [makeFile "# made for a test\n\n+ashfir_unit_gain=0.04971\n  +ashfir_square=1e-6\n" records_good.args]

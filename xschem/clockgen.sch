@@ -8,6 +8,7 @@ C {iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -360 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -320 0 0 {name=p3 lab=vddd}
 C {ipin.sym} -300 -280 0 0 {name=p4 lab=clk}
+C {ipin.sym} -300 -260 0 0 {name=p9 lab=pd}
 C {opin.sym} -300 -240 0 0 {name=p5 lab=p1}
 C {opin.sym} -300 -200 0 0 {name=p6 lab=p1b}
 C {opin.sym} -300 -160 0 0 {name=p7 lab=p2}
@@ -15,14 +16,14 @@ C {opin.sym} -300 -120 0 0 {name=p8 lab=p2b}
 T {CLOCK LEVEL SHIFTER} 0 -300 0 0 0.3 0.3 {}
 T {PHASE 1} 1100 -300 0 0 0.3 0.3 {}
 T {PHASE 2} 1100 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vddd}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vddd}
-T {input inverter on vddd} 40 -50 0 0 0.2 0.2 {}
+T {input NOR with pd on vddd, each series PMOS twice the old inverter's} 40 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -199,3 +200,20 @@ C {lab_pin.sym} 3400 -70 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3600 -100 0 0 {name=CWK model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 3600 -130 0 0 {name=l201 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 3600 -70 0 0 {name=l202 sig_type=std_logic lab=vss}
+T {CLOCK GATE} 0 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MIQ l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {lab_pin.sym} 20 -530 2 0 {name=lpd1 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} -20 -500 0 0 {name=lpd2 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 -470 2 0 {name=lpd3 sig_type=std_logic lab=clkn}
+C {lab_pin.sym} 20 -500 2 0 {name=lpd4 sig_type=std_logic lab=vddd}
+T {pd side on the supply, so clk moves no vddd charge in power-down} 140 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MIQN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 20 -330 2 0 {name=lpd5 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} -20 -300 0 0 {name=lpd6 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 -270 2 0 {name=lpd7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -300 2 0 {name=lpd8 sig_type=std_logic lab=vss}
+T {In power-down clkb stays low, and the first clk high leaves ck high and phase 1 on. MN2 still sees clk but only pulls ckb where it already is.} 0 -200 0 0 0.2 0.2 {}

@@ -228,3 +228,53 @@ C {sg13g2_pr/cap_cpara.sym} 1050 1300 0 0 {name=Cw8 model=cparasitic C=15f spice
 C {lab_pin.sym} 1050 1270 0 0 {name=l115 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1050 1330 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {estimated wire loads; d1 and d2 also reach the replicas} 0 1380 0 0 0.2 0.2 {}
+T {POWER-DOWN} 2400 -300 0 0 0.2 0.2 {}
+C {ipin.sym} 2400 -240 0 0 {name=p10 lab=pd_b}
+C {ipin.sym} 2400 -200 0 0 {name=p11 lab=clamp}
+C {ipin.sym} 2400 -160 0 0 {name=p12 lab=clamp_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 0 0 0 {name=M21 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2520 -30 2 0 {name=lpd1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2480 0 0 0 {name=lpd2 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 2520 30 2 0 {name=lpd3 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2520 0 2 0 {name=lpd4 sig_type=std_logic lab=vdd}
+T {d1 to vdd, M6 and M16 off} 2640 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 200 0 0 {name=M22 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2520 170 2 0 {name=lpd5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2480 200 0 0 {name=lpd6 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 2520 230 2 0 {name=lpd7 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 2520 200 2 0 {name=lpd8 sig_type=std_logic lab=vdd}
+T {d2 to vdd, M7 and M15 off} 2640 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 400 0 0 {name=M23 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2520 370 2 0 {name=lpd9 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2480 400 0 0 {name=lpd10 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 2520 430 2 0 {name=lpd11 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2520 400 2 0 {name=lpd12 sig_type=std_logic lab=vss}
+T {output to vcm, about 500 ohm with M24} 2640 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 600 0 0 {name=M24 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 2520 570 2 0 {name=lpd13 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2480 600 0 0 {name=lpd14 sig_type=std_logic lab=clamp_b}
+C {lab_pin.sym} 2520 630 2 0 {name=lpd15 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2520 600 2 0 {name=lpd16 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 800 0 0 {name=M25 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2520 770 2 0 {name=lpd17 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2480 800 0 0 {name=lpd18 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 2520 830 2 0 {name=lpd19 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2520 800 2 0 {name=lpd20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 1000 0 0 {name=M26 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 2520 970 2 0 {name=lpd21 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2480 1000 0 0 {name=lpd22 sig_type=std_logic lab=clamp_b}
+C {lab_pin.sym} 2520 1030 2 0 {name=lpd23 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2520 1000 2 0 {name=lpd24 sig_type=std_logic lab=vdd}
+T {The clamps let go after the bias is up, so the line sees no step at the wake} 2520 1100 0 0 0.2 0.2 {}

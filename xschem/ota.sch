@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 -30 2 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 30 2 0 {name=l11 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 0 2 0 {name=l12 sig_type=std_logic lab=vdd}
-T {vbp reference, M10 is 10.7 times} 140 -20 0 0 0.2 0.2 {}
+T {vbp reference, M10 is 16 times} 140 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M4 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
@@ -50,10 +50,10 @@ C {lab_pin.sym} 20 170 2 0 {name=l13 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 230 2 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 2 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=0.5e-6 l=105e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=0.5e-6 l=84e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 2 0 {name=l17 sig_type=std_logic lab=vbpc_top}
 C {lab_pin.sym} 0 430 2 0 {name=l18 sig_type=std_logic lab=vbpc}
-T {54k puts the fold nodes 0.4 V below vdd} 140 380 0 0 0.2 0.2 {}
+T {44k splits the 0.75 V above a +0.6 V output evenly between M10 and M12 at 3.0 V} 140 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M5 l=1u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=10.2p ad=10.2p ps=60.68u pd=60.68u}
@@ -106,61 +106,61 @@ C {lab_pin.sym} 620 30 2 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 2 0 {name=l44 sig_type=std_logic lab=vss}
 T {200 uA tail, 20 times M1} 740 -20 0 0 0.2 0.2 {}
 T {FOLDED CASCODE} 1100 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=M10 l=1u w=150u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=M10 l=1u w=224u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=34p ad=25.5p ps=202.7u pd=152u}
+as=47.6p ad=38.08p ps=283.4u pd=226.72u}
 C {lab_pin.sym} 1220 -430 2 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -400 0 0 {name=l46 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 -370 2 0 {name=l47 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1220 -400 2 0 {name=l48 sig_type=std_logic lab=vdd}
-T {107 uA, 100 of it to the pair, width trims the output common mode} 1340 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=M11 l=1u w=150u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
+T {167 uA, 100 to the pair and 40% to the cascode branch} 1340 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=M11 l=1u w=224u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=34p ad=25.5p ps=202.7u pd=152u}
+as=47.6p ad=38.08p ps=283.4u pd=226.72u}
 C {lab_pin.sym} 1220 -230 2 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l50 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 -170 2 0 {name=l51 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 1220 -200 2 0 {name=l52 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M12 l=1u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M12 l=1u w=264u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.2p ad=10.2p ps=60.68u pd=60.68u}
+as=56.1p ad=44.88p ps=333.4u pd=266.72u}
 C {lab_pin.sym} 1220 -30 2 0 {name=l53 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1180 0 0 0 {name=l54 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1220 30 2 0 {name=l55 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1220 0 2 0 {name=l56 sig_type=std_logic lab=vdd}
-T {10 uA, wide for headroom at vcm + 0.6 V} 1340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=M13 l=1u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {66 uA, wide for drain margin at vcm + 0.6 V and 3.0 V} 1340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=M13 l=1u w=264u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.2p ad=10.2p ps=60.68u pd=60.68u}
+as=56.1p ad=44.88p ps=333.4u pd=266.72u}
 C {lab_pin.sym} 1220 170 2 0 {name=l57 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 1180 200 0 0 {name=l58 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1220 230 2 0 {name=l59 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1220 200 2 0 {name=l60 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=M14 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=M14 l=1u w=66u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=14.96p ad=11.22p ps=90.72u pd=68.04u}
 C {lab_pin.sym} 1220 370 2 0 {name=l61 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1180 400 0 0 {name=l62 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1220 430 2 0 {name=l63 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 1220 400 2 0 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M15 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M15 l=1u w=66u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=14.96p ad=11.22p ps=90.72u pd=68.04u}
 C {lab_pin.sym} 1220 570 2 0 {name=l65 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1180 600 0 0 {name=l66 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1220 630 2 0 {name=l67 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1220 600 2 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=M16 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=M16 l=2u w=66u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=14.96p ad=11.22p ps=90.72u pd=68.04u}
 C {lab_pin.sym} 1220 770 2 0 {name=l69 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 1180 800 0 0 {name=l70 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1220 830 2 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 800 2 0 {name=l72 sig_type=std_logic lab=vss}
-T {common-mode control, mirrors M1} 1340 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=M17 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {common-mode control, 6.6 times M1 for the branch current} 1340 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=M17 l=2u w=66u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=14.96p ad=11.22p ps=90.72u pd=68.04u}
 C {lab_pin.sym} 1220 970 2 0 {name=l73 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1180 1000 0 0 {name=l74 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1220 1030 2 0 {name=l75 sig_type=std_logic lab=vss}
@@ -279,3 +279,45 @@ T {output routing to Cf and filter} 3140 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3000 200 0 0 {name=C8 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 3000 170 2 0 {name=l139 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3000 230 2 0 {name=l140 sig_type=std_logic lab=vss}
+T {POWER-DOWN} 3500 -700 0 0 0.2 0.2 {}
+C {ipin.sym} 3500 -640 0 0 {name=p_clamp lab=clamp}
+C {ipin.sym} 3500 -600 0 0 {name=p_clamp_b lab=clamp_b}
+T {clamp is high in power-down and for about 1 us after the bias starts} 3520 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -400 0 0 {name=M31 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 3620 -430 2 0 {name=lpd1 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 3580 -400 0 0 {name=lpd2 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 3620 -370 2 0 {name=lpd3 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3620 -400 2 0 {name=lpd4 sig_type=std_logic lab=vss}
+T {cmfb to the M1 gate, minimum as M28, its charge lands on cmfb} 3740 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -200 0 0 {name=M32 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 3620 -230 2 0 {name=lpd5 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 3580 -200 0 0 {name=lpd6 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 3620 -170 2 0 {name=lpd7 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3620 -200 2 0 {name=lpd8 sig_type=std_logic lab=vss}
+T {output to vcm, so C1 to C4 hold their settled charge at release} 3740 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 0 0 0 {name=M33 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 3620 -30 2 0 {name=lpd9 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3580 0 0 0 {name=lpd10 sig_type=std_logic lab=clamp_b}
+C {lab_pin.sym} 3620 30 2 0 {name=lpd11 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 3620 0 2 0 {name=lpd12 sig_type=std_logic lab=vdd}
+T {PMOS twice the NMOS, near 1 kohm at vcm} 3740 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 200 0 0 {name=M34 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 3620 170 2 0 {name=lpd13 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 3580 200 0 0 {name=lpd14 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 3620 230 2 0 {name=lpd15 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3620 200 2 0 {name=lpd16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 400 0 0 {name=M35 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 3620 370 2 0 {name=lpd17 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3580 400 0 0 {name=lpd18 sig_type=std_logic lab=clamp_b}
+C {lab_pin.sym} 3620 430 2 0 {name=lpd19 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 3620 400 2 0 {name=lpd20 sig_type=std_logic lab=vdd}

@@ -78,14 +78,18 @@ proc plots::write_rows {path comment rows format} {
     write_text $path [join $lines \n]\n
 }
 
-# A run folder names itself by the time its values.csv was written; a file by its own time.
-proc plots::label {path} {
+# A plot names the commit that made its run, and the time that its values.csv (or the record
+# file) was written. The folder is left out: it means nothing off the machine that drew it.
+proc plots::label {path commit} {
+    if {![regexp {^[0-9a-f]{7,40}( with uncommitted changes)?$} $commit]} {
+        error "'$commit' is not a commit: give the abbreviated hash of the checkout that made $path"
+    }
     if {[file isdirectory $path]} {
         set file [file join $path spec values.csv]
-        set name "run $path"
+        set name "run of commit $commit"
     } else {
         set file $path
-        set name $path
+        set name "[file tail $path] of commit $commit"
     }
     if {![file exists $file]} {
         error "$file is missing"
@@ -114,6 +118,63 @@ proc plots::pulse {raw_path text_path} {
         lappend rows [list [expr {$time * 1e6}] $value]
     }
     write_rows $text_path "from $raw_path: time from the first symbol (us), outp - outn (V)" $rows "%.6f %.6e"
+    return [llength $rows]
+}
+
+# ISOLATED PULSES
+
+# outp - outn over the whole quiet pattern, time in us from its first slot.
+proc plots::quiet {raw_path text_path} {
+    set plot [measure::transient [raw::read $raw_path]]
+    set start [measure::step_time $table::idle_steps]
+    set span [expr {[table::pattern_steps [table::pattern quiet]] * $table::period}]
+    measure::require_time $plot [expr {$start + $span}] "the end of the quiet pattern"
+    set rows {}
+    foreach time [raw::vector $plot time] value [raw::vector $plot out] {
+        set time [expr {$time - $start}]
+        if {$time >= -1e-12 && $time <= $span + 1e-12} {
+            lappend rows [list [expr {$time * 1e6}] $value]
+        }
+    }
+    write_rows $text_path "from $raw_path: time from the first slot (us), outp - outn (V)" $rows "%.6f %.6e"
+    return [llength $rows]
+}
+
+# WAKE
+
+# From 1 us before pd falls to the end of the wake run: time in us from pd falling, the output
+# common modes of bank a's OTA and of the op-amp against vcm in mV, and outp - outn in V.
+proc plots::wake {raw_path text_path} {
+    set plot [measure::transient [raw::read $raw_path]]
+    set times [raw::vector $plot time]
+    set levels [raw::vector $plot pd]
+    set high [tcl::mathfunc::max {*}$levels]
+    if {$high <= 0} {
+        error "$raw_path: pd is never high"
+    }
+    set release ""
+    set was_high 0
+    foreach time $times level $levels {
+        if {$level > $high / 2} {
+            set was_high 1
+        } elseif {$was_high} {
+            set release $time
+            break
+        }
+    }
+    if {$release eq ""} {
+        error "$raw_path: pd never falls"
+    }
+    set rows {}
+    foreach time $times ota [raw::vector $plot cm_ota_a] opamp [raw::vector $plot cm_opamp] \
+            out [raw::vector $plot out] {
+        set time [expr {$time - $release}]
+        if {$time >= -1e-6} {
+            lappend rows [list [expr {$time * 1e6}] [expr {$ota * 1e3}] [expr {$opamp * 1e3}] $out]
+        }
+    }
+    write_rows $text_path "from $raw_path: time from pd falling (us), OTA a and op-amp output common mode against vcm (mV), outp - outn (V)" \
+        $rows "%.6f %.5f %.5f %.6e"
     return [llength $rows]
 }
 
@@ -308,9 +369,9 @@ proc plots::spectrum {source text_path} {
 # COMMAND LINE
 
 proc plots::main {arguments} {
-    set usage {pulse RAW TEXT | loop DATA TEXT | seeds RUN LIMITS ROW TEXT SETTINGS | model DATA TEXT | spectrum DATA TEXT | label RUN_OR_FILE}
+    set usage {pulse RAW TEXT | quiet RAW TEXT | wake RAW TEXT | loop DATA TEXT | seeds RUN LIMITS ROW TEXT SETTINGS | model DATA TEXT | spectrum DATA TEXT | label RUN_OR_FILE COMMIT}
     set command [lindex $arguments 0]
-    set counts {pulse 3 loop 3 seeds 6 model 3 spectrum 3 label 2}
+    set counts {pulse 3 quiet 3 wake 3 loop 3 seeds 6 model 3 spectrum 3 label 3}
     if {![dict exists $counts $command] || [llength $arguments] != [dict get $counts $command]} {
         error "usage: data.tcl $usage"
     }

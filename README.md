@@ -7,52 +7,67 @@ Ashfir is a 2B1Q transmit pulse-shaping filter for a two-wire line transceiver, 
  sel_a[15:0], sign_a, rst_a ──► bank a: unitdrive, levelshift ─► array ─► OTA ──┐
  sel_b[15:0], sign_b, rst_b ──► bank b: unitdrive, levelshift ─► array ─► OTA ──┴─► filter ─► outp, outn
  bias (beta multiplier) ──► OTAs, op-amp          refp, refn, vcm ──► arrays, OTAs, filter
+ pd ──► levelshift ──► bias (off, clamp), clockgen (phases stopped), op-amp (off)
 ```
 
-Every device is sg13_hv on a 3.0 to 3.6 V supply, except the input inverters of the unit drivers, level shifters and clock generator, which are sg13_lv on the 1.2 V logic supply (vddd). Each select has its own level shifter inside its unit driver, and the sign and reset of each bank have one each. A +-3 plateau is 1.2 V differential at the summed bank outputs and 1.5 V at outp, outn. The whole circuit has 601 transistors.
+Every device is sg13_hv on a 3.0 to 3.6 V supply, except the input inverters of the unit drivers, level shifters and clock generator, which are sg13_lv on the 1.2 V logic supply (vddd). Each select has its own level shifter inside its unit driver, and the sign and reset of each bank have one each. A +-3 plateau is 1.2 V differential at the summed bank outputs and 1.5 V at outp, outn. The whole circuit has 637 transistors.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 21:03 on 22 December 2026 and took 3,916 s (about 65 minutes) on 8 cores, on commit b6d0794, with signoff ending SIGNOFF PASS for the array and for ashfir. The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis. doc/datasheet.md holds the same figures with the IP's description and plots.
+Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 06:05 on 23 December 2026 on commit 9e0ea1b, unless a line says otherwise. That run is not a sign-off. signoff ended SIGNOFF PASS for the array and SIGNOFF FAIL for ashfir, on two items:
+
+- Row startup_pd gave no figure at ss_cold on the 1 ms ramp, because ngspice stopped with "timestep too small" on node vdd. The bench now carries 1 nF of decoupling on vdd, and `signoff sim` of startup_pd is met at every corner and ramp (below).
+- The planted fault fault_mode was not counted as caught. With the start-up held off, the wake measurement refused the dead bias and printed no figure, which signoff takes as an error of the row, not as a fail. The measurement now prints the whole span from pd falling to pd rising again as the wake time when a bias output is still off its design value there, a bound below the true one, and `signoff sim` of the wake bench on a patched copy reads it as missed (below). Run on the CI run's own wake files, the changed measurement gives the same figures at all four corners.
+
+No whole CI run has been made with these two changes. The run took 6,483 s, far over the 70 minutes that CI may take (see Simulation cost). The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis. doc/datasheet.md holds the same figures with the IP's description and plots.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Simulated on |
 |---|---|---|---|---|---|---|
-| shape error of the summed banks (dB) | at most -60 | -74.06 | -72.73 | -71.95 | -76.82 | transistors, extracted array |
-| power, load included (mW) | at most 6 at tt | 4.22 | 2.89 | 3.87 | 4.63 | transistors, extracted array |
-| clock image at 1280 kHz (dB) | at most -55 (stretch) | -68.4 | -71.5 | -71.9 | -64.8 | transistors, extracted array |
-| worst plateau error (%) | at most 0.15 | 0.0026 | 0.0062 | 0.0047 | 0.0026 | transistors, extracted array |
-| gain error of the +-3 plateau (%) | at most 2 | 0.455 | 0.450 | 0.484 | 0.423 | transistors, extracted array |
-| worst plateau over 20 mismatch seeds (%) | at most 0.15 | 0.0566 (seed 9) | | | | transistors, extracted array |
-| in-band SNR (dB) | at least 70 | 76.10 | 77.37 | 75.45 | 77.02 | transistors, estimate |
-| OTA phase margin, worst of 16 cases (deg) | at least 60 | 82.7 | 87.7 | 86.5 | 77.3 | transistors |
-| op-amp phase margin, differential (deg) | at least 60 | 95.9 | 97.2 | 97.2 | 94.8 | transistors |
-| op-amp phase margin, common mode (deg) | at least 60 | 79.0 | 80.7 | 80.3 | 77.6 | transistors |
-| bias start-up after a 1 us ramp (us) | at most 10 | 0.20 | 0.24 | 0.37 | 0.00 | transistors |
+| shape error of the summed banks (dB) | at most -60 | -76.65 | -76.32 | -73.19 | -80.87 | transistors, extracted array |
+| power, load included (mW) | at most 6 at tt | 4.94 | 3.89 | 3.83 | 6.59 | transistors, extracted array |
+| clock image at 1280 kHz (dB) | at most -55 (stretch) | -68.4 | -71.3 | -72.2 | -64.5 | transistors, extracted array |
+| worst plateau error (%) | at most 0.15 | 0.0011 | 0.0014 | 0.0022 | 0.0007 | transistors, extracted array |
+| gain error of the +-3 plateau (%) | at most 2 | 0.360 | 0.327 | 0.428 | 0.299 | transistors, extracted array |
+| worst plateau over 20 mismatch seeds (%) | at most 0.15 | 0.0512 (seed 18) | | | | transistors, extracted array |
+| in-band SNR (dB) | at least 70 | 76.08 | 77.35 | 75.43 | 77.00 | transistors, estimate |
+| OTA phase margin, worst of 16 cases (deg) | at least 60 | 75.8 | 73.7 | 76.0 | 72.9 | transistors |
+| op-amp phase margin, differential (deg) | at least 60 | 95.9 | 96.4 | 98.6 | 93.4 | transistors |
+| op-amp phase margin, common mode (deg) | at least 60 | 79.0 | 81.3 | 79.6 | 78.4 | transistors |
+| bias start-up after a 1 us ramp (us) | at most 10 | 0.20 | 0.23 | 0.41 | 0.00 | transistors |
 | bias start-up after a 1 ms ramp (us) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
-| OTA loop gain drop, +-0.2 to +-0.6 V (%) | at most 5 (own row) | 0.59 | 0.94 | 3.11 | 0.43 | transistors |
-| op-amp loop gain drop, 0 to +-0.75 V (%) | at most 5 (own row) | 2.29 | 3.01 | 2.36 | 2.41 | transistors |
-| clock non-overlap gap (ns) | at least 5 (own row) | 9.41 | 9.45 | 14.21 | 5.77 | transistors |
+| OTA loop gain drop, +-0.2 to +-0.6 V (%) | at most 5 (own row) | 0.68 | 1.06 | 1.26 | 0.58 | transistors |
+| OTA cascode branch, smallest share of its fold source (%) | at least 25 (own row) | 39.0 | 38.9 | 38.2 | 39.9 | transistors |
+| op-amp loop gain drop, 0 to +-0.75 V (%) | at most 5 (own row) | 2.32 | 2.15 | 2.94 | 1.94 | transistors |
+| clock non-overlap gap (ns) | at least 5 (own row) | 9.41 | 9.46 | 14.16 | 5.77 | transistors |
 | unit driver and level shifter delay (ns) | at most 50 (own row) | 3.79 | 5.46 | 7.06 | 2.38 | transistors |
 | switch overlap in a unit driver (ns) | 0 (own row) | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
-| model against transistors, worst sample (% of peak) | at most 0.3 | 0.1215 |  |  |  | model and transistors |
+| isolated pulses, shape error over their steps (dB) | at most -60 (own row) | -82.24 | -81.93 | -78.79 | -86.53 | transistors, extracted array |
+| quiet slot mean against the fitted offset (% of the +-3 plateau) | at most 0.01 (own row) | 0.0005 | 0.0009 | 0.0014 | 0.0004 | transistors, extracted array |
+| supply current in power-down (nA) | at most 1000 (own row) | 10.7 | 6.5 | 8.6 | 18.2 | transistors, extracted array |
+| wake time from pd falling (us) | at most 10 (own row) | 5.01 | 5.01 | 2.67 | 5.01 | transistors, extracted array |
+| first symbol after the wake against a later one (%) | at most 0.01 (own row) | 0.00002 | 0.00001 | 0.00002 | 0.0000005 | transistors, extracted array |
+| output after pd rises mid-symbol, against the pulse's peak | at most 1 (own row) | 0.934 | 0.947 | 0.951 | 0.913 | transistors, extracted array |
+| model against transistors, worst sample (% of peak) | at most 0.3 | 0.1094 |  |  |  | model and transistors |
 | sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | | Icarus |
-| sequencer setup, hold slack (ns), slow and fast corners with 5% derate | at least 0 | 18.744, 0.119 | | | | OpenROAD, routed |
+| sequencer setup, hold slack (ns), slow and fast corners with 5% derate | at least 0 | 18.739, 0.101 | | | | OpenROAD, routed |
 | sequencer routing violations | 0 | 0 | | | | OpenROAD, routed |
 
-The extracted array's own figures, from the same run (`signoff run signoff/array.toml`, SIGNOFF PASS): DRC clean in the kit's deck, LVS matched, 54,804 µm², and on its step bench a worst unit step charge 0.00087% from the mean unit (limit 0.05%) and a mean unit 0.033% from a twentieth of Cf (limit 0.1%), both at ff_cold.
+The bias start-up after a supply ramp with pd held high (row startup_pd, at most 10 us from pd falling) comes from `signoff sim signoff/ashfir.toml startup_pd` on the bench with its vdd decoupling, run after the CI run. It read 0.475 and 0.474 us at tt (1 us and 1 ms ramps), 0.471 and 0.470 us at ss_cold, at most 0.618 us at ss_hot and at most 0.353 us at ff_cold.
 
-- The 20 mismatch seeds of levels at tt read 0.0097% to 0.0566% (seed 9). Seed 13, which ngspice had stopped at 151.2 us in every run before KLU was given pivrel = 0.1, ran through and read 0.0103%.
+The extracted array's own figures, from the same CI run (`signoff run signoff/array.toml`, SIGNOFF PASS): DRC clean in the kit's deck, LVS matched, 54,804 µm², and its step bench met.
+
+- The 20 mismatch seeds of levels at tt read 0.0128% to 0.0512% (seed 18).
 - A start-up of 0 us means every bias output was within 1% of its final value when the ramp ended. The bench fails with no figure if an output ends more than 40% from 10 uA.
-- The path bench also prints the held level of its first symbol at bank a against the next symbol of the same level on bank a (first_hold_change_mv, no row). It stays within 2.2 uV at every corner, so 8 idle steps with the CMFB charge held at the operating point leave the first symbol as settled as the later ones.
-- make race (levels with every reset edge 50 ns behind the selects, run with `signoff sim` at tt before the clk source became a PWL) put its eight plateaus within 0.0005 percentage points of the levels run's, with the same gain error of 0.455%.
-- The settling bench (no row, `signoff sim` at tt and ss_cold) reads a worst moving-step residual of 219 uV at tt and 261 uV at ss_cold, against 364 and 437 uV before the OTA's gm was doubled.
-- make cosim (the path bench with the sequencer in d_cosim in place of the stored table, `signoff sim` at tt) read a shape error of -74.0532 dB against -74.0541 dB from the table, the same bank gain of 0.398446 V and the same power of 4.221 mW (doc/notes/sequencer.md).
+- The path bench also prints the held level of its first symbol at bank a against the next symbol of the same level on bank a (first_hold_change_mv, no row). It stays within 2.7 uV at every corner.
+- The power rose by 0.72 mW at tt against the release before (4.22 mW), because each OTA's fold sources carry 110 uA more for the cascode branches. At ff_cold it reads 6.59 mW. The specification sets power at tt only. The bias there runs 22% above 10 uA, because half of its resistor is rsil (doc/notes/bias.md).
+- The settling bench (no row) read a worst moving-step residual of 164 uV at tt and 171 uV at ss_cold with `signoff sim` on commit 29511ea, against 219 and 261 uV before the OTA's branch change.
+- make race and make cosim were not run on this circuit. Their last runs, on commit b6d0794 before the OTA's branch change and power-down, are in doc/notes/sequencer.md and doc/design_review.rst.
 
 ## Model and records
 
-The real-number model (model/ashfir.sv) takes its parameters from a bank and a filter block simulation made by its own bench at the same corner, and is held to the transistors on the 16-symbol path pattern (row model, 0.3% of peak at tt). In the CI run it read 0.1215% and ran the pattern in 1.48 CPU-seconds in Icarus against 822.5 s for the transistor path in the same bench, 556 times faster. doc/notes/model.md describes its equations and parameters.
+The real-number model (model/ashfir.sv) takes its parameters from a bank, a filter and a wake block simulation made by its own bench at the same corner, and is held to the transistors on the 16-symbol path pattern (row model, 0.3% of peak at tt). Its bench runs the transistor path in two halves side by side (symbols 0 to 8 and 8 to 15), and the model on the same two tables. In the CI run it read 0.1094% and ran both halves in 2.80 CPU-seconds in Icarus against 1,286 s for the two transistor halves, 459 times faster. Its wake time came out at 4.23 us from the wake block simulation. While pd is high and for the wake time after it falls, the model holds its outputs at vcm. doc/notes/model.md describes its equations and parameters.
 
-The records come from the model with model/typical.args, through `make records` on 22 December 2026 (doc/notes/records.md). Each figure is the model's except the noise.
+The records come from the model with model/typical.args, through `make records` on 22 December 2026 (doc/notes/records.md). Each figure is the model's except the noise. model/typical.args still holds the parameters of the circuit before this release's OTA and bias changes, with the wake time of 10 us added, and the records were not made again.
 
 | record | figure | line |
 |---|---|---|
@@ -66,35 +81,36 @@ Mismatch is not in the model. The 20 transistor seeds bound it: their worst plat
 
 ## Simulation cost
 
-The budgets are 8 CPU-minutes for a path run, 6.5 for a levels run and 45 minutes for CI on 8 cores, against 30 minutes that the specification aims at. One ngspice run uses one thread. The whole circuit has 601 PSP transistors, and device load is about 85% of a run's CPU time. Every long run uses KLU with pivrel = 0.1, gear, reltol = 1e-4, trtol = 50 and a 20 ns maximum step, and saves only the nodes that it measures.
+The budgets are 8 CPU-minutes for a path run, 6.5 for a levels run and 70 minutes for CI on 8 cores (45 in the plan, against the 30 minutes that the specification aims at). One ngspice run uses one thread. Every long run uses KLU with pivrel = 0.1, gear, reltol = 1e-4, trtol = 50 and a 20 ns maximum step, and saves only the nodes that it measures. The figures below are ngspice's own, from the CI run of 9e0ea1b with eight runs at a time.
 
 | run | time points (accepted, all) | Newton iterations | CPU time of the analysis |
 |---|---|---|---|
-| path, tt, plain ngspice on the CI run's deck, with the levels run below beside it for 9 of its 12 minutes | 50,348, 64,982 | 260,053 | 741 s |
-| levels, tt, plain ngspice on the CI run's deck, beside the path run above | 36,883, 47,535 | 190,164 | 531 s |
-| path, tt, in the CI run above (8 runs at once) | 50,348, 64,982 | 260,053 | 788 s |
-| path, ss_cold, in the CI run above | 49,633, 65,606 | 250,020 | 771 s |
-| path, ff_cold, in the CI run above | 52,040, 67,494 | 272,906 | 828 s |
-| levels, tt, in the CI run above | 36,883, 47,535 | 190,164 | 578 s |
-| levels, ff_cold, in the CI run above | 38,146, 49,486 | 199,934 | 631 s |
-| levels, seed 13, in the CI run above | 36,850, 47,422 | 192,136 | 599 s |
-| path inside the model bench, tt, in the CI run above | 50,348, 64,982 | 260,053 | 829 s |
+| path, tt | 49,305, 62,635 | 248,647 | 1,135 s |
+| path, ss_cold | 49,335, 64,859 | 244,889 | 1,099 s |
+| path, ss_hot | 47,508, 62,361 | 234,426 | 1,049 s |
+| path, ff_cold | 60,729, 80,360 | 754,519 | 3,298 s |
+| levels, tt | 36,160, 45,921 | 182,267 | 837 s |
+| levels, ff_cold | 44,481, 58,819 | 550,559 | 2,394 s |
+| levels, seed 18 | 36,390, 46,582 | 185,702 | 903 s |
+| quiet, tt | 28,055, 35,299 | 140,677 | 743 s |
+| quiet, ff_cold | 34,478, 45,487 | 429,109 | 1,852 s |
+| wake, tt | 14,662, 18,556 | 73,403 | 395 s |
+| wake, ff_cold | 15,307, 19,651 | 79,399 | 339 s |
+| model bench's path, first half (symbols 0 to 8), tt | all 36,806 | 146,167 | 807 s |
+| model bench's path, second half (symbols 8 to 15), tt | all 33,171 | 131,639 | 722 s |
 
-A path run at tt costs 12.3 CPU-minutes alone and 13.1 in CI, and a levels run 8.9 alone and 9.3 to 10.5 in CI, both over their budgets, and signoff/pending holds the item. CI took 65 minutes, over the 45 planned and the specification's aim of 30, and signoff/pending holds that too. The spec check took 3,062 s and the planted faults another 834 s after it. Runs start in the order of the locked rows, so the model bench, whose row comes after every path and levels row, started 2,230 s into the check, and the model fault's transistor path at tt can only start once the check has ended. The model bench now starts its path before its block simulations, and the levels runs stop half a step after their last plateau (4% fewer iterations), but in this run every path took 4% to 13% more CPU time for the same iterations than in the run of e90d016, which took 3,826 s, so CI was not faster.
+CI took 6,483 s (108 minutes) and 37,644 CPU-seconds of user time (94 s of system time), against 3,916 s and 24,200 s for the release before. The spec check of ashfir took 5,481 s and the planted faults 974 s after it. It is far over its 70 minutes, and signoff/pending holds the item. Two causes are measured, and doc/notes/integration.md records them:
 
-The first cut took about 21 CPU-minutes for a path run alone. The saving came from the device count (601 transistors against about 870, since the select level shifters went into the unit drivers and the vcm switch became one NMOS), KLU, and 8 idle steps instead of 32, with each OTA's CMFB charge held at its settled value while the operating point is solved. A step still takes about 180 time points. On the first 40 steps of the path at tt, the clock generator's switching takes three quarters of the Newton iterations (37,277, against 8,749 with clk held low), and the OTAs' recovery from their CMFB switching almost none. doc/notes/integration.md and doc/notes/clockgen.md record what was tried: phases that move once a step, which stopped runs in ngspice twice and saved 13% to 26% of the iterations on the third attempt, a looser charge tolerance, which moved the clock gap and the smoothed output and was refused, and the pivot tolerance that lets levels seed 13 run through.
+- Every run that starts from the table's nodesets took about three times its tt iterations at ff_cold, where the bias now runs at 12.1 uA (path 754,519 against 248,647). Short runs put this on the bias current, not on the rsil resistor or the power-down devices. The wake bench at ff_cold, which starts from power-down with nothing preset, ran at its tt rate. The path, levels and quiet runs at ff_cold were the last to end in the spec check.
+- A Newton iteration of the path at tt took 4.57 ms against 3.03 ms in the CI run of b6d0794, for 6% more transistors.
+
+The model bench's two halves cut its wall time: each half holds about 60% of the whole pattern's steps, so the bench and its planted fault end sooner, for about 12% more CPU on the path.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at the crossings of the specification's ranges (ss at -40 C, ff at 85 C with 3.0 V and with 3.6 V, ss transistors with bcs passives and ff transistors with wcs passives at both ends of the temperature range, and sf and fs at 3.6 V with vddd at 1.08 V for the clock generator and drivers). It writes build/crossings/results.txt. The run of 22 December 2026 on the present circuit (with the array extracted, and the bench clock still a pulse source) judged 112 figures, and doc/notes/crossings.md lists them all. Four missed, and they stand in signoff/pending:
+`make crossings` runs each block's shortest bench once, outside CI, at the crossings of the specification's ranges (ss at -40 C, ff at 85 C with 3.0 V and with 3.6 V, ss transistors with bcs passives and ff transistors with wcs passives at both ends of the temperature range, and sf and fs at 3.6 V with vddd at 1.08 V for the clock generator and drivers). It writes build/crossings/results.txt. The run of 23 December 2026 on commit 29511ea, the circuit of the CI run above, judged 119 figures and every one was met. doc/notes/crossings.md lists the worst of each.
 
-| bench | crossing | figure | limit | result |
-|---|---|---|---|---|
-| startup, both ramps | ss, 85 C, 3.0 V, bcs passives | settle_us | at most 10 us | no figure: the bias settles at 14.4 uA, 44% above its design value, which the measurement refuses |
-| ota_loop | ff, 85 C, 3.0 V, bcs passives | gain_change_pct | at most 5% (budget) | 7.32% |
-| ota_loop | ss, 85 C, 3.0 V, bcs passives | gain_change_pct | at most 5% (budget) | 11.22% |
-
-The smallest clock gap at any crossing is 6.38 ns (ff, -40 C, wcs passives), the worst driver delay 7.64 ns (sf, 85 C), no driver overlaps, the op-amp's loop gain drops by at most 3.08% over the swing, and the noise estimate reads at least 75.05 dB.
+The two crossings that the release before missed are met. With half of the bias resistor in rsil, the bias at ss, 85 C and bcs passives ends at 13.05 uA (14.43 uA before), so the start-up bench has a figure there (0.34 us after a 1 us ramp). The OTA's loop gain drops by 2.64% from +-0.2 V to +-0.6 V at that crossing and by 2.16% at ff, 85 C, 3.0 V with bcs passives, against 11.22% and 7.32%. The OTA's phase margin is lowest there (63.5 deg at ss, -40 C, bcs passives). The smallest clock gap is 5.77 ns (ff_cold), the worst driver delay 7.64 ns (sf, 85 C), no driver overlaps, the op-amp's loop gain drops by at most 3.40% over the swing, and the noise estimate reads at least 75.04 dB.
 
 ## Running it
 
@@ -112,7 +128,7 @@ The project needs signoff, the sign-off command of this machine (`signoff help`)
 | `make plots` | the datasheet's PNGs in doc/ from the run in build/signoff/ashfir and the spectrum record |
 | `make layout-png` | doc/array_layout.png from the array's GDS (KLayout's Python module) |
 
-`.ci/run` installs what is missing and runs `make test` from a clean build.
+`.ci/run` installs what is missing, runs `make test` from a clean build, prints its wall time and its CPU time (user and system, every simulation included), and ends with the open items of signoff/pending.
 
 ## Ports
 
@@ -121,12 +137,21 @@ The project needs signoff, the sign-off command of this machine (`signoff help`)
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vddd | supply | 1.08 to 1.32 V | logic level of the inputs |
 | clk | input | vddd | 1280 kHz step clock |
+| pd | input | vddd | power-down, high = off |
 | sel_a0 to sel_a15, sign_a, rst_a | input | vddd | bank a selects, sign and reset |
 | sel_b0 to sel_b15, sign_b, rst_b | input | vddd | bank b selects, sign and reset |
 | refp, refn, vcm | input | analog | 2.15, 1.15 and 1.65 V, 100 pF of decoupling outside the IP |
 | outp, outn | output | analog | smoothed output into 20 pF and 10 kohm differential |
 
-Bank a takes symbols 0, 2, 4 and so on, bank b the odd ones, and symbol k starts at step 16k. Within a bank's 32-step cycle, group j moves out at step j and back at step 16 + j, the reset is asserted in steps 24 to 30, and the sign changes at step 25. tcl/table.tcl makes the select table and the benches' sources from a symbol list.
+Bank a takes symbols 0, 2, 4 and so on, bank b the odd ones, and symbol k starts at step 16k. Within a bank's 32-step cycle, group j moves out at step j and back at step 16 + j, the reset is asserted in steps 24 to 30, and the sign changes at step 25. A slot with no symbol leaves its bank in reset with every select low. tcl/table.tcl makes the select table and the benches' sources from a symbol list, in which 0 stands for no symbol.
+
+## Power-down, wake and quiet line
+
+pd (vddd level, high = off) powers the IP down through its own level shifter, for the times when the transceiver deactivates the line. While pd is high, the bias core and its start-up, both OTAs and the op-amp carry no current, and the clock generator's phases stop although clk keeps running. A clamp holds outp, outn and both OTA outputs at vcm and each OTA's cmfb node at its own ibias gate, and the sequencer holds both banks in reset with every select low. After pd falls the bias starts at once, and the clamp opens about 0.7 us after the bias core runs. Each OTA's switched-capacitor CMFB then starts from its settled charge and only has to correct its own offset. The first strobe must come at least the wake time (10 us) after pd falls. pd may rise at any time, in the middle of a symbol too, and the outputs then go to vcm without passing the pulse's own peak. doc/notes/powerdown.md gives the circuit and its sizes.
+
+The wake bench (benches/wake.sp) runs the whole IP with the line load. It starts in power-down from an operating point with no nodeset and no initial condition, with clk running from the first time point, releases pd at 2 us and strobes the symbols +3 -3 +3 -3 after 16 idle steps, so the first symbol's reset opens 9.7 us after pd falls. pd rises again where the last pulse has begun to fall. The wake time runs from pd falling until every bias output is within 1% of its final value and the output common modes of both OTAs and of the op-amp are within 1 mV of theirs, read once a step, so it comes in steps of 0.78 us. At every corner the OTAs' common mode sets it, and the bias outputs settle within 0.62 us. The power-down current is the sum of the currents from vdd, vddd, refp, refn and vcm over the last 1 us before pd falls.
+
+When no symbol is strobed, the banks stay in reset and the output sits at its offset, so a quiet line needs no mode of its own, and a single pulse for maintenance is one strobe between quiet slots. The quiet bench (benches/quiet.sp) runs the slots 0 +3 0 -1 0 0 +1 0 -3 (0 = no symbol), every level once, each pulse alone. One gain and one offset are fitted over the run, the shape error is taken over the steps of the pulses, and each quiet stretch's mean of the summed bank outputs is set against the fitted offset, so that no charge builds up between pulses. doc/notes/quiet.md describes the windows.
 
 ## Layout
 
@@ -152,14 +177,16 @@ One bank's array is drawn by layout/array.tcl in Magic and placed in both banks.
 
 ## Planted faults
 
-Each is a patch in tests/faults that signoff applies to a copy of the project. All four were caught in the clean-clone run above.
+Each is a patch in tests/faults that signoff applies to a copy of the project. In the clean-clone run above five were caught and fault_mode was not counted, because its row then gave no figure. The last column gives the run that shows each catch.
 
 | fault | slip | caught by |
 |---|---|---|
-| layout_cf_off_sum | one Cf unit's top plate left off the summing node in the layout script | lvs of signoff/array.toml |
-| clockgen_short_delay | phase 2's delay inverter drawn 1.2 um long instead of 12 um | row clock_gap (0.38 ns at ff_cold, against 5 ns) |
-| unitdrive_neighbour_select | group 5's a-unit driver wired to group 4's select | row model (3.77% of peak at tt, against 0.3%) |
-| logic_reset_idle | the sequencer decodes each bank's reset only while the bank is idle | row logic_bench (202 failed checks) |
+| layout_cf_off_sum | one Cf unit's top plate left off the summing node in the layout script | lvs of signoff/array.toml, CI run |
+| clockgen_short_delay | phase 2's delay inverter drawn 1.2 um long instead of 12 um | row clock_gap (0.39 ns at ff_cold, against 5 ns), CI run |
+| unitdrive_neighbour_select | group 5's a-unit driver wired to group 4's select | row model (3.74% of peak at tt, against 0.3%), CI run |
+| logic_reset_idle | the sequencer decodes each bank's reset only while the bank is idle | row logic_bench (433 failed checks), CI run |
+| logic_pd_count | the sequencer's frame counter is cleared by rst_n alone, so it runs on through power-down | row logic_bench (1,824 failed checks), CI run |
+| fault_mode | the start-up's kick clamp is driven by clamp instead of pd, so the bias stays off after the wake | row wake_time (61.46 us at tt, against 10 us), `signoff sim` of the wake bench at tt on a patched copy after the CI run. A faults-only `signoff run` on a clean clone of 01ad6ab, not ended when this was written, read 61.46 us in the patched wake runs at all four corners |
 
 ## Design review
 

@@ -20,6 +20,7 @@ Ashfir is a 2B1Q transmit pulse-shaping filter for a two-wire line transceiver o
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vddd | supply | 1.08 to 1.32 V | logic level of the inputs |
 | clk | input | vddd | 1280 kHz step clock |
+| pd | input | vddd | power-down, high = off |
 | sel_a0 to sel_a15, sign_a, rst_a | input | vddd | bank a unit selects, sign and reset |
 | sel_b0 to sel_b15, sign_b, rst_b | input | vddd | bank b unit selects, sign and reset |
 | refp, refn, vcm | input | analog | references |
@@ -33,8 +34,8 @@ A +-3 plateau is 1.2 V differential at the summed bank outputs and 1.5 V at outp
 
 | block | circuit |
 |---|---|
-| bias | beta multiplier with start-up, 10 uA outputs for both OTAs and the op-amp |
-| clockgen | non-overlapping two-phase generator for the OTAs' switched-capacitor CMFB |
+| bias | beta multiplier with start-up, 10 uA outputs for both OTAs and the op-amp, and the clamp that holds the outputs at vcm in power-down |
+| clockgen | non-overlapping two-phase generator for the OTAs' switched-capacitor CMFB, stopped in power-down |
 | unitdrive, levelshift | vddd-to-vdd level shifter and bottom-plate switch driver, one a select |
 | array | 2 x (24 + 20) cap_cmim units a bank in common centroid, drawn and extracted |
 | ota | folded-cascode summing OTA with switched-capacitor CMFB, one a bank |
@@ -42,30 +43,37 @@ A +-3 plateau is 1.2 V differential at the summed bank outputs and 1.5 V at outp
 
 ## Results
 
-The figures come from the clean-clone CI run of 22 December 2026 that started at 21:03 on commit b6d0794 (`.ci/run`, which runs `signoff run` on each configuration in signoff/), in which both configurations ended SIGNOFF PASS. The leaf cells are simulated from their xschem schematics with junction areas and estimated wire loads, and the capacitor array from its extracted layout (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -40 C, bcs passives).
+The figures come from the clean-clone CI run that started at 06:05 on 23 December 2026 on commit 9e0ea1b (`.ci/run`, which runs `signoff run` on each configuration in signoff/). signoff ended SIGNOFF PASS for the array. Its spec check of ashfir had one error, in row startup_pd: ngspice stopped at ss_cold on the 1 ms ramp. That bench has since had 1 nF of decoupling on vdd and is met at every corner and ramp on `signoff sim`, but no whole CI run has been made on it. The leaf cells are simulated from their xschem schematics with junction areas and estimated wire loads, and the capacitor array from its extracted layout (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -40 C, bcs passives).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | simulated on |
 |---|---|---|---|---|---|---|
-| shape error of the summed banks (dB) | at most -60 | -74.06 | -72.73 | -71.95 | -76.82 | transistors, extracted array |
-| power, load included (mW) | at most 6 at tt | 4.22 | 2.89 | 3.87 | 4.63 | transistors, extracted array |
-| clock image at 1280 kHz (dB) | at most -55 (stretch) | -68.4 | -71.5 | -71.9 | -64.8 | transistors, extracted array |
-| worst plateau error (%) | at most 0.15 | 0.0026 | 0.0062 | 0.0047 | 0.0026 | transistors, extracted array |
-| gain error of the +-3 plateau (%) | at most 2 | 0.455 | 0.450 | 0.484 | 0.423 | transistors, extracted array |
-| worst plateau over 20 mismatch seeds (%) | at most 0.15 | 0.0566 (seed 9) | | | | transistors, extracted array |
-| in-band SNR (dB) | at least 70 | 76.10 | 77.37 | 75.45 | 77.02 | transistors, estimate |
-| OTA phase margin, worst of 16 cases (deg) | at least 60 | 82.7 | 87.7 | 86.5 | 77.3 | transistors |
-| op-amp phase margin, differential (deg) | at least 60 | 95.9 | 97.2 | 97.2 | 94.8 | transistors |
-| op-amp phase margin, common mode (deg) | at least 60 | 79.0 | 80.7 | 80.3 | 77.6 | transistors |
-| bias start-up after a 1 us ramp (us) | at most 10 | 0.20 | 0.24 | 0.37 | 0.00 | transistors |
+| shape error of the summed banks (dB) | at most -60 | -76.65 | -76.32 | -73.19 | -80.87 | transistors, extracted array |
+| power, load included (mW) | at most 6 at tt | 4.94 | 3.89 | 3.83 | 6.59 | transistors, extracted array |
+| clock image at 1280 kHz (dB) | at most -55 (stretch) | -68.4 | -71.3 | -72.2 | -64.5 | transistors, extracted array |
+| worst plateau error (%) | at most 0.15 | 0.0011 | 0.0014 | 0.0022 | 0.0007 | transistors, extracted array |
+| gain error of the +-3 plateau (%) | at most 2 | 0.360 | 0.327 | 0.428 | 0.299 | transistors, extracted array |
+| worst plateau over 20 mismatch seeds (%) | at most 0.15 | 0.0512 (seed 18) | | | | transistors, extracted array |
+| in-band SNR (dB) | at least 70 | 76.08 | 77.35 | 75.43 | 77.00 | transistors, estimate |
+| OTA phase margin, worst of 16 cases (deg) | at least 60 | 75.8 | 73.7 | 76.0 | 72.9 | transistors |
+| op-amp phase margin, differential (deg) | at least 60 | 95.9 | 96.4 | 98.6 | 93.4 | transistors |
+| op-amp phase margin, common mode (deg) | at least 60 | 79.0 | 81.3 | 79.6 | 78.4 | transistors |
+| bias start-up after a 1 us ramp (us) | at most 10 | 0.20 | 0.23 | 0.41 | 0.00 | transistors |
 | bias start-up after a 1 ms ramp (us) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
-| OTA loop gain drop, +-0.2 to +-0.6 V (%) | at most 5 (own row) | 0.59 | 0.94 | 3.11 | 0.43 | transistors |
-| op-amp loop gain drop, 0 to +-0.75 V (%) | at most 5 (own row) | 2.29 | 3.01 | 2.36 | 2.41 | transistors |
-| clock non-overlap gap (ns) | at least 5 (own row) | 9.41 | 9.45 | 14.21 | 5.77 | transistors |
+| OTA loop gain drop, +-0.2 to +-0.6 V (%) | at most 5 (own row) | 0.68 | 1.06 | 1.26 | 0.58 | transistors |
+| OTA cascode branch, smallest share of its fold source (%) | at least 25 (own row) | 39.0 | 38.9 | 38.2 | 39.9 | transistors |
+| op-amp loop gain drop, 0 to +-0.75 V (%) | at most 5 (own row) | 2.32 | 2.15 | 2.94 | 1.94 | transistors |
+| clock non-overlap gap (ns) | at least 5 (own row) | 9.41 | 9.46 | 14.16 | 5.77 | transistors |
 | unit driver and level shifter delay (ns) | at most 50 (own row) | 3.79 | 5.46 | 7.06 | 2.38 | transistors |
 | switch overlap in a unit driver (ns) | 0 (own row) | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
-| model against transistors, worst sample (% of peak) | at most 0.3 | 0.1215 |  |  |  | model and transistors |
+| isolated pulses, shape error over their steps (dB) | at most -60 (own row) | -82.24 | -81.93 | -78.79 | -86.53 | transistors, extracted array |
+| quiet slot mean against the fitted offset (% of the +-3 plateau) | at most 0.01 (own row) | 0.0005 | 0.0009 | 0.0014 | 0.0004 | transistors, extracted array |
+| supply current in power-down (nA) | at most 1000 (own row) | 10.7 | 6.5 | 8.6 | 18.2 | transistors, extracted array |
+| wake time from pd falling (us) | at most 10 (own row) | 5.01 | 5.01 | 2.67 | 5.01 | transistors, extracted array |
+| first symbol after the wake against a later one (%) | at most 0.01 (own row) | 0.00002 | 0.00001 | 0.00002 | 0.0000005 | transistors, extracted array |
+| output after pd rises mid-symbol, against the pulse's peak | at most 1 (own row) | 0.934 | 0.947 | 0.951 | 0.913 | transistors, extracted array |
+| model against transistors, worst sample (% of peak) | at most 0.3 | 0.1094 |  |  |  | model and transistors |
 | sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | | Icarus |
-| sequencer setup, hold slack (ns), slow and fast corners with 5% derate | at least 0 | 18.744, 0.119 | | | | OpenROAD, routed |
+| sequencer setup, hold slack (ns), slow and fast corners with 5% derate | at least 0 | 18.739, 0.101 | | | | OpenROAD, routed |
 | sequencer routing violations | 0 | 0 | | | | OpenROAD, routed |
 
 - The shape error compares the summed bank outputs, sampled 20 ns before each rising clk edge, with the ideal staircase of the 16-symbol path pattern, gain and offset fitted.
@@ -73,8 +81,25 @@ The figures come from the clean-clone CI run of 22 December 2026 that started at
 - The SNR is an estimate from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, over 0 to 80 kHz against the RMS 2B1Q signal. ngspice has no periodic noise analysis.
 - A start-up of 0 us means that every bias output was within 1% of its final value when the supply ramp ended.
 - The model row drives the real-number model and the transistor path with the same 16-symbol table and compares outp - outn at all 264 samples, against the transistors' peak.
+- The power is set at tt only. At ff_cold the bias runs 22% above its 10 uA, so the power reads 6.59 mW there.
 
-The extracted array alone (signoff/array.toml, SIGNOFF PASS in the same run) is DRC clean in the PDK's deck, matches its schematic in LVS, covers 54,804 um², and on its own step bench moves each unit's charge within 0.00087% of the mean unit and the mean unit within 0.033% of a twentieth of Cf (limits 0.05% and 0.1%, worst at ff_cold).
+The extracted array alone (signoff/array.toml, SIGNOFF PASS in the same run) is DRC clean in the PDK's deck, matches its schematic in LVS, covers 54,804 um², and meets its own step bench.
+
+## Power-down and wake
+
+pd powers the IP down while the transceiver has deactivated the line. While pd is high, the bias core and its start-up, both OTAs and the op-amp carry no current, the clock phases stop although clk keeps running, and a clamp holds outp, outn and both OTA outputs at vcm and each OTA's cmfb node at its ibias gate. After pd falls, the bias starts and the clamp opens about 0.7 us after the bias core runs, so each OTA's switched-capacitor CMFB starts from its settled charge. The first strobe must come at least 10 us after pd falls. pd may rise at any time, and the outputs then go to vcm without passing the pulse's own peak.
+
+| figure | limit | worst of the four corners | simulated on |
+|---|---|---|---|
+| supply current in power-down, vdd, vddd and references, clk running | at most 1 uA | 18.2 nA (ff_cold) | transistors, transient |
+| wake time, pd falling to every bias output within 1% and every amplifier's output common mode within 1 mV | at most 10 us | 5.01 us | transistors, from an off state with nothing preset |
+| first symbol after the wake against a later one of the same level | at most 0.01% | 0.00002% | transistors |
+| largest output after pd rises mid-symbol, against the pulse's peak | at most 1 | 0.951 (ss_hot) | transistors |
+| bias start-up after a supply ramp with pd high, from pd falling | at most 10 us | 0.62 us (ss_hot) | transistors, after the CI run |
+
+## Quiet line and single pulses
+
+With no symbol strobed, the banks stay in reset and the output sits at its offset. A single pulse is one strobe between quiet slots. On the slots 0 +3 0 -1 0 0 +1 0 -3 (0 = no symbol), with one gain and one offset fitted over the run, the isolated pulses keep a shape error of -78.79 dB at the worst corner (ss_hot, limit -60 dB over the pulses' own steps), and the mean of every quiet stretch stays within 0.0014% of the +-3 plateau from the fitted offset (limit 0.01%).
 
 ## Noise and linearity budget
 
@@ -82,17 +107,21 @@ What an echo canceller cannot remove must sit 65 dB below the RMS transmit signa
 
 | term | figure (dB below RMS signal) | line | source |
 |---|---|---|---|
-| noise | 76.10 | at least 70 | transistors, noise bench at tt, estimate |
+| noise | 76.10 | at least 70 | transistors, noise bench at tt, estimate, release before this one (76.08 in the CI run of 9e0ea1b) |
 | level nonlinearity | 94.61 | at least 67 | model, `make linearity`, 2048 random symbols |
 | total | 76.04 | at least 65.2 | both, summed as powers (`make budget`) |
 
-The model's nonlinearity holds only the bank's own curvature, taken from its held levels. Capacitor and resistor mismatch are not in the model, and the 20 transistor seeds bound them instead: the worst plateau error of 0.0566% leaves a fitted residual of about 75 dB below the RMS signal. The noise figure at ss_hot, the worst corner, is 75.45 dB. The model's output spectrum (`make spectrum`) puts the clock image of the path pattern at -69.7 dB against the +-3 plateau, against -68.4 dB on transistors at tt, where clock feedthrough adds to the staircase.
+The model's nonlinearity holds only the bank's own curvature, taken from its held levels. Capacitor and resistor mismatch are not in the model, and the 20 transistor seeds bound them instead: the worst plateau error of 0.0512% (CI run of 9e0ea1b) leaves a fitted residual of about 75 dB below the RMS signal. The noise figure at ss_hot, the worst corner, is 75.43 dB in that run. The model's output spectrum (`make spectrum`) puts the clock image of the path pattern at -69.7 dB against the +-3 plateau, against -68.4 dB on transistors at tt, where clock feedthrough adds to the staircase.
 
 ## Plots
 
 `make plots` draws these from the same CI run and the model's spectrum record.
 
 ![output at the corners](pulse_corners.png)
+
+![isolated pulses at the corners](quiet_pulses.png)
+
+![wake from power-down](wake.png)
 
 ![loop gains](loop_gain.png)
 
@@ -106,7 +135,7 @@ The model's nonlinearity holds only the bank's own curvature, taken from its hel
 
 ## Real-number model
 
-model/ashfir.sv models the IP for chip simulation in SystemVerilog, with the same logic ports and outp and outn as reals. Each bank is the charge sum of its moved units with its gain, curvature, offsets, delay and settling time constant, and the filter is a second-order section with one excess pole, integrated exactly at a 1 ns step. Its parameters come from a bank and a filter block simulation at the corner of the run, and model/typical.args holds those of tt. In the CI run it matched the transistors within 0.1215% of peak and ran the 16-symbol path pattern in 1.48 CPU-seconds, against 822.5 s for the transistor path. Every parameter must be given as a plusarg (+ashfir_NAME=VALUE), because the model has no defaults. doc/notes/model.md gives its equations and how each parameter is taken.
+model/ashfir.sv models the IP for chip simulation in SystemVerilog, with the same logic ports and pd, and outp and outn as reals. Each bank is the charge sum of its moved units with its gain, curvature, offsets, delay and settling time constant, and the filter is a second-order section with one excess pole, integrated exactly at a 1 ns step. While pd is high, and for its wake time after pd falls, the model holds both outputs at vcm. Its parameters come from a bank, a filter and a wake block simulation at the corner of the run, and model/typical.args holds those of tt (from the circuit before this release's OTA and bias changes, with a wake time of 10 us). In the CI run it matched the transistors within 0.1094% of peak and ran the 16-symbol path pattern in 2.80 CPU-seconds, against 1,286 s for the transistor path in two halves. Every parameter must be given as a plusarg (+ashfir_NAME=VALUE), because the model has no defaults. doc/notes/model.md gives its equations and how each parameter is taken.
 
 ## Sequencer
 
@@ -116,10 +145,11 @@ rtl/sequencer.sv turns a 2B1Q code stream into both banks' selects, signs and re
 |---|---|---|---|
 | clk | input | 1 | step clock, 1280 kHz |
 | rst_n | input | 1 | asynchronous reset, active low |
+| pd | input | 1 | power-down, active high, clears as rst_n does and holds both banks in reset |
 | strobe | input | 1 | a code is present at this edge |
 | code | input | 2 | 2B1Q code (10 = +3, 11 = +1, 01 = -1, 00 = -3) |
 | sel_a, sel_b | output | 16 | unit selects |
 | sign_a, sign_b | output | 1 | bank sign, 1 for a positive symbol |
 | rst_a, rst_b | output | 1 | bank reset, active high |
 
-flow/run.sh hardens the sequencer with the PDK's stock OpenROAD flow. The development run recorded in doc/notes/flow.md placed 231 cells on 4,139 um².
+flow/run.sh hardens the sequencer with the PDK's stock OpenROAD flow. The development run with pd recorded in doc/notes/flow.md placed 225 standard cells.

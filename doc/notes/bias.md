@@ -1,6 +1,6 @@
 # Bias
 
-The bias is a beta multiplier with a 10 µA core. M2 is four times M1 and carries R1 (rppd, 1 × 72.5 µm, about 18.8 kΩ) in its source, and the PMOS pair M3 and M4 closes the loop. M5 to M7 copy M4 into the three outputs, each sourcing 10 µA into its consumer's diode-connected NMOS. Every PMOS is 8/4 µm, long against drift with the supply.
+The bias is a beta multiplier with a 10 µA core. M2 is four times M1 and carries R1 and R2 in its source (about 18.7 kΩ at 27 C, half rppd and half rsil), and the PMOS pair M3 and M4 closes the loop. M5 to M7 copy M4 into the three outputs, each sourcing 10 µA into its consumer's diode-connected NMOS. Every PMOS is 8/4 µm, long against drift with the supply.
 
 The start-up is M8 to M10. M8 is a weak pull-up (0.5/50 µm) on node kick. While the core is off, kick rises and M10 pulls vp down and lifts vn until the core conducts. M9 mirrors the core and then holds kick near 20 mV, which turns M10 fully off. The only current the start-up leaves flowing is M8's, 0.6 to 1.5 µA.
 
@@ -42,3 +42,30 @@ R1 was first sized at 14 kΩ from the square-law estimate, and the core ran at 1
 ### Zero-current state
 
 With M10 removed, the core stayed at zero current through a 1 ms ramp at ss and -40 C, with every output at 0.000 µA 20 µs after the ramp. With M10 in place the core starts at every corner above, for both ramps.
+
+### Core current 44% high at ss, 85 C with bcs passives
+
+At the crossing of ss transistors, bcs passives, 85 C and 3.0 V the core settled at 14.4 µA, and the start-up measurement refused the run because an output ended more than 40% from 10 µA. The start-up device is not the cause: at the end of a 1 µs ramp M10 carries 4.5e-30 A at that crossing. The resistor is. The startup bench at the end of its run read these resistances across R1 (voltage across it over the core current):
+
+| corner | core current (µA) | R1 (kΩ) |
+|---|---|---|
+| tt | 10.00 | 18.65 |
+| ss, 85 C, wcs passives (ss_hot) | 10.19 | 20.76 |
+| ss, 85 C, bcs passives | 14.42 | 17.00 |
+
+The core current goes as about R^-1.75, so the 10% low bcs sheet resistance of rppd and the rise of the core current with temperature add up at the hot bcs crossing. rppd's own temperature coefficient (170 ppm/K) does nothing against the second.
+
+Half of the resistor is now rsil (R2, 0.5 µm wide, ten segments of 68.5 µm), whose +3100 ppm/K raises the resistance by about 9% at 85 C and lowers it by about 10% at -40 C. Runs of the startup bench with a 1 µs ramp (`signoff sim benches/crossings.toml startup --at tramp=1u` on a development copy), core current 29 µs after the ramp:
+
+| corner | rppd alone (µA) | rppd and rsil (µA) |
+|---|---|---|
+| tt | 10.00 | 9.99 |
+| ss_cold | 7.51 | 8.67 |
+| ss_hot | 10.19 | 8.59 |
+| ff_cold | 9.90 | 12.09 |
+| ff, 85 C, 3.0 V, bcs | 13.45 | 12.19 |
+| ss, 85 C, bcs | 14.42 | 13.05 |
+| ss, -40 C, bcs | | 12.74 |
+| ff, 85 C, 3.6 V, wcs | | 8.17 |
+
+The spread over these corners narrows from 7.5 to 14.4 µA to 8.2 to 13.1 µA, and every corner is now within 31% of 10 µA. rsil's bcs sheet resistance is 14% low against rppd's 10%, so the cold bcs corners rise a little.

@@ -25,26 +25,27 @@ ss_cold is also a locked corner. startup (both supply ramps), ota_loop, opamp_lo
 
 ## Results
 
-The run on the tree of commit 007c873, with the op-amp of the op-amp note, took 15.7 minutes on two cores. 108 judged figures passed and 4 failed. The netlists, decks and configuration were unchanged between its start and its end.
+The run of 23 December 2026 on the tree of commit 29511ea (the OTA with its 40% branch, the bias with half its resistor in rsil, power-down in every cell) judged 119 figures, and every one passed. It ran six runs at a time (`make -j 6 build/crossings/results.txt`) and took about 11 minutes. The netlists, decks and configuration were unchanged between its start and its end.
 
 | bench | figure | limit | worst | where |
 |---|---|---|---|---|
-| startup | settle_us, 1 us ramp | at most 10 | 0.273 | ff_hot_low |
-| startup | settle_us, 1 ms ramp | at most 10 | 0 | every corner that gave a figure |
-| ota_loop | pm_deg | at least 60 | 79.7 | ss_bcs_hot |
-| ota_loop | gain_change_pct | at most 5 (budget) | 11.22 | ss_bcs_hot |
-| opamp_loop | pm_deg | at least 60 | 94.4 | ff_hot_high |
-| opamp_loop | cm_pm_deg | at least 60 | 77.0 | ff_hot_low |
-| opamp_loop | dm_gain_drop_pct | at most 5 (budget) | 3.08 | ff_wcs_cold |
-| noise | snr_db | at least 70 | 75.05 | ss_bcs_hot |
+| startup | settle_us, 1 us ramp | at most 10 | 0.343 | ss_bcs_hot |
+| startup | settle_us, 1 ms ramp | at most 10 | 0 | every corner |
+| ota_loop | pm_deg | at least 60 | 63.5 | ss_bcs_cold |
+| ota_loop | gain_change_pct | at most 5 (budget) | 2.64 | ss_bcs_hot |
+| ota_loop | branch_share_pct | at least 25 (own row) | 38.1 | ff_hot_low |
+| opamp_loop | pm_deg | at least 60 | 93.8 | ss_bcs_cold |
+| opamp_loop | cm_pm_deg | at least 60 | 76.6 | ff_hot_low |
+| opamp_loop | dm_gain_drop_pct | at most 5 (budget) | 3.40 | ff_wcs_hot |
+| noise | snr_db | at least 70 | 75.04 | ss_bcs_hot |
 | clockgen | gap_ns | at least 5 (own row) | 5.77 | ff_cold |
 | clockgen | phases_at_rails | 1 (own row) | 1 | every corner |
 | drivers | delay_ns | at most 50 (own row) | 7.64 | sf_hot |
 | drivers | overlap_ns | 0 (own row) | 0 | every corner |
 
-The failures:
+The two crossings that had missed are met:
 
-- startup gives no figure at ss_bcs_hot for either ramp. The bias output ends at 14.43 uA, which the bench refuses as more than 40% from its 10 uA design value. With bcs resistors at 85 C the bias cell runs 44% high, and the op-amp draws 1009 uA there.
-- ota_loop's loop gain falls by 7.32% from +-0.2 V to +-0.6 V per side at ff_hot_low and by 11.22% at ss_bcs_hot, against the 5% budget. It stays under 1.3% at the other five crossings. The same run on commit 0de443f, before the OTA's gm was doubled, read 3.96% and 6.19% there.
+- startup now has a figure at ss_bcs_hot. The bias core ends at 13.05 uA there, against 14.43 uA before half of its resistor became rsil.
+- ota_loop's loop gain falls by 2.64% from +-0.2 V to +-0.6 V per side at ss_bcs_hot and by 2.16% at ff_hot_low, against 11.22% and 7.32% in the run on commit 007c873. doc/notes/ota.md gives the six attempts on the cascode's headroom that led there.
 
-The clock gap is smallest at ff_cold (5.77 ns) and ff_wcs_cold (6.38 ns), where the slow inverter that sets it is fastest.
+The OTA's phase margin is lowest at the cold and hot ss crossings with bcs passives (63.5 and 64.1 deg), where the larger branch gm moves the fold pole up and the loop crossing with it. The clock gap is smallest at ff_cold (5.77 ns) and ff_wcs_cold (6.38 ns), where the slow inverter that sets it is fastest.

@@ -14,7 +14,7 @@ The script takes the RTL and the work folder as optional arguments (`flow/run.sh
 
 The clock is the 1280 kHz step clock (781.25 ns). We chose the port budgets for a chip that holds the IP:
 
-- code, strobe and rst_n come from registers of the surrounding logic on the same clk. That logic may use half the step, and the minimum delay of 0 gives no credit for its clock-to-output delay, so the input paths get hold repair.
+- code, strobe, rst_n and pd come from registers of the surrounding logic on the same clk. That logic may use half the step, and the minimum delay of 0 gives no credit for its clock-to-output delay, so the input paths get hold repair. rst_n and pd reach every register's asynchronous clear through one gate, so their release is timed as recovery and removal.
 - The selects, signs and resets drive the banks' level shifters, which are not clocked. Every output must settle within 20 ns of the clk edge, so the 50 ns allowed to the unit drivers and level shifters and the array's settling still fit in the step. There is no hold requirement at the outputs.
 - Every input is driven by sg13g2_buf_4, and every output carries 35 fF (a level shifter input and 30 fF of wire).
 - Cell and net delays are derated by 0.95 early and 1.05 late in the SDC itself, so the flow repairs against the same timing that it is judged by.
@@ -51,28 +51,29 @@ The violation count adds up four checks:
 
 ## Results
 
-Run of 22 December 2026 on rtl/sequencer.sv, two cores:
+Run on rtl/sequencer.sv with the pd input, two cores:
 
 | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|
-| slow | 18.733 | 0.314 |
-| fast | 19.366 | 0.116 |
-| worst | 18.733 | 0.116 |
+| slow | 18.739 | 0.324 |
+| fast | 19.367 | 0.101 |
+| worst | 18.739 | 0.101 |
 
 | item | value |
 |---|---|
-| standard cells | 231 |
+| standard cells | 225 |
 | registers | 51 |
-| clock buffers and inverters | 9 and 5 |
-| port, hold and placement buffers | 56 (5 of them sg13g2_dlygate4sd3_1) |
-| logic cells | 110 |
-| cell area | 4,139 µm² |
-| die | 144.65 µm by 144.65 µm (20,924 µm²) |
+| clock buffers and dummy loads | 9 and 5 |
+| port, hold and placement buffers | 59 (7 of them sg13g2_dlygate4sd3_1) |
+| logic cells | 101 |
+| cell area | 4,142 µm² |
+| die | 20,732 µm² |
 | router markers, antenna, KLayout, electrical | 0, 0, 0, 0 |
-| runtime of the script | 80 s to 90 s wall over four runs, 86 s user CPU |
-| of which the flow's stages | 39 s (detailed routing 28 s) |
+| runtime of the script | 79 s wall, 76 s user CPU |
 
-The worst setup path runs from the bank b sign register to sign_b, which settles about 1.1 ns after the clk edge at the slow corner, against 20 ns. The worst hold path runs from code[0] to bank a's queued_three register at the fast corner. The same RTL gave the same figures in every run.
+The worst setup path runs from the bank b sign register to sign_b, which settles about 1.1 ns after the clk edge at the slow corner, against 20 ns. The worst hold check is the removal of rst_n at bank b's sign register at the fast corner. The worst recovery check, from pd to bank a's sel[1] register, has 388.5 ns of slack at the slow corner.
+
+Before pd was added, the run of 22 December 2026 gave 18.733 ns and 0.116 ns with 231 cells, and the same RTL gave the same figures in every run.
 
 With the platform's own tracks and layer adjustment, the same block took 75 s in the flow's stages instead of about 40 s, with global routing at 27 s instead of 4 s. Routing was clean in both.
 

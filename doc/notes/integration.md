@@ -115,3 +115,31 @@ Two levers were tried and not kept:
 
 - chgtol, the charge floor of the local error test (default 1e-14). At 1e-13, 3e-13 and 1e-12 the 40-step run took 75.9, 51.3 and 47.3 CPU-seconds. The bank outputs at the sample points moved by at most 1.5, 2.4 and 2.8 uV, but the smoothed output moved by up to 122, 127 and 317 uV against the trtol = 7 run, where the deck as it stands is within 38 uV. The clock generator bench at ff_cold read a gap of 5.53 ns at 1e-13 against 5.77 ns, and stopped with "timestep too small" at 3e-13. The setting makes the timing figures less true, so the default stays.
 - A clock generator whose phases change once a step (third attempt). A master-slave divider of gated NAND latches on the level shifter's ck and ckb (they are never both high) toggles at each rising edge, and each phase is the master's state gated by ck, so exactly one phase is on during the high half of each step and the gap is half a period. Without wiring on the latch nodes, a standalone generator with gear stopped at ff_cold about 0.6 ns into a falling clk edge (clk from a PWL) and at ss_hot on a rising edge (clk from a pulse), as the earlier dividers did, and ran through at ff_cold with the trapezoidal method. With 5 fF on each latch and clock node it ran through at tt, ss_cold, ss_hot and ff_cold, and so did the 40-step path runs, whose Newton iterations fell from 37,277, 36,365, 35,195 and 39,298 to 28,153, 31,577, 30,280 and 29,183 (13% to 26% fewer), with 28 more transistors. Every latch node then needs an initial condition in every deck, because the operating point settles the symmetric latches halfway. By our estimate the saving would take CI to about 50 minutes, still over its 45, against a new architecture for the CMFB phases that every long run would have to prove again, so it was not taken at this stop.
+
+## Path at ff_cold takes 2.7 times the Newton iterations with the bias 20% up
+
+In the clean-clone CI run of 9e0ea1b the path run at ff_cold ran for about an hour of CPU, where the other corners took 1,050 to 1,140 s. We ran the first 15 us of the path bench at ff_cold on development copies, side by side with that CI run, so only the ratios mean something:
+
+| copy | bias core at ff_cold | accepted points | Newton iterations | CPU (s) |
+|---|---|---|---|---|
+| 9e0ea1b, R1 half rppd and half rsil | 12.1 uA | 4,180 | 50,886 | 282 |
+| the same with R1 all rppd, 72.5 um (the bias before issue 13) | 9.9 uA | 3,578 | 18,707 | 131 |
+| the OTA's 40% branch alone, before power-down and rsil (ba30d8f) | 9.9 uA | 3,588 | 18,781 | 125 |
+| R1 all rppd, shortened to 64.7 um for about 12 uA at ff_cold | about 12 uA | 5,495 | 50,391 | 322 |
+
+At the sample points of the first pulse the outputs of the first two agree within 3 mV, and both follow the ideal ramp. The cost follows the bias current, not the resistor's model: rppd alone at the same current costs as much as the rsil mix. Power-down's devices cost nothing here. Which block needs the extra iterations at the higher current is not yet found. The rsil mix raises the bias at ff_cold because rsil's bcs sheet resistance is 14% low and it falls with temperature, and it is kept because it brings the hot bcs crossing within the start-up bench's range.
+
+The same CI run took 4.57 ms a Newton iteration for the path at tt (248,647 iterations, 1,135 s), against 3.03 ms in the CI run of b6d0794 (260,053 iterations, 788 s). The circuit has 637 transistors against 601, 6% more device loads. A path run at tt of the OTA's 40% branch alone (the copy of ba30d8f above), with five to eight other runs on this machine, took 3.67 ms an iteration (256,025 iterations, 939 s), so most of the rise is likely the machine and its load, which we have not measured apart.
+
+Every run that starts from the table's nodesets took about three times its tt iterations at ff_cold in that CI run (path 754,519 against 248,647, levels 550,559 against 182,267, quiet 429,109 against 140,677). The wake bench, which starts in power-down with nothing preset, took 79,399 iterations at ff_cold against 73,403 at tt. The start from the nodesets is therefore the next place to look.
+
+Runs of the first 3 us of the path at ff_cold on an otherwise idle machine, from the same nodeset start, put the extra iterations on the OTAs:
+
+| copy | Newton iterations | all time points |
+|---|---|---|
+| 9e0ea1b as it stands (bias 12.1 uA) | 8,582 | 1,019 |
+| the op-amp fed 10 uA from an ideal source, the OTAs from the bias | 8,730 | 1,033 |
+| both OTAs fed 10 uA from ideal sources, the op-amp from the bias | 3,640 | 904 |
+| R1 all rppd (bias 9.9 uA) | 3,636 | 904 |
+
+So the OTAs at about 12 uA, started from the table's operating point, need more than twice the Newton iterations a point. Which of their nodes does so is not yet found.

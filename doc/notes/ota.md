@@ -103,3 +103,34 @@ The output common mode now sits higher. A development copy of the settling bench
 
 The CMFB phase changes still kick the differential output in hold, and the kick recovers faster with the larger gm. In hold steps of bank a, 200 ns after the falling clk edge, the output was within 10 to 12 µV of its sampled value at tt and 15 to 20 µV at ss_hot in the first cut, against 0.5 to 1.7 µV and 5 to 8 µV now.
 
+
+### Output branches starved by the difference of two mirrors
+
+Each folded-cascode branch carried what was left of M10's current after the input device took its share. At tt that was about 11 µA of 112 µA, and at ss with bcs passives, 85 C and 3.0 V the ota_loop bench read 16.2 and 12.9 µA against 158 µA (8.1% of the fold source). The branch current was the small difference between a PMOS mirror from M3 and an NMOS mirror from M1, so any shortfall of M10 against the tail starved it. In the same run the loop gain fell 11.2% between ±0.2 V and ±0.6 V per side.
+
+We gave the branch a designed share. M10 and M11 are 224 µm (16 times M3, 167 µA at tt), so 40% of the fold source goes down the branch. The sinks M16 and M17 are 6.6 times M1 and M14 and M15 are sized at M7's density for the 66 µA they then take. ota_loop now prints the smallest branch current and its share of the fold source over the hold, swing and reset states of both sides (row ota_branch, at least 25%).
+
+A larger branch alone made the swing loss worse. With the cascodes M12 and M13 at M5's density and R1 unchanged, the loss at ss, bcs, 85 C rose to 14.8% (ff, 85 C, 3.0 V: 9.7%). The operating point at +0.6 V showed why: M10 kept 253 mV of source-drain voltage above its saturation voltage while M12 kept 69 mV, and its output conductance rose 14 times against the other side. The 0.75 V between a +0.6 V output and a 3.0 V supply was split unevenly, and R1 sets the split through the cascode gate. The attempts below were run with `signoff sim benches/crossings.toml ota_loop --corner ss_bcs_hot` on development copies of the netlist, with the 40% branch in each.
+
+| attempt | change | loss at ±0.6 V (%) | phase margin (deg) |
+|---|---|---|---|
+| 1 | R1 105 µm, M12 200 µm | 14.84 | 64.4 |
+| 2 | R1 92 µm | 6.82 | 64.4 |
+| 3 | R1 86 µm | 5.10 | 64.5 |
+| 4 | R1 86 µm, M12 264 µm | 4.68 | 61.8 |
+| 5 | R1 84 µm, M10 280 µm with M3 and M6 at 17.5 µm | 4.59 | 64.1 |
+| 6 | R1 84 µm, M12 264 µm (kept) | 4.27 | 61.8 |
+
+In attempt 6 both devices keep about 0.16 V of margin at +0.6 V. The same copy gave these ota_loop figures at the four corners and at ff, 85 C, 3.0 V with bcs passives.
+
+| corner | branch, smallest (µA) | share of M10 (%) | phase margin, worst of 16 (deg) | loop gain drop (%) |
+|---|---|---|---|---|
+| tt | 65.2 | 39.0 | 75.8 | 0.67 |
+| ss_cold | 48.5 | 38.8 | 77.8 | 0.94 |
+| ss_hot | 64.4 | 38.4 | 70.9 | 1.84 |
+| ff_cold | 67.4 | 39.9 | 78.4 | 0.60 |
+| ff_hot_low | 85.0 | 38.2 | 67.6 | 3.21 |
+
+The phase margin is lower than before (82.7 deg at tt) because the branch's larger gm moves the fold pole up and the loop crossing with it. Each OTA draws about 110 µA more from vdd.
+
+The operating point in ota_loop was found by bisecting the CMFB level, fed to the cmfb node through 1 Gohm. With the wider sinks the output common mode moves steeply with that level. At tt one state sat at an output common mode of 1.43 V, because its narrow bracket missed, and a search over the whole supply range after such a miss made operating points with the outputs at a rail. At -40 C those did not converge ("Transient op failed, timestep too small"), and `make crossings` lost ota_loop at ss_cold, at ss with bcs passives and at ff with wcs passives. The bench now puts the level where the settled switched-capacitor CMFB puts it: C1 and C2 hold vcm - v(ibias), so cmfb sits at v(ibias) plus the output common mode less vcm. A behavioural source gives the 1 Gohm that level, the common mode settles 6 to 8 mV above vcm as it does in the clocked circuit, and every corner and crossing runs through. On the same netlist the figures at tt moved from 75.84 to 75.83 deg and from 0.669% to 0.682%.
