@@ -27,6 +27,7 @@ rload outp outn 10k
 cload outp outn 20p
 
 .control
+set num_threads=1
 save v(outp) v(outn) v(xdut.oa_p) v(xdut.oa_n) v(xdut.ob_p) v(xdut.ob_n)
 tran 2n 156.640625u 0 20n
 let bank_a = v(xdut.oa_p) - v(xdut.oa_n)

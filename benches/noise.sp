@@ -108,6 +108,7 @@ rload outp outn 10k
 cload outp outn 20p
 
 .control
+set num_threads=1
 let low = 0
 let high = vdd_value
 repeat 20

@@ -92,6 +92,7 @@ rload filter_p filter_n 10k
 cload filter_p filter_n 20p
 
 .control
+set num_threads=1
 let worst = 1000
 let branch_least = 1
 let share_least = 1000

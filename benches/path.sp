@@ -28,6 +28,7 @@ rload outp outn 10k
 cload outp outn 20p
 
 .control
+set num_threads=1
 save v(outp) v(outn) v(xdut.oa_p) v(xdut.oa_n) v(xdut.ob_p) v(xdut.ob_n) v(vdd) v(vddd)
 + vvdd#branch vvddd#branch vrefp#branch vrefn#branch vvcm#branch
 tran 2n 213.28125u 0 20n

@@ -29,6 +29,7 @@ cload outp outn 20p
 
 * 8 idle steps, two symbols and the last fall: 49 steps
 .control
+set num_threads=1
 save v(xdut.oa_p) v(xdut.oa_n) v(xdut.ob_p) v(xdut.ob_n)
 tran 2n 38.28125u 0 20n
 let bank_a = v(xdut.oa_p) - v(xdut.oa_n)

@@ -29,6 +29,7 @@ cload outp outn 20p
 .tran 1n {tramp+30u} 0 {min(tramp/100, 50n)} uic
 
 .control
+set num_threads=1
 save vmeter_a#branch vmeter_b#branch vmeter_opamp#branch
 run
 let ib_ota_a = vmeter_a#branch

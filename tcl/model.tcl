@@ -721,23 +721,35 @@ proc model::Blocks {directory} {
     return [list $parameters [expr {$bank_cpu + $filter_cpu + $wake_cpu}]]
 }
 
-# The path pattern as two runs that can share the wall time, symbols 0 to 8 and 8 to the end,
-# so that each starts on bank a as in the whole pattern. The first half's selects are the whole
-# pattern's until symbol 9 rises. The second half lacks only symbol 7's fall, which ends 8 steps
-# before its first sample. Samples come from the first half up to the rise of symbol 9 and from
-# the second after it. Returns {name symbols first_sample last_sample} for each half, samples
-# counted in the half.
-proc model::halves {symbols} {
+# The path pattern as runs that share the wall time, each of four symbols and the first of the
+# next, so that each starts on bank a as in the whole pattern. A part's selects are the whole
+# pattern's until the rise of the symbol after its last. The next part lacks only the fall of the
+# symbol before its first, which ends 8 steps before its first sample. Each part gives the samples
+# from the rise of its second symbol (the first part from its start) to the rise of the symbol
+# after its last. Returns {name symbols first_sample last_sample} for each part, samples counted
+# in the part.
+proc model::parts {symbols {size 4}} {
     set count [llength $symbols]
-    set split [expr {($count / 2) & ~1}]
-    if {$split < 4} {
-        error "a pattern of $count symbols is too short to run in halves"
+    if {$size < 2 || $size % 2} {
+        error "a part takes an even count of symbols, not $size"
+    }
+    if {$count < 2 * $size} {
+        error "a pattern of $count symbols is too short to run in parts of $size"
     }
     set steps $table::steps_per_symbol
-    set first [lrange $symbols 0 $split]
-    set second [lrange $symbols $split end]
-    return [list [list first $first 0 [expr {$steps * ($split + 1) - 1}]] \
-        [list second $second $steps [expr {[table::pattern_steps $second] - 1}]]]
+    set parts {}
+    for {set first 0} {$first < $count - 1} {incr first $size} {
+        set last [expr {min($first + $size, $count - 1)}]
+        set part [lrange $symbols $first $last]
+        set from [expr {$first == 0 ? 0 : $steps}]
+        if {$last == $count - 1} {
+            set to [expr {[table::pattern_steps $part] - 1}]
+        } else {
+            set to [expr {$steps * ($last - $first + 1) - 1}]
+        }
+        lappend parts [list part[expr {$first / $size + 1}] $part $from $to]
+    }
+    return $parts
 }
 
 proc model::main {arguments} {
@@ -748,13 +760,13 @@ proc model::main {arguments} {
     set directory [file normalize [environment SIGNOFF_DIR]]
     file mkdir $directory
 
-    # TRANSISTOR PATH IN TWO HALVES, IN THE BACKGROUND
+    # TRANSISTOR PATH IN PARTS, IN THE BACKGROUND
     set symbols [table::pattern path]
     set idle $table::idle_steps
-    set halves [halves $symbols]
+    set parts [parts $symbols]
     set runs {}
-    foreach half $halves {
-        lassign $half name part
+    foreach part_run $parts {
+        lassign $part_run name part
         file mkdir [file join $directory $name]
         set rows [path_deck [file join $directory $name] $part]
         dict set runs $name rows $rows
@@ -765,8 +777,8 @@ proc model::main {arguments} {
     if {[catch {
         lassign [Blocks $directory] parameters block_cpu
         set model_cpu 0.0
-        foreach half $halves {
-            lassign $half name part
+        foreach part_run $parts {
+            lassign $part_run name part
             lassign [run_model [file join $directory $name] $part [dict get $runs $name rows] $idle \
                 [table::pattern_steps $part] $parameters] values cpu
             dict set runs $name model $values
@@ -788,12 +800,12 @@ proc model::main {arguments} {
     set path_cost {}
     set model {}
     set transistor {}
-    foreach half $halves {
-        lassign $half name part from to
+    foreach part_run $parts {
+        lassign $part_run name part from to
         set path_cpu [expr {$path_cpu + [finish [dict get $runs $name run]]}]
         set plot [measure::transient [raw::read [file join $directory $name path.raw]]]
         set times [measure::sample_times $idle [table::pattern_steps $part]]
-        measure::require_time $plot [lindex $times end] "the last sample of the $name half"
+        measure::require_time $plot [lindex $times end] "the last sample of $name"
         set values [measure::at $plot out $times]
         lappend model {*}[lrange [dict get $runs $name model] $from $to]
         lappend transistor {*}[lrange $values $from $to]
@@ -805,7 +817,7 @@ proc model::main {arguments} {
         }
     }
     if {[llength $model] != [table::pattern_steps $symbols]} {
-        error "the two halves give [llength $model] samples of [table::pattern_steps $symbols]"
+        error "the parts give [llength $model] samples of [table::pattern_steps $symbols]"
     }
     set lines {}
     foreach step [table::Indices $model] m $model t $transistor {

@@ -98,21 +98,30 @@ test model-error-pct {worst difference over the transistors' peak} -body {
     format %.3f [model::error_pct {0.0 1.003 -1.5} {0.0 1.0 -1.5}]
 } -result 0.200
 
-test model-halves {the path pattern runs as two halves that start on bank a and cover every sample once} -body {
-    set covered 0
+test model-parts {the path pattern runs as parts that start on bank a and give every sample once, in order} -body {
+    set symbols [table::pattern path]
+    set sizes {}
     set starts {}
-    foreach half [model::halves [table::pattern path]] {
-        lassign $half name part from to
-        incr covered [expr {$to - $from + 1}]
-        lappend starts [lindex $part 0]
+    set ranges {}
+    set first_symbol 0
+    foreach part_run [model::parts $symbols] {
+        lassign $part_run name part from to
+        lappend sizes [llength $part]
+        lappend starts [expr {[lrange $symbols $first_symbol [expr {$first_symbol + [llength $part] - 1}]] eq $part}]
+        set offset [expr {$first_symbol * $table::steps_per_symbol}]
+        lappend ranges [expr {$offset + $from}] [expr {$offset + $to}]
+        incr first_symbol [expr {[llength $part] - 1}]
     }
-    list [lmap half [model::halves [table::pattern path]] {llength [lindex $half 1]}] $covered \
-        [expr {$covered == [table::pattern_steps [table::pattern path]]}] $starts
-} -result {{9 8} 264 1 {+3 +3}}
+    list $sizes $starts $ranges
+} -result {{5 5 5 4} {1 1 1 1} {0 79 80 143 144 207 208 263}}
 
-test model-halves-short {a pattern too short to split is refused} -body {
-    model::halves {+3 -3 +1 -1 +3 -3}
-} -returnCodes error -result {a pattern of 6 symbols is too short to run in halves}
+test model-parts-odd {a part of an odd count of symbols would start on bank b, so it is refused} -body {
+    model::parts [table::pattern path] 3
+} -returnCodes error -result {a part takes an even count of symbols, not 3}
+
+test model-parts-short {a pattern too short to split is refused} -body {
+    model::parts {+3 -3 +1 -1 +3 -3}
+} -returnCodes error -result {a pattern of 6 symbols is too short to run in parts of 4}
 
 test model-path-deck-stop {a half's run ends with its rows} -setup {
     set saved [array get ::env SIGNOFF_*]

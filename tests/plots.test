@@ -114,7 +114,7 @@ test plots-wake-window {time from pd falling, common modes in mV} -body {
     plots::wake [plots_wake_raw wake] $text
     set lines [plots_lines $text]
     list [lindex $lines 0] [lindex $lines end]
-} -result {{-1.000000 2.00000 2.00000 1.100000e-01} {7.900000 2.00000 2.00000 1.000000e+00}}
+} -result {{-0.950000 2.00000 2.00000 1.100000e-01} {7.950000 2.00000 2.00000 1.000000e+00}}
 
 test plots-wake-no-release {a run in which pd never falls fails} -body {
     plots::wake [plots_wake_raw wake_held 0] [file join $plots_scratch wake_held.txt]

@@ -147,24 +147,7 @@ proc plots::quiet {raw_path text_path} {
 proc plots::wake {raw_path text_path} {
     set plot [measure::transient [raw::read $raw_path]]
     set times [raw::vector $plot time]
-    set levels [raw::vector $plot pd]
-    set high [tcl::mathfunc::max {*}$levels]
-    if {$high <= 0} {
-        error "$raw_path: pd is never high"
-    }
-    set release ""
-    set was_high 0
-    foreach time $times level $levels {
-        if {$level > $high / 2} {
-            set was_high 1
-        } elseif {$was_high} {
-            set release $time
-            break
-        }
-    }
-    if {$release eq ""} {
-        error "$raw_path: pd never falls"
-    }
+    set release [lindex [measure::pd_edges $plot] 0]
     set rows {}
     foreach time $times ota [raw::vector $plot cm_ota_a] opamp [raw::vector $plot cm_opamp] \
             out [raw::vector $plot out] {

@@ -143,3 +143,32 @@ Runs of the first 3 us of the path at ff_cold on an otherwise idle machine, from
 | R1 all rppd (bias 9.9 uA) | 3,636 | 904 |
 
 So the OTAs at about 12 uA, started from the table's operating point, need more than twice the Newton iterations a point. Which of their nodes does so is not yet found.
+
+The same 3 us at ff_cold, each deck as signoff wrote it with one line changed and run alone with ngspice, narrowed it down further:
+
+| change | Newton iterations | all time points |
+|---|---|---|
+| none (pivrel = 0.1) | 8,582 | 1,019 |
+| OTA b fed 12.1 uA from an ideal source, OTA a from the bias | 4,210 | 900 |
+| OTA a fed 12.1 uA from an ideal source, OTA b from the bias | 4,810 | 909 |
+| both OTAs fed 12.1 uA from ideal sources | 3,632 | 900 |
+| 27 C in place of -40 C | 3,519 | 856 |
+| timer node of the bias held at vdd, or the pd pull-downs of ib_ota_a and ib_ota_b removed | 9,214 and 8,872 | 1,045 and 1,032 |
+| rshunt = 1e10, or gmin = 1e-11 | 9,254 and 8,545 | 1,046 and 1,016 |
+| Sparse 1.3 in place of KLU | 3,610 | 900 |
+| pivrel = 1e-3 (the default), 3e-3, 5e-3 or 1e-2 | 3,617 to 3,624 | 900 |
+| pivrel = 2e-2, 3e-2 or 5e-2 | 8,300 to 8,655 | 989 to 1,008 |
+| pivrel = 0.2 | 3,623 | 900 |
+| pivrel = 0.5 | operating point fails (singular matrix at the op-amp) | |
+
+The OTAs at 12.1 uA cost nothing by themselves. The extra iterations come from KLU: with the OTAs' bias lines tied to the shared mirror at -40 C, pivrel between 2e-2 and 0.1 keeps a pivot order under which Newton converges slowly at every point. Sparse 1.3 and pivrel outside that band run at the rate of the other corners. At tt, ss_cold and ss_hot, pivrel = 1e-2 changed the iterations of the same 3 us by at most 5 of about 3,200.
+
+Seed 13, whose stop at pivrel = 1e-3 and 1e-2 set pivrel = 0.1, bounds the band from below. pivrel = 0.2 is the one setting that both sides leave: it pivots for accuracy as 0.1 did, and it lies above the band that slows ff_cold.
+
+## Two threads in the long runs
+
+The path, levels, quiet, settling, noise, loop and start-up decks did not set num_threads, so ngspice ran each of them on its default of two threads, while the decks that were written later, and the model bench's own path decks, set one. On the first 3 us of the path at tt, run alone, two threads took 20.23 CPU-seconds of user time (11.01 s wall) and one thread 13.55 s (13.62 s wall), with the same 3,289 Newton iterations. The decks were the same in the CI runs of b6d0794 and 9e0ea1b, so this does not explain the rise from 3.03 to 4.57 ms a Newton iteration noted above. With eight runs at a time in CI, the second thread adds CPU time and competes for the cores. Every deck now sets one thread.
+
+## The model bench in four parts
+
+The model bench's path now runs in four parts of four symbols (doc/notes/model.md) in place of two halves, so that its wall time, and that of its planted fault at the end of CI, falls from that of 160 steps to that of 96, for 35% more CPU on the path than one whole run.

@@ -64,7 +64,7 @@ The model bench starts the whole path on transistors first and runs the block si
 | development run above, tt | 0.1215% | 1.44 s | 685.5 s | 476 |
 | run with pd in the model and the wake deck left out (wake_us = 10, wake_measured = 0), tt | 0.1215% | 1.71 s | 972.6 s | 569 |
 
-The transistor path now runs in two halves side by side, symbols 0 to 8 and 8 to 15, each from its own 8 idle steps, because the model bench is the last long run of CI and its planted fault runs it a second time at the end. The model runs on the same two tables. The first half gives the samples up to the rise of symbol 9, where its selects stop being the whole pattern's, and the second half the samples after it. The second half lacks only symbol 7's fall, which ends 8 steps before its first sample. The two halves hold 161 and 145 table rows against 273 for the whole pattern, so the bench spends about 12% more CPU on the path and about 40% less wall time. A first version with halves of 9 and 10 symbols (symbols 6 to 15 in the second) read 0.1094% at tt with the OTA's 40% branch, in 564 and 641 CPU-seconds on a loaded machine, where one whole path run of the same circuit took 939.
+The transistor path runs in four parts side by side, symbols 0 to 4, 4 to 8, 8 to 12 and 12 to 15, each from its own 8 idle steps, because the model bench is among the last long runs of CI and its planted fault runs it a second time at the end. Each part starts on bank a, as the whole pattern does. The model runs on the same four tables. A part gives the samples from the rise of its second symbol (the first part from its start) to the rise of the symbol after its last, where its selects stop being the whole pattern's. A part lacks only the fall of the symbol before its first, which ends 8 steps before its first sample. The parts hold 96, 96, 96 and 80 steps against 272 for the whole pattern, so the bench spends about 35% more CPU on the path and its wall time falls to that of 96 steps. An earlier version ran two halves (symbols 0 to 8 and 8 to 15), 160 and 144 steps. In a development run of the four parts at tt with pivrel = 0.2, beside other runs, the model read 0.1094% (as the two halves did in the CI run of 9e0ea1b), and the parts took 87,610, 87,573, 87,744 and 73,014 Newton iterations, with the whole bench ending in 372 s.
 
 The second run shared the machine with other work, so its CPU times are only a rough guide. Its bank parameters differ from model/typical.args in the fourth digit (delay 7.2048 ns, tau 11.318 ns), most likely because the file was written before KLU's pivoting was set to pivrel = 0.1. The file keeps its values and gains the line +ashfir_wake_us=10.
 
