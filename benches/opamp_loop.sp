@@ -3,6 +3,9 @@ Ashfir filter op-amp loop gain with both banks as sources, differential and comm
 .csparam vdd_value = {vdd}
 .include ../spice/filter.sp
 
+* Sparse finds no operating point at ss_cold with pivrel 0.15 or more, so this deck keeps 0.1
+.options pivrel=0.1
+
 * SUPPLIES, REFERENCES AND BIAS
 vvdd vdd 0 {vdd}
 vrefp refp_source 0 2.15

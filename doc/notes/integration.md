@@ -165,6 +165,8 @@ The OTAs at 12.1 uA cost nothing by themselves. The extra iterations come from K
 
 Seed 13, whose stop at pivrel = 1e-3 and 1e-2 set pivrel = 0.1, bounds the band from below. pivrel = 0.2 is the one setting that both sides leave: it pivots for accuracy as 0.1 did, and it lies above the band that slows ff_cold.
 
+With pivrel = 0.2 in the configuration, `signoff sim` ran seed 13 of the levels bench through (184,444 iterations, 46,589 points), and at ff_cold the path (271,068 iterations, shape error -80.876 dB), the levels bench (198,613 iterations) and the quiet bench (153,862 iterations, isolated pulses -86.51 dB) at about the rate of tt, against 754,519, 550,559 and 429,109 in the CI run of 9e0ea1b. The short benches at the four corners met their rows, but for the op-amp loop at ss_cold, whose operating point Sparse 1.3 could not find at pivrel = 0.15, 0.2 or 0.25 and found at 0.1. That deck keeps pivrel = 0.1 in its own options line, and read the same figures as with 0.1 in the configuration.
+
 ## Two threads in the long runs
 
 The path, levels, quiet, settling, noise, loop and start-up decks did not set num_threads, so ngspice ran each of them on its default of two threads, while the decks that were written later, and the model bench's own path decks, set one. On the first 3 us of the path at tt, run alone, two threads took 20.23 CPU-seconds of user time (11.01 s wall) and one thread 13.55 s (13.62 s wall), with the same 3,289 Newton iterations. The decks were the same in the CI runs of b6d0794 and 9e0ea1b, so this does not explain the rise from 3.03 to 4.57 ms a Newton iteration noted above. With eight runs at a time in CI, the second thread adds CPU time and competes for the cores. Every deck now sets one thread.
