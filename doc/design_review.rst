@@ -137,7 +137,11 @@ does yet.
        half a step after their last plateau. Phases that move once a step
        were tried three times and not taken (clock generator note), and a
        looser chgtol was measured and refused, because it moved the clock
-       gap and the smoothed output.
+       gap and the smoothed output. KLU pivots with pivrel = 0.2, which
+       runs ff_cold at the rate of the other corners and carries seed 13
+       through, every deck runs on one thread, and the model bench runs its
+       path in four parts. CI then took 64 minutes, within 70 but over the
+       plan's 45, so the item stays in signoff/pending.
      - Every path, levels and seed run of signoff/ashfir.toml. The path run
        prints first_hold_change_mv, the first symbol's held level against
        the next symbol of the same level on the same bank. The README gives

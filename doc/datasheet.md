@@ -43,14 +43,14 @@ A +-3 plateau is 1.2 V differential at the summed bank outputs and 1.5 V at outp
 
 ## Results
 
-The figures come from the clean-clone CI run that started at 06:05 on 23 December 2026 on commit 9e0ea1b (`.ci/run`, which runs `signoff run` on each configuration in signoff/). signoff ended SIGNOFF PASS for the array. Its spec check of ashfir had one error, in row startup_pd: ngspice stopped at ss_cold on the 1 ms ramp. That bench has since had 1 nF of decoupling on vdd and is met at every corner and ramp on `signoff sim`, but no whole CI run has been made on it. The leaf cells are simulated from their xschem schematics with junction areas and estimated wire loads, and the capacitor array from its extracted layout (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -40 C, bcs passives).
+The figures come from the clean-clone CI run that started at 11:22 on 23 December 2026 on commit beedbb8 (`.ci/run`, which runs `signoff run` on each configuration in signoff/). signoff ended SIGNOFF PASS for the array and for ashfir. The leaf cells are simulated from their xschem schematics with junction areas and estimated wire loads, and the capacitor array from its extracted layout (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -40 C, bcs passives).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | simulated on |
 |---|---|---|---|---|---|---|
 | shape error of the summed banks (dB) | at most -60 | -76.65 | -76.32 | -73.19 | -80.87 | transistors, extracted array |
 | power, load included (mW) | at most 6 at tt | 4.94 | 3.89 | 3.83 | 6.59 | transistors, extracted array |
 | clock image at 1280 kHz (dB) | at most -55 (stretch) | -68.4 | -71.3 | -72.2 | -64.5 | transistors, extracted array |
-| worst plateau error (%) | at most 0.15 | 0.0011 | 0.0014 | 0.0022 | 0.0007 | transistors, extracted array |
+| worst plateau error (%) | at most 0.15 | 0.0011 | 0.0014 | 0.0022 | 0.0008 | transistors, extracted array |
 | gain error of the +-3 plateau (%) | at most 2 | 0.360 | 0.327 | 0.428 | 0.299 | transistors, extracted array |
 | worst plateau over 20 mismatch seeds (%) | at most 0.15 | 0.0512 (seed 18) | | | | transistors, extracted array |
 | in-band SNR (dB) | at least 70 | 76.08 | 77.35 | 75.43 | 77.00 | transistors, estimate |
@@ -95,7 +95,7 @@ pd powers the IP down while the transceiver has deactivated the line. While pd i
 | wake time, pd falling to every bias output within 1% and every amplifier's output common mode within 1 mV | at most 10 us | 5.01 us | transistors, from an off state with nothing preset |
 | first symbol after the wake against a later one of the same level | at most 0.01% | 0.00002% | transistors |
 | largest output after pd rises mid-symbol, against the pulse's peak | at most 1 | 0.951 (ss_hot) | transistors |
-| bias start-up after a supply ramp with pd high, from pd falling | at most 10 us | 0.62 us (ss_hot) | transistors, after the CI run |
+| bias start-up after a supply ramp with pd high, from pd falling | at most 10 us | 0.62 us (ss_hot) | transistors |
 
 ## Quiet line and single pulses
 
@@ -107,11 +107,11 @@ What an echo canceller cannot remove must sit 65 dB below the RMS transmit signa
 
 | term | figure (dB below RMS signal) | line | source |
 |---|---|---|---|
-| noise | 76.10 | at least 70 | transistors, noise bench at tt, estimate, release before this one (76.08 in the CI run of 9e0ea1b) |
+| noise | 76.10 | at least 70 | transistors, noise bench at tt, estimate, release before this one (76.08 in the CI run of beedbb8) |
 | level nonlinearity | 94.61 | at least 67 | model, `make linearity`, 2048 random symbols |
 | total | 76.04 | at least 65.2 | both, summed as powers (`make budget`) |
 
-The model's nonlinearity holds only the bank's own curvature, taken from its held levels. Capacitor and resistor mismatch are not in the model, and the 20 transistor seeds bound them instead: the worst plateau error of 0.0512% (CI run of 9e0ea1b) leaves a fitted residual of about 75 dB below the RMS signal. The noise figure at ss_hot, the worst corner, is 75.43 dB in that run. The model's output spectrum (`make spectrum`) puts the clock image of the path pattern at -69.7 dB against the +-3 plateau, against -68.4 dB on transistors at tt, where clock feedthrough adds to the staircase.
+The model's nonlinearity holds only the bank's own curvature, taken from its held levels. Capacitor and resistor mismatch are not in the model, and the 20 transistor seeds bound them instead: the worst plateau error of 0.0512% (CI run of beedbb8) leaves a fitted residual of about 75 dB below the RMS signal. The noise figure at ss_hot, the worst corner, is 75.43 dB in that run. The model's output spectrum (`make spectrum`) puts the clock image of the path pattern at -69.7 dB against the +-3 plateau, against -68.4 dB on transistors at tt, where clock feedthrough adds to the staircase.
 
 ## Plots
 
@@ -135,7 +135,7 @@ The model's nonlinearity holds only the bank's own curvature, taken from its hel
 
 ## Real-number model
 
-model/ashfir.sv models the IP for chip simulation in SystemVerilog, with the same logic ports and pd, and outp and outn as reals. Each bank is the charge sum of its moved units with its gain, curvature, offsets, delay and settling time constant, and the filter is a second-order section with one excess pole, integrated exactly at a 1 ns step. While pd is high, and for its wake time after pd falls, the model holds both outputs at vcm. Its parameters come from a bank, a filter and a wake block simulation at the corner of the run, and model/typical.args holds those of tt (from the circuit before this release's OTA and bias changes, with a wake time of 10 us). In the CI run it matched the transistors within 0.1094% of peak and ran the 16-symbol path pattern in 2.80 CPU-seconds, against 1,286 s for the transistor path in two halves. Every parameter must be given as a plusarg (+ashfir_NAME=VALUE), because the model has no defaults. doc/notes/model.md gives its equations and how each parameter is taken.
+model/ashfir.sv models the IP for chip simulation in SystemVerilog, with the same logic ports and pd, and outp and outn as reals. Each bank is the charge sum of its moved units with its gain, curvature, offsets, delay and settling time constant, and the filter is a second-order section with one excess pole, integrated exactly at a 1 ns step. While pd is high, and for its wake time after pd falls, the model holds both outputs at vcm. Its parameters come from a bank, a filter and a wake block simulation at the corner of the run, and model/typical.args holds those of tt (from the circuit before this release's OTA and bias changes, with a wake time of 10 us). In the CI run it matched the transistors within 0.1094% of peak and ran the 16-symbol path pattern in 2.14 CPU-seconds, against 1,133 s for the transistor path in four parts. Every parameter must be given as a plusarg (+ashfir_NAME=VALUE), because the model has no defaults. doc/notes/model.md gives its equations and how each parameter is taken.
 
 ## Sequencer
 

@@ -174,3 +174,10 @@ The path, levels, quiet, settling, noise, loop and start-up decks did not set nu
 ## The model bench in four parts
 
 The model bench's path now runs in four parts of four symbols (doc/notes/model.md) in place of two halves, so that its wall time, and that of its planted fault at the end of CI, falls from that of 160 steps to that of 96, for 35% more CPU on the path than one whole run.
+
+## The CI run of beedbb8
+
+The clean-clone run of `.ci/run` on beedbb8, with the three changes above and nothing else running on the machine, took 3,819 s and 24,442 CPU-seconds of user time, against 6,483 s and 37,644 s for 9e0ea1b. The spec check of ashfir took 2,880 s and the planted faults 923 s. The path at tt took 248,694 Newton iterations in 759 s of analysis time (3.05 ms an iteration, against 4.57 ms before), and at ff_cold 271,068 in 823 s. A levels run took 172k to 199k iterations at the corners and 182k to 187k for the seeds, in 532 to 699 s. The row figures agree with those of 9e0ea1b to the digits that the README prints, but for the worst plateau at ff_cold (0.0008% against 0.0007%). The worst seed is still seed 18 at 0.0512%, and both configurations ended SIGNOFF PASS with all six planted faults caught. signoff noted that the operating points of the op-amp loop and clock generator benches converged only through ngspice's transient fallback.
+
+CI now fits the 70 minutes of this release but not the plan's 45. A path run at tt takes 12.6 CPU-minutes and a levels run 9.2, against 8 and 6.5. The faults check ran for 923 s after the spec check. Its model fault runs the four path parts again, and fault_mode the wake bench at four corners.
+

@@ -91,7 +91,7 @@ pd first rose a quarter step after step 12 of the last symbol, on its plateau. A
 
 ### Dead bias read as settled
 
-The first cut of the wake measurement took every final value from the run itself. With the bias start-up held off (the planted fault_mode), the bias outputs stayed at 12 pA and the clamp never released, so every signal was steady and wake_us read 3.85 us, met. The measurement now refuses a bias output that ends more than 40% off its 10 uA design value, as the start-up measurement does. In the clean-clone CI run of 9e0ea1b signoff then counted the planted fault as not caught, because a row that gives no figure is an error to it, not a fail. If a bias output is still more than 40% off its design value 20 ns before pd rises again, the IP has not woken in the whole run, and the measurement now prints that span (61.5 us) as wake_us, a bound below the true wake time, and skips the figures that need a wake. A bias that is off before the first symbol but up before pd rises still gives no figure.
+The first cut of the wake measurement took every final value from the run itself. With the bias start-up held off (the planted fault_mode), the bias outputs stayed at 12 pA and the clamp never released, so every signal was steady and wake_us read 3.85 us, met. The measurement now refuses a bias output that ends more than 40% off its 10 uA design value, as the start-up measurement does. In the clean-clone CI run of 9e0ea1b signoff then counted the planted fault as not caught, because a row that gives no figure is an error to it, not a fail. If a bias output is still more than 40% off its design value 20 ns before pd rises again, the IP has not woken in the whole run, and the measurement now prints that span (61.5 us) as wake_us, a bound below the true wake time, and skips the figures that need a wake. A bias that is off before the first symbol but up before pd rises still gives no figure. In the clean-clone CI run of beedbb8 signoff counted fault_mode as caught, with wake_us at 61.46 us at all four corners.
 
 ### Start-up in power-down stopped on the 1 ms ramp
 
