@@ -440,12 +440,12 @@ proc measure::step_residuals {plot symbols idle} {
 
 # STARTUP
 
-# Time after the ramp until every output stays within 1% of its final value.
 # True when value lies further from design than the tolerance, a fraction of design.
 proc measure::off_design {value design tolerance} {
     return [expr {abs($value - $design) > $tolerance * abs($design)}]
 }
 
+# Time after the ramp until every output stays within 1% of its final value.
 # An output whose final value is off its design value by more than the tolerance fails.
 proc measure::settle {plot names ramp_end design tolerance} {
     set times [raw::vector $plot time]

@@ -752,6 +752,25 @@ proc model::parts {symbols {size 4}} {
     return $parts
 }
 
+# Ends the background path runs of a dict {name {run RUN ...}} that are still going, with their
+# ngspice children. A run that has finished, or was never started, is passed over.
+proc model::stop_runs {runs} {
+    dict for {name part} $runs {
+        if {![dict exists $part run]} {
+            continue
+        }
+        set channel [dict get $part run channel]
+        if {[catch {pid $channel} shells]} {
+            continue
+        }
+        foreach shell $shells {
+            catch {exec pkill -TERM -P $shell}
+            catch {exec kill $shell}
+        }
+        catch {close $channel}
+    }
+}
+
 proc model::main {arguments} {
     variable model_names
     if {[llength $arguments]} {
@@ -765,16 +784,15 @@ proc model::main {arguments} {
     set idle $table::idle_steps
     set parts [parts $symbols]
     set runs {}
-    foreach part_run $parts {
-        lassign $part_run name part
-        file mkdir [file join $directory $name]
-        set rows [path_deck [file join $directory $name] $part]
-        dict set runs $name rows $rows
-        dict set runs $name run [ngspice_start [file join $directory $name] path.sp]
-    }
-
-    # BLOCK SIMULATIONS AND THE MODEL
     if {[catch {
+        foreach part_run $parts {
+            lassign $part_run name part
+            file mkdir [file join $directory $name]
+            dict set runs $name rows [path_deck [file join $directory $name] $part]
+            dict set runs $name run [ngspice_start [file join $directory $name] path.sp]
+        }
+
+        # BLOCK SIMULATIONS AND THE MODEL
         lassign [Blocks $directory] parameters block_cpu
         set model_cpu 0.0
         foreach part_run $parts {
@@ -785,13 +803,7 @@ proc model::main {arguments} {
             set model_cpu [expr {$model_cpu + $cpu}]
         }
     } message options]} {
-        dict for {name run} $runs {
-            foreach shell [pid [dict get $run run channel]] {
-                catch {exec pkill -TERM -P $shell}
-                catch {exec kill $shell}
-            }
-            catch {close [dict get $run run channel]}
-        }
+        stop_runs $runs
         return -options $options $message
     }
 
@@ -802,7 +814,11 @@ proc model::main {arguments} {
     set transistor {}
     foreach part_run $parts {
         lassign $part_run name part from to
-        set path_cpu [expr {$path_cpu + [finish [dict get $runs $name run]]}]
+        if {[catch {finish [dict get $runs $name run]} cpu options]} {
+            stop_runs $runs
+            return -options $options $cpu
+        }
+        set path_cpu [expr {$path_cpu + $cpu}]
         set plot [measure::transient [raw::read [file join $directory $name path.raw]]]
         set times [measure::sample_times $idle [table::pattern_steps $part]]
         measure::require_time $plot [lindex $times end] "the last sample of $name"

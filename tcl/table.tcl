@@ -32,7 +32,7 @@ proc table::check_symbols {symbols} {
     set checked {}
     foreach symbol $symbols {
         if {![string is integer -strict $symbol] || [expr {abs($symbol)}] ni {0 1 3}} {
-            error "symbol '$symbol' is not a 2B1Q level: use -3, -1, +1 or +3"
+            error "symbol '$symbol' is not a 2B1Q level: use -3, -1, +1 or +3, or 0 for no symbol"
         }
         lappend checked [expr {int($symbol)}]
     }

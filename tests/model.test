@@ -207,4 +207,15 @@ test model-wake-stub {the wake deck is written and its figure read} -body {
         [regexp {\.\./spice} $deck] [regexp -line {^\s*print wake_us$} $deck]
 } -result {{3.5e+00 2.5} 1 1 0 1}
 
+test model-stop-runs {stop_runs ends a running part and passes over a closed one and one never started} -body {
+    set running [open "|sh -c {sleep 30; echo late}" r]
+    set closed [open "|true" r]
+    close $closed
+    set shell [pid $running]
+    model::stop_runs [dict create part1 [dict create rows {} run [dict create channel $running]] \
+        part2 [dict create rows {} run [dict create channel $closed]] part3 [dict create rows {}]]
+    after 200
+    list [catch {exec kill -0 $shell}] [expr {$running in [chan names]}]
+} -result {1 0}
+
 cleanupTests

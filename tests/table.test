@@ -18,7 +18,7 @@ proc ones {value} {
 
 test table-refuses-level {a symbol that is no 2B1Q level is refused} -body {
     table::build {+3 -1 2 +1}
-} -returnCodes error -result {symbol '2' is not a 2B1Q level: use -3, -1, +1 or +3}
+} -returnCodes error -result {symbol '2' is not a 2B1Q level: use -3, -1, +1 or +3, or 0 for no symbol}
 
 test table-refuses-word {a symbol that is no number is refused} -body {
     table::build {+3 x}
