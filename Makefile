@@ -30,11 +30,12 @@ $(BUILD)/tables/levels_race_stimulus.sp: tcl/table.tcl
 	@mkdir -p $(dir $@)
 	tclsh tcl/table.tcl levels $@ $(BUILD)/tables/levels_race_table.txt -reset_delay 50e-9
 
-# wake from power-down: pd falls after about 2 us, so 16 idle steps leave 10.5 us to the
-# first symbol, and the run starts from no starting guesses at all; pd rises again in step 81
+# wake from power-down: pd falls at 2 us, and 20 idle steps open the first reset 12.8 us
+# later, so a wake time above 10 us is read as such; no starting guesses at all; pd rises
+# again in step 69
 $(BUILD)/tables/wake_stimulus.sp: tcl/table.tcl
 	@mkdir -p $(dir $@)
-	tclsh tcl/table.tcl wake $@ $(BUILD)/tables/wake_table.txt -idle 16 -nodesets no -halt 82
+	tclsh tcl/table.tcl wake $@ $(BUILD)/tables/wake_table.txt -idle 20 -nodesets no -halt 70
 
 # the d_cosim bench's stimulus and its compiled sequencer
 $(COSIM) &: tcl/cosim.tcl tcl/table.tcl tcl/logic.tcl rtl/sequencer.sv

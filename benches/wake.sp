@@ -1,4 +1,4 @@
-Ashfir wake from power-down with the clock running, then four symbols and power-down in the last
+Ashfir wake from power-down with the clock running, then three symbols and power-down in the last
 .param vdd=3.3 vddd=1.2
 .include ../spice/ashfir.sp
 .include ../spice/bank.sp
@@ -21,11 +21,12 @@ rvcm vcm_source vcm 100
 cvcm vcm 0 100p
 
 * POWER-DOWN
-* pd falls at 2 us, 10.5 us before the first symbol (16 idle steps), and rises again a
+* pd falls at 2 us, 12.8 us before the first reset opens (20 idle steps), and rises again a
 * quarter step into step 17 of the last symbol, where its pulse has begun to fall, so that
-* a glitch above the pulse's own peak stands out. From step 82 the table holds both banks
-* in reset. No node is preset, so the run starts from the operating point of the off state.
-vpd pd_source 0 pwl(0 {vddd} 2u {vddd} 2.002u 0 63.4765625u 0 63.4785625u {vddd})
+* a glitch above the pulse's own peak stands out. From step 70 the table holds both banks
+* in reset. The run goes on 4 us after pd rises, for the current of the off state entered
+* from operation. No node is preset, so the run starts from the operating point of the off state.
+vpd pd_source 0 pwl(0 {vddd} 2u {vddd} 2.002u 0 54.1015625u 0 54.1035625u {vddd})
 rpd pd_source pd 1k
 
 xdut vdd 0 vddd clk pd sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15 sign_a rst_a sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15 sign_b rst_b refp refn vcm outp outn ashfir
@@ -38,8 +39,8 @@ cload outp outn 20p
 set num_threads=1
 save v(pd) v(outp) v(outn) v(vcm) v(xdut.oa_p) v(xdut.oa_n) v(xdut.ob_p) v(xdut.ob_n)
 + vvdd#branch vvddd#branch vrefp#branch vrefn#branch vvcm#branch
-+ @n.xdut.xbias.xm5.nsg13_hv_pmos[ids] @n.xdut.xbias.xm6.nsg13_hv_pmos[ids] @n.xdut.xbias.xm7.nsg13_hv_pmos[ids]
-tran 2n 66u 0 20n
++ v(xdut.clamp) @n.xdut.xbias.xm5.nsg13_hv_pmos[ids] @n.xdut.xbias.xm6.nsg13_hv_pmos[ids] @n.xdut.xbias.xm7.nsg13_hv_pmos[ids]
+tran 2n 58.125u 0 20n
 let bank_a = v(xdut.oa_p) - v(xdut.oa_n)
 let bank_b = v(xdut.ob_p) - v(xdut.ob_n)
 let out = v(outp) - v(outn)
@@ -56,7 +57,8 @@ let ib_ota_a = @n.xdut.xbias.xm5.nsg13_hv_pmos[ids]
 let ib_ota_b = @n.xdut.xbias.xm6.nsg13_hv_pmos[ids]
 let ib_opamp = @n.xdut.xbias.xm7.nsg13_hv_pmos[ids]
 let pd = v(pd)
-write wake.raw pd bank_a bank_b out cm_ota_a cm_ota_b cm_opamp i_vdd i_vddd i_refp i_refn i_vcm ib_ota_a ib_ota_b ib_opamp
+let clamp = v(xdut.clamp)
+write wake.raw pd bank_a bank_b out cm_ota_a cm_ota_b cm_opamp i_vdd i_vddd i_refp i_refn i_vcm ib_ota_a ib_ota_b ib_opamp clamp
 let time_points = length(time)
 print time_points
 rusage time traniter tranpoints

@@ -7,6 +7,7 @@ namespace eval measure {
     variable boltzmann 1.380649e-23
     variable filter_gain 1.25
     variable plateau_3 1.5              ;# ideal +-3 plateau at outp - outn, volts
+    variable bank_plateau_3 1.2         ;# the same at one bank's output
     variable bias_current 10e-6         ;# bias design output, with the start-up row's 40% spread
     variable bias_spread 0.4
 }
@@ -445,8 +446,9 @@ proc measure::off_design {value design tolerance} {
     return [expr {abs($value - $design) > $tolerance * abs($design)}]
 }
 
-# Time after the ramp until every output stays within 1% of its final value.
-# An output whose final value is off its design value by more than the tolerance fails.
+# Time after the ramp until every output stays within 1% of its final value. An output that
+# ends off its design value by more than the tolerance has not started in the run, so the
+# whole span after the ramp is its figure, a bound below the true start-up time.
 proc measure::settle {plot names ramp_end design tolerance} {
     set times [raw::vector $plot time]
     require_time $plot [expr {$ramp_end + 10e-6}] "10 us after the ramp"
@@ -455,8 +457,8 @@ proc measure::settle {plot names ramp_end design tolerance} {
         set values [raw::vector $plot $name]
         set final [lindex $values end]
         if {[off_design $final $design $tolerance]} {
-            error [format "bias output %s ends at %.4g, not within %.0f%% of its design value %.4g" \
-                $name $final [expr {$tolerance * 100}] $design]
+            set worst [expr {max($worst, ([lindex $times end] - $ramp_end) * 1e6)}]
+            continue
         }
         # the first point from which the output stays inside the band
         set inside [lindex $times 0]
@@ -532,60 +534,97 @@ proc measure::pd_edges {plot} {
     return [list $wake $off]
 }
 
-# Supply current averaged over the last 1 us before pd falls, every source counted by its size, uA.
-proc measure::off_current {plot wake sources} {
-    set start [expr {$wake - 1e-6}]
+# Supply current averaged over [start, stop], every source counted by its size, uA.
+proc measure::off_current {plot start stop sources prefix} {
     if {$start < [lindex [raw::vector $plot time] 0]} {
-        error [format "pd falls at %.4g us, before 1 us of power-down" [expr {$wake * 1e6}]]
+        error [format "no power-down window from %.4g us" [expr {$start * 1e6}]]
     }
     set result [dict create]
     set total 0.0
     foreach source $sources {
-        set current [mean $plot [vector_name $plot $source] $start $wake]
-        dict set result off_${source}_ua [expr {$current * 1e6}]
+        set current [mean $plot [vector_name $plot $source] $start $stop]
+        dict set result ${prefix}_${source}_ua [expr {$current * 1e6}]
         set total [expr {$total + abs($current)}]
     }
-    dict set result off_current_ua [expr {$total * 1e6}]
+    dict set result ${prefix}_ua [expr {$total * 1e6}]
     return $result
 }
 
-# Time from pd falling until each named vector stays in its band around its final value,
-# the final value being its sample 20 ns before the first symbol's reset opens.
-# Currents (band relative, 1%) are read at every time point, and one that ends off the bias
-# design value by more than its spread gives no figure. Common modes (band absolute, 1 mV)
-# are read at the step samples only, because the CMFB phases step them every half step.
-proc measure::wake_time {plot wake idle currents modes} {
-    variable bias_current
-    variable bias_spread
+# Sample times over steps 26 to 30 of a bank's reset after its first symbol: the state of the
+# idle steps, in normal operation after the wake.
+proc measure::reset_samples {symbols idle bank} {
+    set symbols [table::check_symbols $symbols]
+    for {set index [expr {$bank eq "b" ? 1 : 0}]} {$index < [llength $symbols]} {incr index 2} {
+        if {[lindex $symbols $index] != 0} {
+            set start [expr {$idle + $table::steps_per_symbol * $index}]
+            set samples {}
+            for {set step [expr {$start + 26}]} {$step <= $start + 30} {incr step} {
+                lappend samples [expr {[step_time [expr {$step + 1}]] - $table::sample_lead}]
+            }
+            return $samples
+        }
+    }
+    error "the symbol list gives bank $bank no symbol"
+}
+
+proc measure::sample_mean {plot name times} {
+    set sum 0.0
+    foreach value [at $plot [vector_name $plot $name] $times] {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $times]}]
+}
+
+# Levels in normal operation: each OTA's output common mode and bias current in its own bank's
+# reset after the first symbol, the op-amp's over both banks' resets.
+proc measure::normal_levels {plot symbols idle} {
+    set bank_a [reset_samples $symbols $idle a]
+    set bank_b [reset_samples $symbols $idle b]
+    require_time $plot [lindex [lsort -real [concat $bank_a $bank_b]] end] "the resets after the first symbols"
+    return [dict create \
+        ib_ota_a [sample_mean $plot ib_ota_a $bank_a] ib_ota_b [sample_mean $plot ib_ota_b $bank_b] \
+        ib_opamp [sample_mean $plot ib_opamp [concat $bank_a $bank_b]] \
+        cm_ota_a [sample_mean $plot cm_ota_a $bank_a] cm_ota_b [sample_mean $plot cm_ota_b $bank_b] \
+        cm_opamp [sample_mean $plot cm_opamp [concat $bank_a $bank_b]]]
+}
+
+# Time from start until each bias current stays within 1% and each output common mode within
+# 1 mV of its level in normal operation, up to the last idle sample before the first reset
+# opens. Currents are read at every time point, common modes at the step samples, because the
+# CMFB phases step them every half step. A signal still outside its band at the last idle
+# sample reads as the whole span from start to that sample.
+proc measure::wake_time {plot start idle references currents modes} {
     set final_time [expr {[step_time [expr {$idle - 1}]] - $table::sample_lead}]
-    if {$wake >= $final_time} {
-        error [format "pd falls at %.4g us, after the last idle sample at %.4g us" [expr {$wake * 1e6}] [expr {$final_time * 1e6}]]
+    if {$start >= $final_time} {
+        error [format "the wake starts at %.4g us, after the last idle sample at %.4g us" [expr {$start * 1e6}] [expr {$final_time * 1e6}]]
     }
     require_time $plot $final_time "the last idle sample"
-    set result [dict create]
+    set span [expr {($final_time - $start) * 1e6}]
+    set result [dict create wake_span_us $span]
     set worst 0.0
 
     set times [raw::vector $plot time]
     foreach name $currents {
         set values [raw::vector $plot [vector_name $plot $name]]
-        set final [lindex [at $plot [vector_name $plot $name] [list $final_time]] 0]
-        if {[off_design $final $bias_current $bias_spread]} {
-            error [format "bias output %s is %.4g uA before the first symbol, not within %.0f%% of %.4g uA" \
-                $name [expr {$final * 1e6}] [expr {$bias_spread * 100}] [expr {$bias_current * 1e6}]]
-        }
-        set inside $wake
+        set reference [dict get $references $name]
+        set inside $start
         foreach time $times value $values {
-            if {$time < $wake} {
+            if {$time <= $start} {
                 continue
             }
             if {$time > $final_time} {
                 break
             }
-            if {abs($value - $final) > 0.01 * abs($final)} {
+            if {abs($value - $reference) > 0.01 * abs($reference)} {
                 set inside $time
             }
         }
-        set settle [expr {($inside - $wake) * 1e6}]
+        set last [lindex [at $plot [vector_name $plot $name] [list $final_time]] 0]
+        if {abs($last - $reference) > 0.01 * abs($reference)} {
+            set settle $span
+        } else {
+            set settle [expr {($inside - $start) * 1e6}]
+        }
         dict set result wake_${name}_us $settle
         set worst [expr {max($worst, $settle)}]
     }
@@ -593,31 +632,77 @@ proc measure::wake_time {plot wake idle currents modes} {
     set samples {}
     for {set step 0} {[step_time [expr {$step + 1}]] - $table::sample_lead <= $final_time + 1e-12} {incr step} {
         set time [expr {[step_time [expr {$step + 1}]] - $table::sample_lead}]
-        if {$time > $wake} {
+        if {$time > $start} {
             lappend samples $time
         }
     }
     foreach name $modes {
         set values [at $plot [vector_name $plot $name] $samples]
-        set final [lindex $values end]
-        set inside $wake
-        foreach time $samples value $values {
-            if {abs($value - $final) > 1e-3} {
-                set inside $time
+        set reference [dict get $references $name]
+        set outside -1
+        foreach value $values index [table::Indices $values] {
+            if {abs($value - $reference) > 1e-3} {
+                set outside $index
             }
         }
         # the band is entered at the sample after the last one outside it
-        set index [lsearch -exact $samples $inside]
-        if {$index >= 0} {
-            set inside [lindex $samples [expr {min($index + 1, [llength $samples] - 1)}]]
+        if {$outside == [llength $samples] - 1} {
+            set settle $span
+        } elseif {$outside < 0} {
+            set settle 0.0
+        } else {
+            set settle [expr {([lindex $samples [expr {$outside + 1}]] - $start) * 1e6}]
         }
-        set settle [expr {($inside - $wake) * 1e6}]
         dict set result wake_${name}_us $settle
-        dict set result final_${name}_mv [expr {$final * 1e3}]
+        dict set result normal_${name}_mv [expr {$reference * 1e3}]
+        dict set result idle_${name}_mv [expr {[lindex $values end] * 1e3}]
         set worst [expr {max($worst, $settle)}]
     }
     dict set result wake_us $worst
     return $result
+}
+
+# Time from the clamp's release to the first reset opening, us; negative when the clamp still
+# holds as the reset opens. The clamp is released below half its highest level before that.
+proc measure::clamp_lead {plot idle} {
+    set reset_open [expr {[step_time [expr {$idle - 1}]] + $table::edge_delay}]
+    require_time $plot $reset_open "the first reset opening"
+    set name [vector_name $plot clamp]
+    set times [raw::vector $plot time]
+    set values [raw::vector $plot $name]
+    set high 0.0
+    foreach time $times value $values {
+        if {$time > $reset_open} {
+            break
+        }
+        set high [expr {max($high, $value)}]
+    }
+    if {$high <= 0} {
+        error "the clamp never rises before the first reset opens"
+    }
+    set level [expr {$high / 2}]
+    set falls [crossings $plot clamp $level fall]
+    set at_open [lindex [at $plot $name [list $reset_open]] 0]
+    if {$at_open < $level} {
+        set release ""
+        foreach time $falls {
+            if {$time <= $reset_open} {
+                set release $time
+            }
+        }
+        if {$release eq ""} {
+            set release [lindex $times 0]
+        }
+    } else {
+        set release [lindex $times end]
+        foreach time $falls {
+            if {$time > $reset_open} {
+                set release $time
+                break
+            }
+        }
+    }
+    return [expr {($reset_open - $release) * 1e6}]
 }
 
 # Largest differential output after pd rises against the interrupted pulse's own peak,
@@ -676,33 +761,64 @@ proc measure::first_symbol {plot symbols idle} {
     return [expr {abs($change * 1e-3 / $later) * 100}]
 }
 
-proc measure::wake {plot symbols idle} {
+# First symbol's held level on bank a against its ideal plateau, % of the ideal.
+proc measure::first_level {plot symbols idle} {
+    variable bank_plateau_3
+    set symbols [table::check_symbols $symbols]
+    set level [lindex $symbols 0]
+    if {$level == 0} {
+        error "the first slot holds no symbol"
+    }
+    require_time $plot [step_time [expr {$idle + 16}]] "the hold of symbol 0"
+    set held [mean $plot bank_a [step_time [expr {$idle + 12}]] [step_time [expr {$idle + 16}]]]
+    set ideal [expr {$level / 3.0 * $bank_plateau_3}]
+    return [expr {abs($held - $ideal) / abs($ideal) * 100}]
+}
+
+# Figures of a wake that starts at start: from pd falling, or from the end of a supply ramp.
+# A bias that never comes up leaves every signal steady, so its settling would read as a short
+# wake. If a bias output is off its design value in normal operation, the IP has not woken:
+# the span from start to the first reset opening is printed as the wake time, a bound below
+# the true one, and nothing that needs the wake is measured.
+proc measure::wake_figures {plot symbols idle start} {
     variable bias_current
     variable bias_spread
+    set references [normal_levels $plot $symbols $idle]
+    foreach name {ib_ota_a ib_ota_b ib_opamp} {
+        set value [dict get $references $name]
+        if {[off_design $value $bias_current $bias_spread]} {
+            set reset_open [expr {[step_time [expr {$idle - 1}]] + $table::edge_delay}]
+            return [dict create wake_us [expr {($reset_open - $start) * 1e6}] bias_off_ua [expr {$value * 1e6}]]
+        }
+    }
+    set figures [wake_time $plot $start $idle $references {ib_ota_a ib_ota_b ib_opamp} {cm_ota_a cm_ota_b cm_opamp}]
+    dict set figures first_symbol_pct [first_symbol $plot $symbols $idle]
+    dict set figures first_level_pct [first_level $plot $symbols $idle]
+    dict set figures first_hold_change_mv [first_hold $plot $symbols $idle]
+    dict set figures clamp_lead_us [clamp_lead $plot $idle]
+    return $figures
+}
+
+# Power-down current after the operating point (the last 1 us before pd falls) and after pd
+# rises from operation (the run's last 1 us, at least 3 us after pd rises); the larger counts.
+proc measure::wake {plot symbols idle} {
     lassign [pd_edges $plot] wake off
     if {$off eq ""} {
         error "pd never rises again after the wake"
     }
-    set figures [off_current $plot $wake {i_vdd i_vddd i_refp i_refn i_vcm}]
-
-    # A bias that never comes up leaves every signal steady, so its settling would read as a
-    # short wake. If a bias output is still off its design value just before pd rises again,
-    # the IP has not woken in the whole run: that span is printed as the wake time, a bound
-    # below the true one, and nothing that needs the wake is measured.
-    set before_off [expr {$off - $table::sample_lead}]
-    foreach name {ib_ota_a ib_ota_b ib_opamp} {
-        set value [lindex [at $plot [vector_name $plot $name] [list $before_off]] 0]
-        if {[off_design $value $bias_current $bias_spread]} {
-            dict set figures wake_us [expr {($before_off - $wake) * 1e6}]
-            dict set figures bias_off_ua [expr {$value * 1e6}]
-            return $figures
-        }
+    set stop [lindex [raw::vector $plot time] end]
+    if {$stop < $off + 3e-6} {
+        error [format "the run stops %.4g us after pd rises, before 3 us of power-down" [expr {($stop - $off) * 1e6}]]
     }
+    set sources {i_vdd i_vddd i_refp i_refn i_vcm}
+    set figures [off_current $plot [expr {$wake - 1e-6}] $wake $sources off_start]
+    set figures [dict merge $figures [off_current $plot [expr {$stop - 1e-6}] $stop $sources off_entry]]
+    dict set figures off_current_ua [expr {max([dict get $figures off_start_ua], [dict get $figures off_entry_ua])}]
 
-    set figures [dict merge $figures [wake_time $plot $wake $idle {ib_ota_a ib_ota_b ib_opamp} {cm_ota_a cm_ota_b cm_opamp}]]
-    dict set figures first_symbol_pct [first_symbol $plot $symbols $idle]
-    dict set figures first_hold_change_mv [first_hold $plot $symbols $idle]
-    set figures [dict merge $figures [pd_glitch $plot $symbols $idle $off]]
+    set figures [dict merge $figures [wake_figures $plot $symbols $idle $wake]]
+    if {[dict exists $figures first_symbol_pct]} {
+        set figures [dict merge $figures [pd_glitch $plot $symbols $idle $off]]
+    }
     dict set figures wake_at_us [expr {$wake * 1e6}]
     dict set figures pd_at_us [expr {$off * 1e6}]
     return $figures
@@ -826,6 +942,18 @@ proc measure::main {arguments} {
             set plot [transient [raw::read $path]]
             print [wake $plot [table::pattern wake] [dict get $options -idle]]
         }
+        powerup {
+            set options [dict create {*}[lrange $arguments 2 end]]
+            if {[llength [lrange $arguments 2 end]] != 4 || [lsort [dict keys $options]] ne {-idle -start}
+                || ![string is integer -strict [dict get $options -idle]]} {
+                error "usage: measure.tcl powerup RAWFILE -idle STEPS -start SECONDS"
+            }
+            set plot [transient [raw::read $path]]
+            set start [spice_number [dict get $options -start]]
+            set figures [wake_figures $plot [table::pattern powerup] [dict get $options -idle] $start]
+            dict set figures ramp_end_us [expr {$start * 1e6}]
+            print $figures
+        }
         noise {
             lassign $arguments - path
             set plot [lindex [raw::read $path] end]
@@ -836,7 +964,7 @@ proc measure::main {arguments} {
             print [snr {*}$values]
         }
         default {
-            error "usage: measure.tcl path|levels|quiet|settle|noise RAWFILE, wake RAWFILE ?-idle STEPS?, or startup RAWFILE RAMP_END DESIGN TOLERANCE ?-after SECONDS?"
+            error "usage: measure.tcl path|levels|quiet|settle|noise RAWFILE, wake RAWFILE ?-idle STEPS?, powerup RAWFILE -idle STEPS -start SECONDS, or startup RAWFILE RAMP_END DESIGN TOLERANCE ?-after SECONDS?"
         }
     }
 }

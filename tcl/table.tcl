@@ -14,7 +14,8 @@ namespace eval table {
         levels {+3 +3 +3 -3 -3 -3 +1 +1 +1 -1 -1 -1} \
         settling {+3 -3} \
         quiet  {0 +3 0 -1 0 0 +1 0 -3} \
-        wake   {+3 -3 +3 -3}]
+        wake   {+3 -3 +3} \
+        powerup {+3 -3 +3}]
 }
 
 proc table::pattern {name} {

@@ -351,34 +351,39 @@ test settle-worst-last {the slower output last} -body {
     format %.2f [measure::settle [startup_case last 2e-6 6e-6 10e-6 10e-6] {ib_a ib_b} 1e-6 10e-6 0.3]
 } -result 6.00
 
-test settle-dead-bias {a bias that never starts fails with no figure} -body {
-    measure::settle [startup_case dead 0 0 1e-12 1e-12] {ib_a ib_b} 1e-6 10e-6 0.3
-} -returnCodes error -match glob -result {bias output ib_a ends at *not within 30% of its design value*}
+test settle-dead-bias {a bias that never starts reads the whole run after the ramp} -body {
+    format %.2f [measure::settle [startup_case dead 0 0 1e-12 1e-12] {ib_a ib_b} 1e-6 10e-6 0.3]
+} -result 39.00
+
+test settle-one-output-off {one output that ends 40% off its design value reads the whole run} -body {
+    format %.2f [measure::settle [startup_case off 2e-6 3e-6 10e-6 14e-6] {ib_a ib_b} 1e-6 10e-6 0.3]
+} -result 39.00
 
 # NOISE
 
 # WAKE
 
 # A wake run on a 50 ns grid with points 1 ns either side of each pd edge: pd falls at 2 us
-# and rises 0.25 step into step 17 of the last symbol, and the run ends at 66 us. Each
-# entry of changes replaces a vector by an expression in t.
-proc wake_case {name {changes {}}} {
+# and rises 0.25 step into step 17 of the last symbol, and the run ends tail later. The
+# clamp opens at 3 us. Each entry of changes replaces a vector by an expression in t.
+proc wake_case {name {changes {}} {tail 4e-6}} {
     global scratch period
-    set idle 16
+    set idle 20
     set wake 2e-6
-    set off [expr {($idle + 48 + 17.25) * $period}]
-    set stop 66e-6
+    set off [expr {($idle + 32 + 17.25) * $period}]
+    set stop [expr {$off + $tail}]
     set hold0 [expr {($idle + 12) * $period}]
     set hold2 [expr {($idle + 44) * $period}]
     set vectors [dict create \
         pd [list t [list expr {max(0.0, min(1.2, 0.6 - 0.6 * ($t - $wake) / 1e-9)) + max(0.0, min(1.2, 0.6 + 0.6 * ($t - $off) / 1e-9))}]] \
-        bank_a [list t [list expr {$t >= $hold0 && $t < $hold0 + 4 * $period || $t >= $hold2 && $t < $hold2 + 4 * $period ? 1.2 : 0.0}]] \
+        bank_a [list t [list expr {$t >= $hold0 - $period && $t < $hold0 + 5 * $period || $t >= $hold2 - $period && $t < $hold2 + 5 * $period ? 1.2 : 0.0}]] \
         bank_b {t {expr 0.0}} \
-        out [list t [list expr {$t >= $off - 8 * $period && $t <= $off ? -1.5 : ($t > $off ? -1.5 * exp(-($t - $off) / 60e-9) : 0.0)}]] \
+        out [list t [list expr {$t >= $off - 8 * $period && $t <= $off ? 1.5 : ($t > $off ? 1.5 * exp(-($t - $off) / 60e-9) : 0.0)}]] \
         cm_ota_a [list t [list expr {$t < 5e-6 ? 0.030 : 0.020}]] \
         cm_ota_b [list t [list expr {$t < 4e-6 ? 0.030 : 0.020}]] \
         cm_opamp {t {expr 0.0}} \
-        i_vdd [list t [list expr {$t <= $wake ? 0.3e-6 : 1e-3}]] \
+        clamp [list t [list expr {$t < $wake || $t > $off ? 3.3 : ($t < 3e-6 ? 3.3 : 0.0)}]] \
+        i_vdd [list t [list expr {$t <= $wake ? 0.3e-6 : ($t > $off ? 0.2e-6 : 1e-3)}]] \
         i_vddd {t {expr 0.1e-6}} \
         i_refp {t {expr 0.0}} \
         i_refn {t {expr 0.0}} \
@@ -393,7 +398,7 @@ proc wake_case {name {changes {}}} {
     for {set point 0} {$point * 50e-9 <= $stop + 1e-12} {incr point} {
         lappend times [expr {$point * 50e-9}]
     }
-    lappend times [expr {$wake - 1e-9}] [expr {$wake + 1e-9}] [expr {$off - 1e-9}] [expr {$off + 1e-9}]
+    lappend times [expr {$wake - 1e-9}] [expr {$wake + 1e-9}] [expr {$off - 1e-9}] [expr {$off + 1e-9}] $stop
     set times [lsort -real -unique $times]
     set names [list time]
     set columns [list $times]
@@ -408,58 +413,106 @@ proc wake_case {name {changes {}}} {
 }
 
 proc wake_figures {plot} {
-    return [measure::wake $plot [table::pattern wake] 16]
+    return [measure::wake $plot [table::pattern wake] 20]
 }
 
-test wake-off-current {the off current adds every source by its size} -body {
+test wake-off-current {the off current adds every source by its size, and the larger window counts} -body {
     set result [wake_figures [wake_case off]]
-    list [format %.3f [dict get $result off_current_ua]] [format %.3f [dict get $result off_i_vcm_ua]]
-} -result {0.600 -0.200}
+    list [format %.3f [dict get $result off_start_ua]] [format %.3f [dict get $result off_entry_ua]] \
+        [format %.3f [dict get $result off_current_ua]] [format %.3f [dict get $result off_start_i_vcm_ua]]
+} -result {0.600 0.500 0.600 -0.200}
+
+test wake-off-current-entry {a current left on after pd rises from operation sets the figure} -body {
+    set result [wake_figures [wake_case entry {i_vdd {expr {$t <= $wake ? 0.3e-6 : ($t > $off ? 2e-6 : 1e-3)}}}]]
+    format %.3f [dict get $result off_current_ua]
+} -result 2.300
 
 test wake-time-slowest {the wake time is the slowest signal, common modes read at the step samples} -body {
     # cm_ota_a first reads 20 mV at the sample of step 6, 5.44875 us
     set result [wake_figures [wake_case slowest]]
     list [format %.5f [dict get $result wake_us]] [format %.2f [dict get $result wake_ib_ota_a_us]] \
-        [format %.1f [dict get $result final_cm_ota_a_mv]]
+        [format %.1f [dict get $result normal_cm_ota_a_mv]]
 } -result {3.44875 0.50 20.0}
 
-test wake-bias-late {a bias output that reaches its final value late sets the wake time} -body {
+test wake-time-beyond-limit {a common mode that settles 11 us after pd falls reads as such} -body {
+    # the sample of step 17, 13.26 us, is the first at 20 mV
+    set result [wake_figures [wake_case late_mode {cm_ota_b {expr {$t < 13e-6 ? 0.030 : 0.020}}}]]
+    format %.5f [dict get $result wake_us]
+} -result 11.26125
+
+test wake-pinned-mode {a common mode held at vcm through the idle steps, off its level in operation, reads the whole span} -body {
+    set result [wake_figures [wake_case pinned {cm_ota_a {expr {$t < 15e-6 ? 0.0 : 0.020}}}]]
+    list [format %.5f [dict get $result wake_us]] [format %.5f [dict get $result wake_span_us]]
+} -result {12.82375 12.82375}
+
+test wake-bias-late {a bias output that reaches its level late sets the wake time} -body {
     set result [wake_figures [wake_case bias_late {ib_opamp {expr {$t <= 9.01e-6 ? 9.8e-6 : 10e-6}}}]]
     format %.2f [dict get $result wake_us]
 } -result 7.00
 
-test wake-dead-bias {a bias that never wakes, though its leakage is steady, reads the whole run as its wake} -body {
+test wake-dead-bias {a bias that never wakes, though its leakage is steady, reads to the first reset as its wake} -body {
     set result [wake_figures [wake_case dead {ib_ota_b {expr 4e-12}}]]
-    # pd falls at 2 us and rises again at 63.48 us
-    list [format %.2f [dict get $result wake_us]] [format %.1e [dict get $result bias_off_ua]] \
+    # pd falls at 2 us and the first reset opens at 14.84575 us
+    list [format %.5f [dict get $result wake_us]] [format %.1e [dict get $result bias_off_ua]] \
         [dict exists $result first_symbol_pct] [dict exists $result off_current_ua]
-} -result {61.46 4.0e-06 0 1}
+} -result {12.84575 4.0e-06 0 1}
 
-test wake-bias-off-at-first-symbol {a bias that is off at the first symbol but up before pd rises gives no figure} -body {
-    wake_figures [wake_case dead_early {ib_ota_b {expr {$t < 12e-6 ? 4e-12 : 10e-6}}}]
-} -returnCodes error -match glob -result {bias output ib_ota_b is 4e-06 uA before the first symbol, not within 40% of 10 uA}
+test wake-bias-off-at-first-symbol {a bias that is off at the first symbol but up later reads the whole span} -body {
+    set result [wake_figures [wake_case dead_early {ib_ota_b {expr {$t < 15e-6 ? 4e-12 : 10e-6}}}]]
+    format %.5f [dict get $result wake_us]
+} -result 12.82375
+
+test wake-clamp-lead {the clamp opening at 3 us leads the first reset by about 11.85 us} -body {
+    # the step is drawn between the points at 2.95 and 3.00 us, so the crossing reads 2.975 us
+    format %.5f [dict get [wake_figures [wake_case lead]] clamp_lead_us]
+} -result 11.87075
+
+test wake-clamp-stuck {a clamp that never opens reads negative} -body {
+    set result [wake_figures [wake_case stuck_clamp {clamp {expr 3.3}}]]
+    expr {[dict get $result clamp_lead_us] < 0}
+} -result 1
+
+test wake-clamp-late {a clamp that opens 1 us after the first reset reads -1 us} -body {
+    set body {expr {$t < 15.84575e-6 || $t > $off ? 3.3 : 0.0}}
+    format %.1f [dict get [wake_figures [wake_case late_clamp [list clamp $body]]] clamp_lead_us]
+} -result -1.0
 
 test wake-first-symbol {a first hold 60 uV high reads 0.005%} -body {
-    set body {expr {$t >= $hold0 && $t < $hold0 + 4 * $period ? 1.20006 : ($t >= $hold2 && $t < $hold2 + 4 * $period ? 1.2 : 0.0)}}
+    set body {expr {$t >= $hold0 - $period && $t < $hold0 + 5 * $period ? 1.20006 : ($t >= $hold2 - $period && $t < $hold2 + 5 * $period ? 1.2 : 0.0)}}
     format %.4f [dict get [wake_figures [wake_case first_high [list bank_a $body]]] first_symbol_pct]
 } -result 0.0050
+
+test wake-first-level {symbols attenuated alike read well against each other and far from their plateau} -body {
+    set body {expr {$t >= $hold0 - $period && $t < $hold0 + 5 * $period || $t >= $hold2 - $period && $t < $hold2 + 5 * $period ? 0.416 : 0.0}}
+    set result [wake_figures [wake_case attenuated [list bank_a $body]]]
+    list [format %.4f [dict get $result first_symbol_pct]] [format %.2f [dict get $result first_level_pct]]
+} -result {0.0000 65.33}
+
+test wake-first-level-sign {a first symbol of the wrong sign reads 200%} -body {
+    set body {expr {$t >= $hold0 - $period && $t < $hold0 + 5 * $period ? -1.2 : ($t >= $hold2 - $period && $t < $hold2 + 5 * $period ? 1.2 : 0.0)}}
+    format %.1f [dict get [wake_figures [wake_case wrong_sign [list bank_a $body]]] first_level_pct]
+} -result 200.0
 
 test wake-glitch-none {a plain decay after power-down reads below 1} -body {
     expr {[dict get [wake_figures [wake_case decay]] glitch_ratio] < 1}
 } -result 1
 
 test wake-glitch-large {an output that swings past the pulse after power-down reads above 1} -body {
-    set body {expr {$t >= $off - 8 * $period && $t <= $off ? -1.5 : ($t > $off ? 1.8 * exp(-($t - $off) / 150e-9) : 0.0)}}
+    set body {expr {$t >= $off - 8 * $period && $t <= $off ? 1.5 : ($t > $off ? -1.8 * exp(-($t - $off) / 150e-9) : 0.0)}}
     format %.2f [dict get [wake_figures [wake_case swing [list out $body]]] glitch_ratio]
 } -result 1.19
 
 test wake-end-off-vcm {outputs that do not return to vcm give no figure} -body {
-    wake_figures [wake_case stuck {cm_opamp {expr {$t > 60e-6 ? 5e-3 : 0.0}}}]
+    wake_figures [wake_case stuck {cm_opamp {expr {$t > 55e-6 ? 5e-3 : 0.0}}}]
 } -returnCodes error -match glob -result {*5 mV from vcm}
+
+test wake-short-after-pd {a run that ends less than 3 us after pd rises fails} -body {
+    wake_figures [wake_case short {} 2.5e-6]
+} -returnCodes error -match glob -result {the run stops * after pd rises, before 3 us of power-down}
 
 test wake-pd-after-pattern {pd rising after the last pulse has ended gives no figure} -body {
     set plot [wake_case late]
-    measure::pd_glitch $plot [table::pattern wake] 16 [expr {(16 + 48 + 24.5) * $period}]
+    measure::pd_glitch $plot [table::pattern wake] 20 [expr {(20 + 32 + 24.5) * $period}]
 } -returnCodes error -match glob -result {pd rises at * in no symbol of the pattern}
 
 test wake-not-in-power-down {a run that does not start in power-down fails} -body {
@@ -469,6 +522,16 @@ test wake-not-in-power-down {a run that does not start in power-down fails} -bod
 test wake-no-second-power-down {a run in which pd never rises again fails} -body {
     wake_figures [wake_case no_off {pd {expr {max(0.0, min(1.2, 0.6 - 0.6 * ($t - $wake) / 1e-9))}}}]
 } -returnCodes error -result {pd never rises again after the wake}
+
+test powerup-from-ramp-end {the power-up wake counts from the end of the ramp} -body {
+    set plot [wake_case ramp]
+    set result [measure::wake_figures $plot [table::pattern powerup] 20 1e-6]
+    list [format %.5f [dict get $result wake_us]] [format %.5f [dict get $result clamp_lead_us]]
+} -result {4.44875 11.87075}
+
+test powerup-usage {the power-up mode needs its idle steps and its start} -body {
+    measure::main [list powerup [file join $scratch ramp.raw] -idle 20]
+} -returnCodes error -match glob -result {usage: measure.tcl powerup*}
 
 test wake-current-names {ngspice's i() names are found} -body {
     global scratch

@@ -264,7 +264,7 @@ test table-generate-defaults {the generated files keep 8 idle steps and the star
 } -result {1 1 1}
 
 test table-generate-wake {the wake stimulus takes its idle steps and leaves out every preset} -body {
-    table::generate wake [file join $scratch wake.sp] [file join $scratch wake.txt] -idle 16 -nodesets no
+    table::generate wake [file join $scratch wake.sp] [file join $scratch wake.txt] -idle 20 -nodesets no
     set channel [open [file join $scratch wake.sp]]
     set stimulus [read $channel]
     close $channel
@@ -272,8 +272,8 @@ test table-generate-wake {the wake stimulus takes its idle steps and leaves out 
     set rows [split [string trim [read $channel]] \n]
     close $channel
     list [regexp {\.nodeset|\.ic } $stimulus] [lindex $rows 1] [llength $rows] \
-        [regexp {vrst_a rst_a_source 0 pwl\(0 \{vddd\} 11720.75n \{vddd\} 11722.75n 0 } $stimulus]
-} -result [list 0 {# idle 16} [expr {3 + 16 + 16 * 4 + 8 + 1}] 1]
+        [regexp {vrst_a rst_a_source 0 pwl\(0 \{vddd\} 14845.75n \{vddd\} 14847.75n 0 } $stimulus]
+} -result [list 0 {# idle 20} [expr {3 + 20 + 16 * 3 + 8 + 1}] 1]
 
 test table-generate-unknown-option {an unknown option is refused} -body {
     table::generate wake [file join $scratch bad.sp] [file join $scratch bad.txt] -idel 16
@@ -289,12 +289,12 @@ test table-generate-short-idle {fewer than 8 idle steps are refused} -body {
 
 
 test table-generate-halt {-halt holds both banks in reset with every select low from its step on} -body {
-    table::generate wake [file join $scratch halt.sp] [file join $scratch halt.txt] -idle 16 -nodesets no -halt 82
+    table::generate wake [file join $scratch halt.sp] [file join $scratch halt.txt] -idle 20 -nodesets no -halt 70
     set channel [open [file join $scratch halt.txt]]
     set rows [lrange [split [string trim [read $channel]] \n] 3 end]
     close $channel
-    list [lindex $rows 81] [lindex $rows 82] [lindex $rows end]
-} -result {{81 0000 1 1 FCFC 0 0} {82 0000 1 1 0000 0 1} {88 0000 1 1 0000 0 1}}
+    list [lindex $rows 69] [lindex $rows 70] [lindex $rows end]
+} -result {{69 FCFC 1 0 0000 0 1} {70 0000 1 1 0000 0 1} {76 0000 1 1 0000 0 1}}
 
 test table-generate-garbled-halt {-halt outside the table is refused} -body {
     table::generate wake [file join $scratch bad.sp] [file join $scratch bad.txt] -halt 500
