@@ -13,12 +13,13 @@ LOCKED_CORNERS := tt ss_cold ss_hot ff_cold
 # configuration of their own, so they also run at the locked corners here.
 ANALOG_BENCHES := ota_loop opamp_loop noise
 SWITCHING_BENCHES := clockgen drivers
+WAKE_BENCHES := wake
 SWEEP_startup := tramp
 STARTUP_RAMPS := 1u 1m
 
 CROSSING_RUNS := \
   $(foreach corner,$(CROSSING_CORNERS),$(foreach ramp,$(STARTUP_RAMPS),startup.$(corner).$(ramp))) \
-  $(foreach bench,$(ANALOG_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench).$(corner))) \
+  $(foreach bench,$(ANALOG_BENCHES) $(WAKE_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench).$(corner))) \
   $(foreach bench,$(SWITCHING_BENCHES),$(foreach corner,$(LOCKED_CORNERS) $(filter-out ss_cold,$(CROSSING_CORNERS)) $(SKEWED_CORNERS),$(bench).$(corner)))
 CROSSING_LOGS := $(patsubst %,$(CROSSINGS)/runs/%/console.txt,$(CROSSING_RUNS))
 CROSSING_INPUTS := $(NETLISTS) $(wildcard benches/*.sp spice/*.sp) tcl/measure.tcl \
@@ -26,9 +27,12 @@ CROSSING_INPUTS := $(NETLISTS) $(wildcard benches/*.sp spice/*.sp) tcl/measure.t
 
 .PHONY: crossings
 
-# The runs go through a second make that is held to two at a time, whatever -j this one has.
+# The runs go through a second make that is held to CROSSING_JOBS at a time, whatever -j this
+# one has.
+CROSSING_JOBS ?= 2
+
 crossings: all
-	$(MAKE) -j 2 $(CROSSINGS)/results.txt
+	$(MAKE) -j $(CROSSING_JOBS) $(CROSSINGS)/results.txt
 
 # A run that fails still writes its console, so that the table records the failure.
 $(CROSSINGS)/runs/%/console.txt: $(CROSSING_INPUTS)

@@ -55,13 +55,15 @@ The existing devices of the OTA keep their sizes. Only the clock generator's MIP
 
 ## Benches
 
-wake (benches/wake.sp) runs the whole IP with the line load. It starts in power-down from the operating point with no .nodeset and no .ic, and with clk running from the first time point. pd falls at 2 us. The stimulus has 16 idle steps (`tclsh tcl/table.tcl wake ... -idle 16 -nodesets no -halt 82`), so the first symbol's reset opens 9.7 us after pd falls and its first group moves 10.5 us after it. The symbols are +3 -3 +3 -3, so bank a holds +3 twice. pd rises a quarter step into step 17 of the last symbol, where its pulse has begun to fall, and from step 82 the table holds both banks in reset as the sequencer does. The run ends at 66 us.
+wake (benches/wake.sp) runs the whole IP with the line load. It starts in power-down from the operating point with no .nodeset and no .ic, and with clk running from the first time point. pd falls at 2 us. The stimulus has 20 idle steps (`tclsh tcl/table.tcl wake ... -idle 20 -nodesets no -halt 70`), so the first symbol's reset opens 12.85 us after pd falls and its first group moves 13.6 us after it. The symbols are +3 -3 +3, so bank a holds +3 twice. pd rises a quarter step into step 17 of the last symbol, where its pulse has begun to fall, and from step 70 the table holds both banks in reset as the sequencer does. The run ends 4 us after pd rises, at 58.125 us.
 
-`tclsh tcl/measure.tcl wake RAW -idle 16` prints:
+`tclsh tcl/measure.tcl wake RAW -idle 20` prints:
 
-- off_current_ua: the sum of the sizes of the currents from vdd, vddd, refp, refn and vcm, each averaged over the last 1 us before pd falls.
-- wake_us: time from pd falling until each bias output current (the drain current of M5 to M7) stays within 1% of its final value and each amplifier's output common mode (both OTAs', the op-amp's, against v(vcm)) within 1 mV of its final value. The final value is the one 20 ns before the first symbol's reset opens. The common modes are read 20 ns before each rising clk edge, because the CMFB phases step them by about 8 mV every half step, and the currents at every time point. A bias output that ends more than 40% off its 10 uA design value gives no figure.
+- off_current_ua: the larger of two windows, each the sum of the sizes of the currents from vdd, vddd, refp, refn and vcm averaged over 1 us. The first window is the last 1 us before pd falls, after the operating point (off_start_ua). The second is the run's last 1 us, 3 to 4 us after pd rises from operation (off_entry_ua).
+- wake_us: time from pd falling until each bias output current (the drain current of M5 to M7) stays within 1% and each amplifier's output common mode (both OTAs', the op-amp's, against v(vcm)) within 1 mV of its level in normal operation. That level is the mean at the step samples of steps 26 to 30 of the bank's reset after its first symbol, which is the idle state after the wake, and both banks' for the op-amp. The signals are followed up to the last idle sample, 12.82 us after pd falls. A signal still outside its band there reads as that whole span, so a wake time above the 10 us limit is read as such. The common modes are read 20 ns before each rising clk edge, because the CMFB phases step them by about 8 mV every half step, and the currents at every time point. If a bias output is more than 40% off its 10 uA design value in normal operation, the IP has not woken, and the span from pd falling to the first reset opening is printed as wake_us, with nothing else that needs the wake.
+- clamp_lead_us: time from the clamp's release (clamp below half its highest level) to the first reset opening. It is negative when the clamp still holds as the reset opens.
 - first_symbol_pct: the first symbol's held level at bank a (mean over its steps 12 to 16, as in the path bench) against that of the next symbol of the same level on bank a, in percent of the later one.
+- first_level_pct: the same held level against its ideal plateau (1.2 V at a bank for +3), in percent. A fault that attenuates every symbol alike passes first_symbol_pct and fails here.
 - glitch_ratio: the largest differential output after pd rises against the interrupted pulse's own peak, which is the largest output of its sign from the symbol's start to pd rising. Outputs that do not end within 1 mV of vcm (mean over the last 0.5 us, both differential and common mode) give no figure.
 
 startup_pd (benches/startup_pd.sp) is the start-up bench with pd held high through the supply ramp and released 2 us after it. measure.tcl's startup mode with `-after 2u` counts the settling time from the release. Its row has the same supply ramps (1 us and 1 ms) as the locked start-up row.
@@ -82,6 +84,17 @@ The tt row is from the final timer (M17 0.5 um, C1 0.3 pF). The other rows are f
 With pd low the clock generator and OTA loop benches give the figures of the circuit before power-down: at tt gap_ns 9.409 (9.41 before) and phases_at_rails 1, pm_deg 82.710 (82.717 before) and gain_change_pct 0.5946 (unchanged).
 
 startup_pd settles within 0.48 us of pd falling at tt, 0.50 us at ss_cold and 0.38 us at ff_cold, on both ramps. The 1 ms ramp costs 127 CPU-seconds (103,304 points) at ss_cold against 4.9 s for the 1 us ramp, because of the 10 ns maximum step.
+
+The wake bench as it now stands (20 idle steps, three symbols, off current after pd rises too) ran at the four corners with `signoff sim signoff/ashfir.toml wake` on commit 617144b, before the power-up changes of the bias and the level shifters, four runs at a time:
+
+| corner | off current, start / entry (nA) | wake (us) | clamp lead (us) | OTA CM normal / idle (mV) | first symbol (%) | first level (%) | glitch ratio | CPU (s) | points | iterations |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.7 / 541 | 5.01 | 11.87 | 4.326 / 4.313 | 2.1e-5 | 0.325 | 0.934 | 274 | 15,833 | 62,363 |
+| ss_cold | 6.5 / 396 | 5.01 | 12.29 | 4.050 / 4.023 | 2.3e-6 | 0.291 | 0.949 | 271 | 16,461 | 61,592 |
+| ss_hot | 8.6 / 676 | 2.67 | 11.85 | 0.596 / 0.573 | 1.3e-5 | 0.381 | 0.951 | 268 | 15,892 | 59,374 |
+| ff_cold | 18.2 / 405 | 5.01 | 12.04 | 7.694 / 7.642 | 6.0e-6 | 0.272 | 0.913 | 304 | 16,811 | 67,621 |
+
+The common modes in normal operation lie within 0.06 mV of those at the last idle sample, so the band of 1 mV around the level in operation reads the same wake as before. The run takes about 15% fewer Newton iterations than the four-symbol run of the CI run of beedbb8 (73,384 at tt).
 
 ## Design notes
 
@@ -108,3 +121,11 @@ The start-up bench first took clamp from the bias into the OTAs and the op-amp, 
 ### Start-up in power-down stopped again at ss_cold
 
 In the clean-clone CI run of 9e0ea1b, with the final timer and the bias resistor half in rsil, startup_pd on the 1 ms ramp stopped at ss_cold with "timestep too small" on node vdd, 0.54 us after pd fell. The bench fed vdd through 1 ohm with nothing on the node. It now carries 1 nF to ground there, as the chip's own decoupling does, and the same case settles 0.47 us after pd falls.
+
+### Wake rows that could not fail
+
+With the clamp timer's capacitor made 1000 times larger, the clamp never opened in the wake run and the -3 pulse reached 0.52 V instead of 1.5 V, yet every wake row was met at tt (wake 1.10 us). Each final value was taken at the last idle sample, 9.7 us after pd fell, so no figure could exceed the 10 us limit while the bias was near its design current. The common modes were judged against themselves, so outputs pinned at vcm read as settled, and the first symbol was compared only with a later one that the same fault attenuated alike. The bench now has 20 idle steps and reads the levels of normal operation from the resets after the first symbols, a signal still outside its band at the last idle sample reads as the whole 12.8 us span, the clamp must open before the first reset does (row wake_clamp), and the first symbol is held to its ideal plateau too (row first_level_wake). The planted fault clamp_stuck keeps the clamp closed and is caught by wake_clamp.
+
+### Current left after pd rises from operation
+
+After pd rises from operation the supply current does not fall at once to the 10 nA of the off state reached from the operating point. In the runs above it decays roughly as 1/t, from 1.5 uA 1 us after pd rises to 0.27 uA at 4 us, and flows from vdd into vcm. When ibias falls to 0, nothing pulls each OTA's PMOS bias line vbp up except the diode-connected M3's own subthreshold current, so the line rises slowly and M10 and M11, 16 times M3, keep a falling subthreshold current into the clamped outputs. The window of the off-current row (3 to 4 us after pd rises) reads 0.40 to 0.68 uA, within the 1 uA limit. A bias core or latch that stayed on would read tens of microamperes there. A PMOS pull-up on vbp driven by pd would remove the tail. The OTA takes only clamp today, which is also high while the wake presets the CMFB, and a pull-up on clamp would turn the fold sources off during that preset, so the tail is left as it is.
