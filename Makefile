@@ -1,4 +1,4 @@
-CELLS := bias clockgen levelshift unitdrive array ota opamp
+CELLS := bias clockgen levelshift unitdrive vdddsense array ota opamp
 BUILD := build
 CONFIG := signoff/ashfir.toml
 

@@ -16,7 +16,8 @@ xspare ib_opamp ib_opamp 0 0 sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.
 vclk clk_source 0 pulse(0 {vddd} 100n 2n 2n 388.625n 781.25n)
 rclk clk_source clk 1k
 
-xclock vdd 0 vddd clk 0 p1 p1b p2 p2b clockgen
+* pd and vddd_off low
+xclock vdd 0 vddd clk 0 p1 p1b p2 p2b 0 clockgen
 
 * PHASE LOADS: THE CMFB SWITCHES OF BOTH OTAS
 * Each OTA sits in unity gain, as its bank does in reset.

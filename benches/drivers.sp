@@ -28,9 +28,9 @@ rsel sel_source sel 1k
 vrst rst_source 0 pwl(0 {vddd} 100n {vddd} 102n 0 900n 0 902n {vddd})
 rrst rst_source rst 1k
 
-* DRIVERS UNDER TEST
-xdrive vdd 0 vddd sel bon bonb con unitdrive
-xshift vdd 0 vddd rst reset reset_b levelshift
+* DRIVERS UNDER TEST, VDDD_OFF LOW
+xdrive vdd 0 vddd sel bon bonb con 0 unitdrive
+xshift vdd 0 vddd rst reset reset_b 0 levelshift
 
 * STATIC CONTROLS THROUGH 1 KOHM
 * Every other node stays at vcm, the sign is positive and the CMFB clocks sit in p1.

@@ -21,8 +21,8 @@ cvcm vcm 0 100p
 * Bank b is left out: its filter inputs sit at vcm, where its reset puts them.
 .subckt bank_bench vdd vss vddd clk sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15 sign_a rst_a refp refn vcm outp outn
 xbias vdd vss vss vdd ib_ota_a ib_ota_b ib_opamp clamp clamp_b bias
-xclock vdd vss vddd clk vss p1 p1b p2 p2b clockgen
-xbank_a vdd vss vddd vcm refp refn ib_ota_a p1 p1b p2 p2b sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15 sign_a rst_a oa_p oa_n clamp clamp_b bank
+xclock vdd vss vddd clk vss p1 p1b p2 p2b vss clockgen
+xbank_a vdd vss vddd vcm refp refn ib_ota_a p1 p1b p2 p2b sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15 sign_a rst_a oa_p oa_n clamp clamp_b vss bank
 xwire_oa_p oa_p vss cparasitic c=60f
 xwire_oa_n oa_n vss cparasitic c=60f
 xfilter vdd vss ib_opamp vcm oa_p oa_n vcm vcm outp outn vdd clamp clamp_b filter

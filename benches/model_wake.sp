@@ -18,8 +18,8 @@ vclk clk_source 0 pulse(0 {vddd} 0 2n 2n 388.625n 781.25n)
 rclk clk_source clk 1k
 vpd pd_source 0 pwl(0 {vddd} 2u {vddd} 2.002u 0)
 rpd pd_source pd 1k
-xshift_pd vdd 0 vddd pd pd_hv pd_hv_b levelshift
-xclock vdd 0 vddd clk pd p1 p1b p2 p2b clockgen
+xshift_pd vdd 0 vddd pd pd_hv pd_hv_b 0 levelshift
+xclock vdd 0 vddd clk pd p1 p1b p2 p2b 0 clockgen
 
 * BLOCKS
 * Bank b's OTA is left out, so its bias output feeds a diode as the OTA's M1 would.

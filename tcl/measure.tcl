@@ -743,6 +743,89 @@ proc measure::snr {output_noise cu cf cp temp} {
         onoise_uv [expr {$output_noise * 1e6}]]
 }
 
+# SUPPLY ORDER
+
+# Time over the whole run during which a vector is above its level, crossings linearly interpolated.
+proc measure::time_above {plot name level} {
+    set times [raw::vector $plot time]
+    set values [raw::vector $plot [vector_name $plot $name]]
+    set total 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $previous_time} {
+            set high_before [expr {$previous_value > $level}]
+            set high_now [expr {$value > $level}]
+            if {$high_before && $high_now} {
+                set total [expr {$total + $time - $previous_time}]
+            } elseif {$high_before || $high_now} {
+                set crossing [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+                set total [expr {$total + ($high_now ? $time - $crossing : $crossing - $previous_time)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $total
+}
+
+# Switch overlap over the whole run (overlap_gate is the worst unit's gate drive beyond vcm),
+# the supply current over the last 1 us before vddd starts to rise, and the level of vddd at which
+# vddd_off falls through half its peak. vddd must stay at 0 for 2 us after vdd is within 1% of
+# its final value, and end the run settled for 0.5 us.
+proc measure::supply_order {plot sources} {
+    set times [raw::vector $plot time]
+    set supply [raw::vector $plot [vector_name $plot supply]]
+    set logic [raw::vector $plot [vector_name $plot logic]]
+    set supply_final [lindex $supply end]
+    set logic_final [lindex $logic end]
+    if {$supply_final < 1.0 || $logic_final < 0.5} {
+        error [format "the run ends with vdd at %.4g V and vddd at %.4g V: a supply never came up" $supply_final $logic_final]
+    }
+    set arrival ""
+    foreach time $times value $logic {
+        if {$value > 0.01} {
+            set arrival $time
+            break
+        }
+    }
+    set settled ""
+    foreach time $times value $supply {
+        if {abs($value - $supply_final) > 0.01 * $supply_final} {
+            set settled ""
+        } elseif {$settled eq ""} {
+            set settled $time
+        }
+    }
+    if {$settled eq "" || $arrival eq "" || $arrival < $settled + 2e-6} {
+        error "vddd does not stay absent for 2 us after vdd has settled"
+    }
+    set end_time [lindex $times end]
+    foreach time $times value $logic {
+        if {$time >= $end_time - 0.5e-6 && abs($value - $logic_final) > 0.01 * $logic_final} {
+            error [format "vddd is still moving %.3g us before the run ends at %.4g us" [expr {($end_time - $time) * 1e6}] [expr {$end_time * 1e6}]]
+        }
+    }
+    set held [raw::vector $plot [vector_name $plot vddd_off]]
+    set releases [crossings $plot vddd_off [expr {[tcl::mathfunc::max {*}$held] / 2}] fall]
+    if {[llength $releases] == 0 || [lindex $releases end] < $arrival} {
+        error "vddd_off does not fall once vddd arrives"
+    }
+    set release [lindex $releases end]
+    set start [expr {$arrival - 1e-6}]
+    set gate [raw::vector $plot [vector_name $plot overlap_gate]]
+    set peak [tcl::mathfunc::max {*}$gate]
+    set result [dict create overlap_ns [expr {[time_above $plot overlap_gate 0.0] * 1e9}] overlap_peak_v $peak \
+        release_vddd_v [lindex [at $plot [vector_name $plot logic] [list $release]] 0]]
+    set total 0.0
+    foreach source $sources {
+        set current [mean $plot [vector_name $plot $source] $start $arrival]
+        dict set result absent_${source}_ua [expr {$current * 1e6}]
+        set total [expr {$total + abs($current)}]
+    }
+    dict set result current_ua [expr {$total * 1e6}]
+    return $result
+}
+
 # COMMAND LINE
 
 # A SPICE number such as 1u or 2.5meg, in plain units.
@@ -826,6 +909,13 @@ proc measure::main {arguments} {
             set plot [transient [raw::read $path]]
             print [wake $plot [table::pattern wake] [dict get $options -idle]]
         }
+        supply_order {
+            if {[llength $arguments] != 2} {
+                error "usage: measure.tcl supply_order RAWFILE"
+            }
+            set plot [transient [raw::read $path]]
+            print [supply_order $plot {i_vdd i_refp i_refn i_vcm}]
+        }
         noise {
             lassign $arguments - path
             set plot [lindex [raw::read $path] end]
@@ -836,7 +926,7 @@ proc measure::main {arguments} {
             print [snr {*}$values]
         }
         default {
-            error "usage: measure.tcl path|levels|quiet|settle|noise RAWFILE, wake RAWFILE ?-idle STEPS?, or startup RAWFILE RAMP_END DESIGN TOLERANCE ?-after SECONDS?"
+            error "usage: measure.tcl path|levels|quiet|settle|noise|supply_order RAWFILE, wake RAWFILE ?-idle STEPS?, or startup RAWFILE RAMP_END DESIGN TOLERANCE ?-after SECONDS?"
         }
     }
 }

@@ -355,6 +355,80 @@ test settle-dead-bias {a bias that never starts fails with no figure} -body {
     measure::settle [startup_case dead 0 0 1e-12 1e-12] {ib_a ib_b} 1e-6 10e-6 0.3
 } -returnCodes error -match glob -result {bias output ib_a ends at *not within 30% of its design value*}
 
+# SUPPLY ORDER
+
+# vdd ramps from 0.1 to 1.1 us and vddd from 4 to 5 us on a 10 ns grid, and the worst unit's
+# gate drive peaks 0.1 V past its on level at 2.05 us, above 0 for 100 ns. vddd_off follows
+# vdd and falls in the 10 ns before 4.5 us, passing half at 4.495 us with vddd at 0.594 V.
+# A change with an empty body leaves its vector out.
+proc supply_case {name {changes {}} {stop 7e-6}} {
+    global scratch
+    set vectors [dict create \
+        supply {t {expr {3.3 * max(0.0, min(1.0, ($t - 0.1e-6) / 1e-6))}}} \
+        logic {t {expr {1.2 * max(0.0, min(1.0, ($t - 4e-6) / 1e-6))}}} \
+        overlap_gate {t {expr {max(-0.5, 0.1 - 2e6 * abs($t - 2.05e-6))}}} \
+        vddd_off {t {expr {min(1.0, max(0.0, ($t - 0.1e-6) / 1e-6)) * ($t < 4.5e-6 ? 3.3 : 0.0)}}} \
+        i_vdd {t {expr {$t < 4.5e-6 ? 0.3e-6 : 1e-3}}} \
+        i_refp {t {expr 0.05e-6}} \
+        i_refn {t {expr 0.0}} \
+        i_vcm {t {expr -0.2e-6}}]
+    dict for {vector body} $changes {
+        if {$body eq ""} {
+            dict unset vectors $vector
+        } else {
+            dict set vectors $vector [list t $body]
+        }
+    }
+    set times {}
+    for {set point 0} {$point * 10e-9 <= $stop + 1e-12} {incr point} {
+        lappend times [expr {$point * 10e-9}]
+    }
+    set names [list time]
+    set columns [list $times]
+    dict for {vector lambda} $vectors {
+        lappend names $vector
+        lappend columns [lmap time $times {apply $lambda $time}]
+    }
+    set path [file join $scratch $name.raw]
+    rawfile::write $path "Transient Analysis" $names $columns
+    return $path
+}
+
+proc supply_figures {path} {
+    return [measure::supply_order [measure::transient [raw::read $path]] {i_vdd i_refp i_refn i_vcm}]
+}
+
+test supply-known {a 100 ns overlap and the current before vddd, every source by its size} -body {
+    set result [supply_figures [supply_case known]]
+    list [format %.3f [dict get $result overlap_ns]] [format %.3f [dict get $result overlap_peak_v]] \
+        [format %.3f [dict get $result current_ua]] [format %.3f [dict get $result absent_i_vcm_ua]] \
+        [format %.3f [dict get $result release_vddd_v]]
+} -result {100.000 0.100 0.550 -0.200 0.594}
+
+test supply-never-released {vddd_off that stays high after vddd arrives fails} -body {
+    supply_figures [supply_case stuck {vddd_off {expr {3.3 * min(1.0, max(0.0, ($t - 0.1e-6) / 1e-6))}}}]
+} -returnCodes error -result {vddd_off does not fall once vddd arrives}
+
+test supply-no-overlap {a gate drive that stays below its on level reads 0} -body {
+    dict get [supply_figures [supply_case clean {overlap_gate {expr -0.5}}]] overlap_ns
+} -result 0.0
+
+test supply-early-vddd {vddd rising 1 us after vdd has settled fails} -body {
+    supply_figures [supply_case early {logic {expr {1.2 * max(0.0, min(1.0, ($t - 2.1e-6) / 1e-6))}}}]
+} -returnCodes error -result {vddd does not stay absent for 2 us after vdd has settled}
+
+test supply-truncated {a run that stops while vddd ramps fails} -body {
+    supply_figures [supply_case short {} 4.7e-6]
+} -returnCodes error -match glob -result {vddd is still moving *before the run ends at 4.7 us}
+
+test supply-missing-vector {a raw file without the overlap vector fails} -body {
+    supply_figures [supply_case missing {overlap_gate {}}]
+} -returnCodes error -result {the raw file holds no vector overlap_gate}
+
+test supply-garbled-file {a garbled raw file fails} -body {
+    supply_figures [file join $::here cases garbled_header.txt]
+} -returnCodes error -match glob -result {raw file *garbled*}
+
 # NOISE
 
 # WAKE

@@ -13,6 +13,7 @@ C {opin.sym} -300 -240 0 0 {name=p5 lab=p1}
 C {opin.sym} -300 -200 0 0 {name=p6 lab=p1b}
 C {opin.sym} -300 -160 0 0 {name=p7 lab=p2}
 C {opin.sym} -300 -120 0 0 {name=p8 lab=p2b}
+C {ipin.sym} -300 -80 0 0 {name=p10 lab=vddd_off}
 T {CLOCK LEVEL SHIFTER} 0 -300 0 0 0.3 0.3 {}
 T {PHASE 1} 1100 -300 0 0 0.3 0.3 {}
 T {PHASE 2} 1100 500 0 0 0.3 0.3 {}
@@ -217,3 +218,14 @@ C {lab_pin.sym} -20 -300 0 0 {name=lpd6 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 -270 2 0 {name=lpd7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -300 2 0 {name=lpd8 sig_type=std_logic lab=vss}
 T {In power-down clkb stays low, and the first clk high leaves ck high and phase 1 on. MN2 still sees clk but only pulls ckb where it already is.} 0 -200 0 0 0.2 0.2 {}
+T {VDDD ABSENT} 300 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MF l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 420 370 0 0 {name=lf1 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 420 430 0 0 {name=lf2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 400 0 0 {name=lf3 sig_type=std_logic lab=vddd_off}
+C {lab_pin.sym} 420 400 0 0 {name=lf4 sig_type=std_logic lab=vss}
+T {Holds ckb low and ck high, the power-down state,
+while vddd is absent. Minimum width, because it is
+off in operation and still beats the 0.5u by 1u load.} 440 450 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ C {iopin.sym} -300 80 0 0 {name=p8 lab=vddd}
 C {ipin.sym} -300 120 0 0 {name=p9 lab=in}
 C {opin.sym} -300 160 0 0 {name=p10 lab=out}
 C {opin.sym} -300 200 0 0 {name=p11 lab=outb}
+C {ipin.sym} -300 240 0 0 {name=p12 lab=vddd_off}
 T {input inverter} 0 -120 0 0 0.3 0.3 {}
 T {small, two gates of load} 0 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -40 0 0 {name=MIP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -63,3 +64,14 @@ C {sg13g2_pr/cap_cpara.sym} 840 0 0 0 {name=CWI model=cparasitic C=30f spicepref
 C {lab_pin.sym} 840 -30 0 0 {name=l46 sig_type=std_logic lab=in}
 C {lab_pin.sym} 840 30 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {sign or reset line from the logic} 800 60 0 0 0.2 0.2 {}
+T {vddd absent} 300 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 500 0 0 {name=MF l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 360 470 0 0 {name=lf1 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 360 530 0 0 {name=lf2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 500 0 0 {name=lf3 sig_type=std_logic lab=vddd_off}
+C {lab_pin.sym} 360 500 0 0 {name=lf4 sig_type=std_logic lab=vss}
+T {Holds outb low and out high while vddd is absent.
+Minimum width, because it is off in operation
+and still beats the 0.5u by 1u load.} 380 550 0 0 0.2 0.2 {}

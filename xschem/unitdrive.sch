@@ -11,6 +11,7 @@ C {ipin.sym} -300 120 0 0 {name=p4 lab=in}
 C {opin.sym} -300 160 0 0 {name=p5 lab=bon}
 C {opin.sym} -300 200 0 0 {name=p6 lab=bonb}
 C {opin.sym} -300 240 0 0 {name=p7 lab=con}
+C {ipin.sym} -300 280 0 0 {name=p8 lab=vddd_off}
 T {INPUT INVERTER} 0 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -60 0 0 {name=MIP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -91,3 +92,14 @@ C {sg13g2_pr/cap_cpara.sym} 1440 -60 0 0 {name=CWC model=cparasitic C=20f spicep
 C {lab_pin.sym} 1440 -90 0 0 {name=l39 sig_type=std_logic lab=con}
 C {lab_pin.sym} 1440 -30 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {select line from the logic; gate lines to both sides of the array} 1100 40 0 0 0.2 0.2 {}
+T {VDDD ABSENT} 300 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 400 0 0 {name=MF l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 360 370 0 0 {name=lf1 sig_type=std_logic lab=bon}
+C {lab_pin.sym} 360 430 0 0 {name=lf2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 400 0 0 {name=lf3 sig_type=std_logic lab=vddd_off}
+C {lab_pin.sym} 360 400 0 0 {name=lf4 sig_type=std_logic lab=vss}
+T {Holds bon low, so bonb and con high, while vddd
+is absent. Minimum width, because it is off in
+operation and still beats the 0.5u by 1u load.} 380 450 0 0 0.2 0.2 {}

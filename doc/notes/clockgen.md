@@ -5,7 +5,7 @@ The clock generator shifts clk from vddd to vdd and makes the two non-overlappin
 - p1 = nor(ckb, d2), so p1 is high while clk is high and p2 has gone
 - p2 = nor(ck, d1), so p2 is high while clk is low and p1 has gone
 
-Each phase drives an inverter for its complement (p1b, p2b), and a slow inverter (0.3 µm by 12 µm) after the complement gives the delayed copy (d1, d2) that holds the other NOR off. The cell has 22 transistors and no capacitor other than the wire loads, 30 fF on each phase line and on the clk input and 20 fF on each delay node.
+Each phase drives an inverter for its complement (p1b, p2b), and a slow inverter (0.3 µm by 12 µm) after the complement gives the delayed copy (d1, d2) that holds the other NOR off. A 0.3 µm by 0.45 µm NMOS on ckb, with its gate on vddd_off, holds the shifter in its power-down state (ck high) while vddd is absent. The cell has 23 transistors and no capacitor other than the wire loads, 30 fF on each phase line and on the clk input and 20 fF on each delay node.
 
 | port | direction | function |
 |---|---|---|
@@ -14,6 +14,7 @@ Each phase drives an inverter for its complement (p1b, p2b), and a slow inverter
 | clk | input | step clock at vddd level |
 | p1, p1b | output | phase 1 and its complement |
 | p2, p2b | output | phase 2 and its complement |
+| vddd_off | input | vdd level, high while vddd is absent |
 
 ## Non-overlap
 

@@ -1,6 +1,6 @@
 # Level shifter
 
-The level shifter takes a bank's sign or reset from the vddd logic level to vdd. The selects have level shifters of their own inside the unit drivers. An lv inverter on vddd makes the complement of the input, and the two signals drive the wide hv pull-downs of a cross-coupled stage with weak hv PMOS loads. It has six transistors and no static current, and a 30 fF wire estimate on its input.
+The level shifter takes a bank's sign or reset from the vddd logic level to vdd. The selects have level shifters of their own inside the unit drivers. An lv inverter on vddd makes the complement of the input, and the two signals drive the wide hv pull-downs of a cross-coupled stage with weak hv PMOS loads. It has seven transistors and no static current, and a 30 fF wire estimate on its input. The seventh, a 0.3 µm by 0.45 µm NMOS on outb with its gate on vddd_off, holds out high while vddd is absent (see the supply order note).
 
 | port | direction | function |
 |---|---|---|
@@ -9,6 +9,7 @@ The level shifter takes a bank's sign or reset from the vddd logic level to vdd.
 | in | input | select at vddd level |
 | out | output | follows in, at vdd level |
 | outb | output | complement of out |
+| vddd_off | input | vdd level, high while vddd is absent |
 
 The pull-downs (2 µm by 0.45 µm) see only vddd on their gates, which is 0.97 V at ss_cold with vddd 10% below its minimum. The PMOS loads are 0.5 µm by 1 µm, so the pull-down wins by a wide margin at that corner. The falling output always leads the rising one, because the rising side waits for the cross-coupled PMOS to turn on.
 

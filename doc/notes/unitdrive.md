@@ -1,10 +1,11 @@
 # Unit driver
 
-The unit driver takes one select at the vddd logic level and makes the three gate signals for one group node on both sides of a bank. It is a level shifter with one inverter behind it, eight transistors in all:
+The unit driver takes one select at the vddd logic level and makes the three gate signals for one group node on both sides of a bank. It is a level shifter with one inverter behind it, nine transistors in all:
 
 - an lv inverter on vddd makes the complement of the select (inb)
 - a cross-coupled hv stage with 2 µm by 0.45 µm pull-downs and 0.5 µm by 1 µm loads gives bon (follows the select) and con (its complement)
 - an hv inverter on bon gives bonb, with a 1.5 µm by 0.4 µm pull-up and a 0.4 µm by 1 µm pull-down
+- a 0.3 µm by 0.45 µm NMOS on bon, with its gate on vddd_off, holds bon low (and bonb and con high) while vddd is absent
 
 bon and con drive NMOS gates, and bonb the PMOS gate of the bus transmission gate. The vcm switch is a single NMOS (see the array note).
 
@@ -15,6 +16,7 @@ bon and con drive NMOS gates, and bonb the PMOS gate of the bus transmission gat
 | in | input | select at vddd level |
 | bon, bonb | output | NMOS and PMOS gates of the bus switches |
 | con | output | NMOS gates of the vcm switches |
+| vddd_off | input | vdd level, high while vddd is absent |
 
 The cell carries wire estimates of 30 fF on the select input and 20 fF on each gate line.
 
