@@ -4,7 +4,8 @@ CONFIG := signoff/ashfir.toml
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 TABLES := $(BUILD)/tables/path_stimulus.sp $(BUILD)/tables/levels_stimulus.sp $(BUILD)/tables/levels_race_stimulus.sp \
-	$(BUILD)/tables/settling_stimulus.sp $(BUILD)/tables/quiet_stimulus.sp $(BUILD)/tables/wake_stimulus.sp
+	$(BUILD)/tables/settling_stimulus.sp $(BUILD)/tables/quiet_stimulus.sp $(BUILD)/tables/wake_stimulus.sp \
+	$(BUILD)/tables/groups_stimulus.sp
 COSIM := $(BUILD)/cosim/path_stimulus.sp $(BUILD)/cosim/sequencer.vvp
 
 .PHONY: all netlists tables cosim-build path test race cosim model-args clean

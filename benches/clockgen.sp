@@ -25,10 +25,14 @@ xota_b vdd 0 ib_ota_b vcm p1 p1b p2 p2b ota_b_n ota_b_p ota_b_p ota_b_n ota_b_p 
 
 * CMFB LEVEL AT DC
 * The switched-capacitor CMFB node holds its level only by charge. The control script sets it
-* where the outputs sit at vcm, through 1 Gohm, and the clocked loop then holds it.
+* where the outputs sit at vcm, and the clocked loop then holds it. Each 1 GH choke gives the
+* node its level at DC, where 1 Gohm alone left gmin stepping unsolved at ss_cold and the
+* transient fallback returned it unsettled. In the run only the 1 Gohm is seen.
 vcmfb_level cmfb_level 0 0.8
 rcmfb_level_a cmfb_level xota_a.cmfb 1g
+lcmfb_level_a cmfb_level xota_a.cmfb 1g
 rcmfb_level_b cmfb_level xota_b.cmfb 1g
+lcmfb_level_b cmfb_level xota_b.cmfb 1g
 
 .control
 set num_threads=1

@@ -88,11 +88,15 @@ rhold_vn sum_an vcm 179meg
 
 * CMFB LEVELS AT DC
 * The OTAs' switched-capacitor CMFB node holds its level only by charge. The control
-* script sets each where its bank's outputs sit at vcm, through 1 Gohm.
+* script sets each where its bank's outputs sit at vcm. The 1 GH choke gives the node its
+* level at DC, where 1 Gohm alone left gmin stepping unsolved at ss_cold and the transient
+* fallback returned it unsettled. From 100 Hz up only the 1 Gohm is seen.
 vcmfb_level_a cmfb_level_a 0 0.8
 rcmfb_level_a cmfb_level_a xota_a.cmfb 1g
+lcmfb_level_a cmfb_level_a xota_a.cmfb 1g
 vcmfb_level_b cmfb_level_b 0 0.8
 rcmfb_level_b cmfb_level_b xota_b.cmfb 1g
+lcmfb_level_b cmfb_level_b xota_b.cmfb 1g
 
 * FILTER, PROBES AT THE OP-AMP PINS
 * The op-amp's supply passes through vmeter_opamp, so that its current can be read.

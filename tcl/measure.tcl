@@ -708,6 +708,32 @@ proc measure::wake {plot symbols idle} {
     return $figures
 }
 
+# BANK GROUP WALK
+
+# Step of each group at bank a against the mean unit step, in percent, from the group walk of
+# table::group_walk. Groups 0 to 7 move one unit and groups 8 to 15 two.
+proc measure::group_steps {plot idle} {
+    set times [sample_times $idle 17]
+    require_time $plot [lindex $times end] "the sample of group 15"
+    set held [at $plot bank_a $times]
+    set unit [expr {([lindex $held end] - [lindex $held 0]) / 24.0}]
+    if {$unit <= 0} {
+        error [format "the bank moves %.4g mV over the walk: it must rise" [expr {24 * $unit * 1e3}]]
+    }
+    set worst 0.0
+    set worst_group ""
+    for {set group 0} {$group < 16} {incr group} {
+        set weight [expr {$group < 8 ? 1 : 2}]
+        set step [expr {([lindex $held [expr {$group + 1}]] - [lindex $held $group]) / $weight}]
+        set error [expr {100.0 * abs($step / $unit - 1.0)}]
+        if {$worst_group eq "" || $error > $worst} {
+            set worst $error
+            set worst_group $group
+        }
+    }
+    return [dict create group_step_error_pct $worst worst_group $worst_group unit_step_mv [expr {$unit * 1e3}]]
+}
+
 # NOISE
 
 # Output-referred kT/C of both banks and both sides, at the smoothed output, volts squared.
@@ -826,6 +852,9 @@ proc measure::main {arguments} {
             set plot [transient [raw::read $path]]
             print [wake $plot [table::pattern wake] [dict get $options -idle]]
         }
+        groups {
+            print [group_steps [transient [raw::read $path]] $table::idle_steps]
+        }
         noise {
             lassign $arguments - path
             set plot [lindex [raw::read $path] end]
@@ -836,7 +865,7 @@ proc measure::main {arguments} {
             print [snr {*}$values]
         }
         default {
-            error "usage: measure.tcl path|levels|quiet|settle|noise RAWFILE, wake RAWFILE ?-idle STEPS?, or startup RAWFILE RAMP_END DESIGN TOLERANCE ?-after SECONDS?"
+            error "usage: measure.tcl path|levels|quiet|settle|noise|groups RAWFILE, wake RAWFILE ?-idle STEPS?, or startup RAWFILE RAMP_END DESIGN TOLERANCE ?-after SECONDS?"
         }
     }
 }

@@ -615,3 +615,60 @@ test quiet-command-line {the quiet mode prints both figures} -body {
     set path [quiet_case command 0.4 0.002 [quiet_shift 60e-6]]
     exec [info nameofexecutable] [file join $::here .. tcl measure.tcl] quiet $path
 } -match regexp -result {pulse_error_db = -[0-9.]+\nquiet_offset_pct = 0\.0(099[0-9]*|1)\n.*power_mw = 2\.5\n}
+
+# BANK GROUP WALK
+
+# Bank a held at 0 through reset and the open step, then one step a group, each group moving
+# its weight in units of 50 mV times its own factor, and one hold step.
+proc groups_case {name factors {groups 16}} {
+    global scratch period idle
+    set level 0.0
+    set values [lrepeat [expr {$idle + 1}] 0.0]
+    for {set group 0} {$group < $groups} {incr group} {
+        set weight [expr {$group < 8 ? 1 : 2}]
+        set level [expr {$level + 50e-3 * $weight * [lindex $factors $group]}]
+        lappend values $level
+    }
+    lappend values $level
+    lassign [rawfile::steps $values $period] times levels
+    set path [file join $scratch $name.raw]
+    rawfile::write $path "Transient Analysis" {time bank_a} [list $times $levels]
+    return $path
+}
+
+proc groups_figures {path} {
+    return [measure::group_steps [measure::transient [raw::read $path]] $::idle]
+}
+
+test groups-known {a group 1% large against 15 true ones reads its own error} -body {
+    set factors [lrepeat 16 1.0]
+    lset factors 11 1.01
+    set result [groups_figures [groups_case known $factors]]
+    list [format %.4f [dict get $result group_step_error_pct]] [dict get $result worst_group] \
+        [format %.4f [dict get $result unit_step_mv]]
+} -result {0.9159 11 50.0417}
+
+test groups-neighbour {a unit that moves with the group before reads about 100%} -body {
+    set factors [lrepeat 16 1.0]
+    lset factors 4 2.0
+    lset factors 5 0.0
+    set result [groups_figures [groups_case neighbour $factors]]
+    list [format %.1f [dict get $result group_step_error_pct]] [dict get $result worst_group]
+} -result {100.0 4}
+
+test groups-doubled-weight {upper groups read as one unit each fail the row's 5%} -body {
+    set factors [concat [lrepeat 8 1.0] [lrepeat 8 0.5]]
+    expr {[dict get [groups_figures [groups_case weight $factors]] group_step_error_pct] > 5}
+} -result 1
+
+test groups-swapped-sign {a walk that falls fails with no figure} -body {
+    groups_figures [groups_case falling [lrepeat 16 -1.0]]
+} -returnCodes error -match glob -result {*it must rise}
+
+test groups-truncated {a run that stops before group 15 fails} -body {
+    groups_figures [groups_case short [lrepeat 16 1.0] 12]
+} -returnCodes error -match glob -result {the run stops at *before the sample of group 15*}
+
+test groups-missing-file {a missing raw file fails} -body {
+    exec [info nameofexecutable] [file join $::here .. tcl measure.tcl] groups [file join $scratch nothing.raw]
+} -returnCodes error -match glob -result {*missing*}

@@ -181,3 +181,34 @@ The clean-clone run of `.ci/run` on beedbb8, with the three changes above and no
 
 CI now fits the 70 minutes of this release but not the plan's 45. A path run at tt takes 12.6 CPU-minutes and a levels run 9.2, against 8 and 6.5. The faults check ran for 923 s after the spec check. Its model fault runs the four path parts again, and fault_mode the wake bench at four corners.
 
+
+## CMFB level of the loop and clock generator benches left to the transient fallback
+
+- Failure: signoff noted that the operating points of the op-amp loop and clock generator benches converged only through ngspice's transient fallback. Run alone as signoff writes them (`signoff sim`, working copy on 1cbea7e), both solve at tt, ss_hot and ff_cold without it. At ss_cold the op-amp loop took the fallback in 7 of its 50 analyses, all in the bisection of state 3 (bank a at +3), and the clock generator bench in 5 of its 20 bisection steps. Dynamic gmin stepping, true gmin stepping and source stepping all failed first. The only node that ngspice named was a PSP noise node in the clock generator (`xclock.xmb2`, singular matrix), which has nothing to do with it.
+- Cause: each OTA's `cmfb` node, which the benches drive through 1 Gohm alone. Its output common mode moves about 120 mV for every 1 mV on `cmfb`, and while gmin stepping adds its conductance to every node, 1 nS cannot hold `cmfb`, so the outputs swing from rail to rail as gmin falls and Newton loses them. The transient fallback runs for 10 us, against a time constant of about 0.7 ms at `cmfb` (1 Gohm on the CMFB capacitors and the sink gates), so it returned `cmfb` 6 to 8 mV from its level. The bisection then steered by those points. In the op-amp loop at ss_cold it ended with the common mode of bank a at 1.521 V and of bank b at 1.563 V in state 3, where 1.65 V was wanted, and in a plain ngspice rerun of the clock generator deck at ss_cold the last bisection step left the OTA outputs at about 2.15 V.
+- Fix: a 1 GH inductor beside each 1 Gohm level resistor, at the bench side. At DC it ties `cmfb` to the level source, so every operating point solves with dynamic gmin stepping, and from 100 Hz up its impedance is over 600 Gohm, so the AC sweeps and the transient see the 1 Gohm alone. Both benches then solve every operating point without the fallback at all four corners, and state 3 of the op-amp loop at ss_cold puts both banks within 0.2 mV of 1.65 V. The op-amp loop deck keeps pivrel = 0.1 in its own options line.
+
+Rows before and after the change, each a `signoff sim` run of the working copy, run alone or beside one other run:
+
+| corner | clock_gap (ns) | opamp_swing_budget (%) | pm_opamp (deg) | pm_opamp_cm (deg) |
+|---|---|---|---|---|
+| tt | 9.4099, 9.4099 | 2.3190, 2.3168 | 95.929, 95.929 | 78.956, 78.956 |
+| ss_cold | 9.464, 9.464 | 2.1479, 2.4191 | 96.401, 96.326 | 81.287, 81.324 |
+| ss_hot | 14.161, 14.161 | 2.9401, 2.9401 | 98.557, 98.556 | 79.610, 79.610 |
+| ff_cold | 5.772, 5.772 | 1.937, 1.937 | 93.437, 93.437 | 78.438, 78.437 |
+
+The figures agree but for state 3 of the op-amp loop at ss_cold, whose operating point was wrong before. Its gain drop over the swing reads 2.42% in place of 2.15%, within the row's 5%. The op-amp loop at ss_cold took 89 CPU-seconds in place of 185, because the bisection no longer runs transient fallbacks.
+
+## Short bench for a miswired unit driver
+
+- Failure: the planted fault that wires group 5's unit driver to group 4's select was caught only by row model, which runs the whole model bench again, about 1,200 CPU-seconds.
+- Fix: the bank_groups bench drives bank a alone, with the model's bank block circuit (bias, clock generator, bank and the filter as load), through reset and then one more group a step from group 0 to group 15 (26 steps, 20.3 us, table from `tclsh tcl/table.tcl groups`). The measurement takes the held level at the end of each step, divides each group's step by its units (one for groups 0 to 7, two for 8 to 15), and prints the worst of them against the mean unit step of the walk (group_step_error_pct). Row bank_group_step holds it at 5% at every corner, and the fault entry now names that row.
+
+| corner | group_step_error_pct (%) | unit step (mV) | CPU (s) | time points | Newton iterations |
+|---|---|---|---|---|---|
+| tt | 0.0296 | 49.85 | 46.6 | 5,950 | 23,474 |
+| ss_cold | 0.0251 | 49.87 | 53.9 | 6,201 | 23,528 |
+| ss_hot | 0.0344 | 49.83 | 45.3 | 6,004 | 22,759 |
+| ff_cold | 0.0223 | 49.87 | 52.6 | 6,388 | 25,887 |
+
+The figures come from `signoff sim signoff/ashfir.toml bank_groups` on the working copy, and the CPU time is ngspice's analysis time. With the fault patched into a copy of the working copy, the same bench at tt read 100.05% at group 5, whose unit now moves with group 4.
