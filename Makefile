@@ -4,7 +4,8 @@ CONFIG := signoff/ashfir.toml
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 TABLES := $(BUILD)/tables/path_stimulus.sp $(BUILD)/tables/levels_stimulus.sp $(BUILD)/tables/levels_race_stimulus.sp \
-	$(BUILD)/tables/settling_stimulus.sp $(BUILD)/tables/quiet_stimulus.sp $(BUILD)/tables/wake_stimulus.sp
+	$(BUILD)/tables/settling_stimulus.sp $(BUILD)/tables/quiet_stimulus.sp $(BUILD)/tables/wake_stimulus.sp \
+	$(BUILD)/tables/powerup_stimulus.sp $(BUILD)/tables/powerup_slow_stimulus.sp
 COSIM := $(BUILD)/cosim/path_stimulus.sp $(BUILD)/cosim/sequencer.vvp
 
 .PHONY: all netlists tables cosim-build path test race cosim model-args clean
@@ -36,6 +37,16 @@ $(BUILD)/tables/levels_race_stimulus.sp: tcl/table.tcl
 $(BUILD)/tables/wake_stimulus.sp: tcl/table.tcl
 	@mkdir -p $(dir $@)
 	tclsh tcl/table.tcl wake $@ $(BUILD)/tables/wake_table.txt -idle 20 -nodesets no -halt 70
+
+# power-up with pd low: the supplies ramp from 0 V with clk running, and the idle steps open
+# the first reset at least 12.5 us after the ramp ends (1 us ramp 19 steps, 1 ms ramp 1297)
+$(BUILD)/tables/powerup_stimulus.sp: tcl/table.tcl
+	@mkdir -p $(dir $@)
+	tclsh tcl/table.tcl powerup $@ $(BUILD)/tables/powerup_table.txt -idle 19 -nodesets no
+
+$(BUILD)/tables/powerup_slow_stimulus.sp: tcl/table.tcl
+	@mkdir -p $(dir $@)
+	tclsh tcl/table.tcl powerup $@ $(BUILD)/tables/powerup_slow_table.txt -idle 1297 -nodesets no
 
 # the d_cosim bench's stimulus and its compiled sequencer
 $(COSIM) &: tcl/cosim.tcl tcl/table.tcl tcl/logic.tcl rtl/sequencer.sv
@@ -81,4 +92,5 @@ clean:
 
 include layout/layout.mk
 include benches/crossings.mk
+include benches/powerup_slow.mk
 include doc/plots/plots.mk

@@ -167,7 +167,7 @@ T {empties C1 in nanoseconds when pd rises} 1940 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 770 2 0 {name=lpd33 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 1800 830 2 0 {name=lpd34 sig_type=std_logic lab=vss}
-T {0.3 pF: clamp falls about 0.7 us after the core starts} 1940 780 0 0 0.2 0.2 {}
+T {0.3 pF: clamp falls about 0.7 us after the core runs and M27 lets go} 1940 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 400 0 0 {name=M19 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -197,3 +197,44 @@ C {lab_pin.sym} 2320 970 2 0 {name=lpd47 sig_type=std_logic lab=clamp_b}
 C {lab_pin.sym} 2280 1000 0 0 {name=lpd48 sig_type=std_logic lab=clamp}
 C {lab_pin.sym} 2320 1030 2 0 {name=lpd49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 1000 2 0 {name=lpd50 sig_type=std_logic lab=vss}
+T {SUPPLY CHECK} 2900 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 400 0 0 {name=M23 l=6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 3020 370 2 0 {name=lsc1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 400 0 0 {name=lsc2 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 3020 430 2 0 {name=lsc3 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 3020 400 2 0 {name=lsc4 sig_type=std_logic lab=vdd}
+T {diode; 6 um long puts the release at 2.3 to 2.4 V of vdd, 4 um gave 2.1 V and 12 um 2.9 V} 3140 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 800 0 0 {name=M24 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 3020 770 2 0 {name=lsc9 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2980 800 0 0 {name=lsc10 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 3020 830 2 0 {name=lsc11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 800 2 0 {name=lsc12 sig_type=std_logic lab=vss}
+T {1/8 of M1, about 1.2 uA; holds sense low until vdd can carry it through M23} 3140 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 400 0 0 {name=M25 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 3520 370 2 0 {name=lsc13 sig_type=std_logic lab=low_supply}
+C {lab_pin.sym} 3480 400 0 0 {name=lsc14 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 3520 430 2 0 {name=lsc15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3520 400 2 0 {name=lsc16 sig_type=std_logic lab=vss}
+T {trips at an NMOS threshold on sense; short, so it wins over M26 at once} 3640 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 600 0 0 {name=M26 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 3520 570 2 0 {name=lsc17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3480 600 0 0 {name=lsc18 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3520 630 2 0 {name=lsc19 sig_type=std_logic lab=low_supply}
+C {lab_pin.sym} 3520 600 2 0 {name=lsc20 sig_type=std_logic lab=vdd}
+T {weak pull-up as M8, on before the core runs and off in power-down} 3640 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 800 0 0 {name=M27 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 3520 770 2 0 {name=lsc21 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 3480 800 0 0 {name=lsc22 sig_type=std_logic lab=low_supply}
+C {lab_pin.sym} 3520 830 2 0 {name=lsc23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3520 800 2 0 {name=lsc24 sig_type=std_logic lab=vss}
+T {minimum, holds C1 empty against the 0.6 uA of M17} 3640 780 0 0 0.2 0.2 {}

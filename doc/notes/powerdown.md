@@ -13,7 +13,7 @@ In power-down:
 
 The OTAs' switched-capacitor CMFB needs about ten clock periods to recover from a cmfb node that starts far from its level, because each period halves the error. It must therefore start from its settled charge. C3 and C4 are charged to vcm minus v(ibias) in p1, and in the settled state C1 and C2 hold the same voltage. The clamp puts exactly this voltage across C1 and C2 (outputs at vcm, cmfb at ibias), so the loop only has to correct the CMFB's own offset after the release.
 
-For that, the clamp must outlast pd by as long as the bias takes to reach its current. The bias makes clamp itself. M17, a copy of M4 at 1/16 (about 0.6 uA), charges C1 (0.3 pF) on node timer once the core runs, and an inverter pair turns timer into clamp and clamp_b. M18 empties C1 in nanoseconds when pd rises, so the clamp closes at once on the way down. With the core at 0 the timer never charges, so the clamp cannot release on a dead bias, and once timer reaches vdd M17 carries no current. At ss_cold the clamp released about 0.7 us after the core started.
+For that, the clamp must outlast pd by as long as the bias takes to reach its current. The bias makes clamp itself. M17, a copy of M4 at 1/16 (about 0.6 uA), charges C1 (0.3 pF) on node timer once the core runs, and an inverter pair turns timer into clamp and clamp_b. M18 empties C1 in nanoseconds when pd rises, so the clamp closes at once on the way down. With the core at 0 the timer never charges, so the clamp cannot release on a dead bias, and once timer reaches vdd M17 carries no current. M27 also holds C1 empty while vdd is below about 2.3 V, so that on a slow power-up with pd low the clamp waits for a supply on which the amplifiers work (Power-up with pd low, Supply check). At 3.0 V and above it has let go by the time the core runs, so the wake is unchanged. At ss_cold the clamp released about 0.7 us after the core started.
 
 The op-amp's d1 and d2 pull-ups follow pd and let go at once, and its output clamps follow clamp. While the clamp holds, the op-amp is awake, its common-mode loop agrees with the clamps, and its differential current through the two clamps cancels at vcm. Releasing the op-amp's outputs with pd instead would leave them free while its sinks come up before its output devices, which pulls both outputs towards vss.
 
@@ -21,7 +21,7 @@ The op-amp's d1 and d2 pull-ups follow pd and let go at once, and its output cla
 |---|---|---|
 | pd | pin, vddd | off |
 | pd_hv, pd_hv_b | levelshift | pd high, low |
-| clamp, clamp_b | bias | from pd rising until about 1 us after the bias core runs again, and its complement |
+| clamp, clamp_b | bias | from pd rising, or from power-up, until about 1 us after the bias core runs with vdd above about 2.3 V, and its complement |
 
 | cell | new ports |
 |---|---|

@@ -1,0 +1,90 @@
+# Power-up with pd low
+
+A line card may tie pd low and bring vdd up from a slow regulator. The bias core then starts at about 1.1 V of vdd, long before the OTAs and the op-amp can hold their output common mode. The clamp that holds the amplifiers at vcm after a wake must not open that early, because each OTA's switched-capacitor CMFB would then start from whatever the ramp left on its capacitors. The bias therefore checks the supply before the clamp timer may charge.
+
+## Supply check
+
+M23 is a diode-connected PMOS from vdd to node sense, and M24, a 1/8 copy of M1 on vn, sinks about 1.2 µA from sense. While vdd is less than the source-gate voltage that M23 needs for this current, M24 holds sense near vss. M25 turns sense into low_supply against the weak pull-up M26, and low_supply drives M27, which holds C1 (node timer) empty against M17. The timer can therefore only charge once vdd exceeds one PMOS gate voltage at the bias's own current plus one NMOS threshold, and the clamp opens about 0.7 µs after that, as before.
+
+In normal operation sense sits 1.3 to 2.0 V above vss, low_supply within 16 mV of vss, and M27 is off. The check draws M24's current and M26's (table below) and loads vn with one more small gate, and nothing on vp. In power-down M24 is off (vn at vss) and M26 is off (gate on pd), so sense drifts up towards vdd and M25 holds low_supply low. When pd falls at 3.0 V or more, the check has let go before the core runs, so the wake keeps its timing.
+
+| corner | M24 (µA) | M26 (µA) | sense (V) | low_supply (mV) |
+|---|---|---|---|---|
+| tt | 1.29 | 0.92 | 1.64 | 12.6 |
+| ss_cold | 1.17 | 0.84 | 1.38 | 12.0 |
+| ss_hot | 1.08 | 0.58 | 1.30 | 16.3 |
+| ff_cold | 1.63 | 1.45 | 1.97 | 10.1 |
+
+The figures are from the operating point of the bias alone at its corner's supply, with each output into an NMOS diode as in the OTA, on the working copy (a development deck that is not kept in the project).
+
+### Sizes
+
+| device | size (µm) | reason |
+|---|---|---|
+| M23 | PMOS 0.5 / 6 | sets the release at 2.3 to 2.4 V of vdd; 4 µm long gave 2.1 V and 12 µm 2.9 V |
+| M24 | NMOS 0.5 / 4 | 1/8 of M1, about 1.2 µA, so the check tracks the core's current |
+| M25 | NMOS 0.5 / 1 | short, so it overcomes M26 as soon as sense clears its threshold |
+| M26 | PMOS 0.5 / 50 | weak pull-up as M8, on before the core runs, off in power-down |
+| M27 | NMOS 0.5 / 0.45 | minimum, holds C1 empty against the 0.6 µA of M17 |
+
+### Release against the amplifiers' needs
+
+A development DC sweep (not kept in the project) raised vdd from 0.8 to 3.7 V with vcm at vdd/2, the bias loading both OTAs in unity gain with an ideal CMFB (cmfb = v(ibias) + output common mode - vcm) and the filter with its inputs at vcm. The release is the vdd at which timer first passes vdd/2 in that sweep.
+
+| corner | release (V) | OTA common mode within 10 mV from (V) | op-amp common mode within 5 mV from (V) | bias output within 3% of 3.7 V value from (V) |
+|---|---|---|---|---|
+| tt | 2.34 | 1.54 | 1.80 | 2.32 |
+| ss_cold | 2.40 | 1.72 | 1.84 | 2.40 |
+| ss_hot | 2.40 | 1.58 | 1.86 | 2.28 |
+| ff_cold | 2.30 | 1.48 | 1.74 | 2.34 |
+
+The release stays 0.5 V above the supply on which both amplifiers hold their common mode, and 0.6 V below the 3.0 V minimum. It follows the same thresholds as the amplifiers' headroom, so it moves little over the corners.
+
+## Benches
+
+powerup (benches/powerup.sp, 1 µs ramp) and powerup_slow (benches/powerup_slow.sp, 1 ms ramp) share benches/powerup_body.sp. Each runs the whole IP with the line load of the wake bench. pd is tied low, vddd is present from the first time point, and clk runs from it. vdd and the references (refp, refn, vcm, each through 100 Ω with 100 pF) ramp together from 0 V. No node is preset, and the run starts from the operating point at vdd = 0. The symbols are +3 -3 +3 (pattern powerup in tcl/table.tcl), after 19 idle steps on the 1 µs ramp and 1297 on the 1 ms ramp, so that the first reset opens 13.06 µs and 12.5 µs after the ramp ends. `tclsh tcl/measure.tcl powerup RAW -idle STEPS -start SECONDS` reads the wake rows' figures from the end of the ramp.
+
+powerup has rows of its own at every corner: powerup_wake (at most 10 µs), powerup_first_symbol (at most 0.01%), powerup_first_level (at most 2%) and powerup_clamp (at least 0). powerup_slow costs far more than the 600 CPU-seconds that a CI run may take (see Results), so it has no row and `make powerup-slow` runs it at the four corners outside CI, two at a time, into build/powerup_slow/results.txt.
+
+## Results
+
+From `signoff sim signoff/ashfir.toml powerup --corner CORNER` on the working copy, schematics with the extracted array. The CPU time, time points (accepted, all) and Newton iterations are ngspice's own. Two simulations of ours ran at a time, beside other work on the machine.
+
+| corner | wake (µs) | first symbol (%) | first level (%) | clamp lead (µs) | clamp opens after the ramp (µs) | CPU (s) | points (accepted, all) | iterations |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.45 | 4.4e-5 | 0.325 | 12.58 | 0.49 | 307 | 15,830, 19,696 | 73,064 |
+| ss_cold | 4.45 | 1.0e-6 | 0.291 | 12.48 | 0.59 | 326 | 15,822, 20,040 | 71,679 |
+| ss_hot | 2.11 | 3.0e-5 | 0.381 | 12.30 | 0.77 | 296 | 15,476, 19,480 | 69,228 |
+| ff_cold | 4.45 | 4.9e-6 | 0.272 | 12.85 | 0.21 | 356 | 16,509, 20,504 | 78,020 |
+
+On the 1 µs ramp the core runs only after vdd has passed the check, so the clamp opens 0.5 to 0.9 µs after the bias outputs rise, as after a wake. The OTAs' common mode sets the wake time at every corner, and the bias outputs settle within 0.4 µs of the ramp's end.
+
+powerup_slow was not run to its end. The 1 µs run at tt takes about 270 accepted points and 19 ms of CPU a microsecond while clk runs, so the 1,058 µs of the 1 ms run should need about 290,000 points and some 5,500 CPU-seconds, an estimate and not a measurement. One run at tt, with Sparse and a 20 ns maximum step, was stopped after 13 CPU-minutes when the bench's solver and step were changed. On the start-up bench with the real clamp (below), the 1 ms ramp at ff_cold now opens the clamp at 637 µs, on 2.29 V, where it had opened at 294.6 µs on 1.06 V.
+
+The short benches that hold the bias, from `signoff sim signoff/ashfir.toml BENCH --corner CORNER` on the working copy:
+
+| bench | figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| startup, 1 µs | settle_us | 0.203 | 0.238 | 0.409 | 0 |
+| startup, 1 ms | settle_us | 0 | 0 | 0 | 0 |
+| startup_pd, 1 µs | settle_us | 0.475 | STARTUP_PD_SS_COLD_1U | STARTUP_PD_SS_HOT_1U | STARTUP_PD_FF_COLD_1U |
+| startup_pd, 1 ms | settle_us | 0.475 | STARTUP_PD_SS_COLD_1M | STARTUP_PD_SS_HOT_1M | STARTUP_PD_FF_COLD_1M |
+| clockgen | gap_ns | CLOCKGEN_TT | CLOCKGEN_SS_COLD | CLOCKGEN_SS_HOT | CLOCKGEN_FF_COLD |
+
+The wake bench at tt read an off current of 0.541 µA (0.0107 µA before pd falls, 0.541 µA after pd rises from operation), a wake time of 5.01 µs, a clamp lead of 12.07 µs, a first symbol within 7.9e-7%, a first level of 0.325% and a glitch ratio of 0.934, in 321 CPU-seconds (12,551 accepted points, 15,812 in all, 62,333 iterations). WAKE_COMPARE
+
+## Design notes
+
+### Start-up bench with the real clamp
+
+The start-up bench once took the clamp from the bias, and on the 1 ms ramp at ff_cold it stopped with "timestep too small" at 0.29 ms, which is why it now holds the clamps open. The same case was run again with the real clamp on the circuit of commit 1cbea7e (a development copy of benches/startup.sp with clamp and clamp_b from the bias). It ran through at all four corners, and at ff_cold also with pivrel = 0.1, two threads and the first timer (M17 1 µm, C1 0.6 pF), each in 41,500 to 41,900 iterations and about 20,700 points. The stop did not come back, so it could not be traced to a single setting.
+
+The run shows what the stop sat on. At 293.5 µs the core started on 1.06 V, with vp falling from 0.38 to 0.09 V in 0.4 µs, and both OTAs' outputs rose to within 0.1 V of vdd while the clamp still pulled them towards vcm. The clamp opened 0.7 µs later on the same 1.06 V, with every amplifier out of its range and the clamp switches barely on. This was the smallest step of the run (3.4 ns). The supply check removes the second event, because the clamp now opens at 637 µs on 2.29 V, where the amplifiers hold their common mode. With the check the case ran through at ff_cold in 42,102 iterations and 20,687 points.
+
+### First supply check released above 3.0 V
+
+The first cut had two diodes in the stack (M23 and an NMOS diode below it, on 1.2 µA). The sweep above put the release at 3.40 to 3.62 V, above the 3.0 V minimum supply, because these devices need 1.3 to 1.5 V each at this current. The NMOS diode was removed.
+
+### Power-up bench stopped after the ramp
+
+With the 20 ns maximum step of the other long benches, powerup stopped with "timestep too small" 76 ns after the 1 µs ramp at tt, with KLU, and again with the bias of commit 1cbea7e. Sparse ran that case through but stopped 160 ns after the ramp at ss_cold. Both stops came as the bias reached each OTA under the clamp, when the fold nodes leave the tail's level (the input pair near zero drain voltage) and rise towards vdd within 50 ns. KLU with at most 10 ns a step ran through at all four corners, and both power-up decks now take at most 10 ns.
