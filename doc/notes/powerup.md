@@ -67,11 +67,14 @@ The short benches that hold the bias, from `signoff sim signoff/ashfir.toml BENC
 |---|---|---|---|---|---|
 | startup, 1 µs | settle_us | 0.203 | 0.238 | 0.409 | 0 |
 | startup, 1 ms | settle_us | 0 | 0 | 0 | 0 |
-| startup_pd, 1 µs | settle_us | 0.475 | STARTUP_PD_SS_COLD_1U | STARTUP_PD_SS_HOT_1U | STARTUP_PD_FF_COLD_1U |
-| startup_pd, 1 ms | settle_us | 0.475 | STARTUP_PD_SS_COLD_1M | STARTUP_PD_SS_HOT_1M | STARTUP_PD_FF_COLD_1M |
-| clockgen | gap_ns | CLOCKGEN_TT | CLOCKGEN_SS_COLD | CLOCKGEN_SS_HOT | CLOCKGEN_FF_COLD |
+| startup_pd, 1 µs | settle_us | 0.475 | 0.466 | 0.619 | 0.357 |
+| startup_pd, 1 ms | settle_us | 0.475 | 0.469 | 0.618 | 0.356 |
+| clockgen | gap_ns | 9.41 | 9.46 | 14.16 | 5.77 |
+| clockgen | phases_at_rails | 1 | 1 | 1 | 1 |
 
-The wake bench at tt read an off current of 0.541 µA (0.0107 µA before pd falls, 0.541 µA after pd rises from operation), a wake time of 5.01 µs, a clamp lead of 12.07 µs, a first symbol within 7.9e-7%, a first level of 0.325% and a glitch ratio of 0.934, in 321 CPU-seconds (12,551 accepted points, 15,812 in all, 62,333 iterations). WAKE_COMPARE
+The start-up figures are within 0.01 µs, and the clock gaps within 0.01 ns, of those of the clean-clone CI run of beedbb8.
+
+The wake bench at tt read an off current of 0.541 µA (0.0107 µA before pd falls, 0.541 µA after pd rises from operation), a wake time of 5.01 µs, a clamp lead of 12.07 µs, a first symbol within 7.9e-7%, a first level of 0.325% and a glitch ratio of 0.934, in 321 CPU-seconds (12,551 accepted points, 15,812 in all, 62,333 iterations). The same bench on the bias without the supply check (commit 617144b) read 0.5406 µA, 5.01 µs, 12.074 µs, 2.1e-5%, 0.325% and 0.934, so the check adds 0.5 nA to the off current and delays the release by 3 ns.
 
 ## Design notes
 
