@@ -12,8 +12,8 @@ LOCKED_CORNERS := tt ss_cold ss_hot ff_cold
 # startup is over its supply ramps. The clock generator and driver benches have no
 # configuration of their own, so they also run at the locked corners here.
 ANALOG_BENCHES := ota_loop opamp_loop noise
-SWITCHING_BENCHES := clockgen drivers
-WAKE_BENCHES := wake
+SWITCHING_BENCHES := clockgen drivers supply_order
+WAKE_BENCHES := wake powerup
 SWEEP_startup := tramp
 STARTUP_RAMPS := 1u 1m
 

@@ -224,3 +224,78 @@ does yet.
        it and the time of its values.csv.
      - tests/plots.test checks the label of a run and of a record file,
        and that a label without a commit fails.
+   * - R17
+     - The wake rows could not fail on an IP that does not wake. Every final
+       value was taken at the last idle sample, 9.7 us after pd fell, and
+       each common mode was judged against itself, so with the clamp
+       timer's capacitor 1000 times too large (clamp never open, -3 pulse
+       at 0.52 V) all four wake rows were met at tt.
+     - serious
+     - The wake bench has 20 idle steps, so the first reset opens 12.8 us
+       after pd falls. Each bias output and common mode is judged against
+       its level in normal operation (its bank's reset after the first
+       symbol), and one still outside its band at the last idle sample
+       reads as the whole span. The clamp must open before the first
+       reset does, and the first symbol is also held to its ideal
+       plateau.
+     - The wake bench at every corner (rows wake_time, wake_clamp,
+       first_symbol_wake, first_level_wake). The planted fault clamp_stuck
+       keeps the clamp closed: at tt it read a clamp lead of -43.3 us and a
+       first level 65.6% off, while first_symbol_wake still read 5.4e-5%.
+       tests/measure.test holds a pinned common mode, a late one, a
+       stuck clamp and an attenuated first symbol.
+   * - R18
+     - The power-down current was taken only after the operating point, so
+       a bias core or latch that stayed on after pd rose from operation
+       would have read as off.
+     - serious
+     - The wake bench runs on 4 us after pd rises, and row pd_current
+       takes the larger of the window before pd falls and the one 3 to 4 us
+       after pd rises.
+     - The wake bench at every corner (row pd_current). After pd rises the
+       current decays from the OTAs' bias lines as a subthreshold tail,
+       0.40 to 0.68 uA in that window (doc/notes/powerdown.md).
+   * - R19
+     - With pd low on a slow supply ramp the clamp timer followed vdd once
+       the bias core ran (about 1.1 V), so the clamp opened long before
+       the amplifiers could work. The one run of this case with the real
+       clamp stopped with "timestep too small".
+     - serious
+     - A supply check in the bias (a PMOS diode on a 1/8 copy of the core
+       current, then an NMOS threshold) holds the timer's capacitor empty
+       until vdd is above about 2.3 to 2.4 V, 0.5 V above the supply on
+       which both amplifiers hold their common mode. The stop did not come
+       back on the present circuit. At ff_cold it sat where the clamp
+       opened on 1.06 V with the OTA outputs near vdd.
+     - powerup ramps vdd in 1 us with pd low, clk running and nothing
+       preset, then strobes symbols (rows powerup_wake,
+       powerup_first_symbol, powerup_first_level and powerup_clamp at every
+       corner). The 1 ms ramp (powerup_slow) costs about 5,500 CPU-seconds
+       a run and runs outside CI through make powerup-slow.
+   * - R20
+     - With vdd up and vddd at 0 every level shifter had no pull-down, so
+       both outputs could end high. pd could not hold the IP off, and a
+       unit driver's vcm and bus switches could conduct together.
+     - serious
+     - A cell vdddsense makes vddd_off, high while vdd is up and vddd is
+       not, with no static current once vddd is present. It drives one
+       small pull-down in each of the 38 level shifters, which hold the
+       power-down state: pd asserted, selects low, resets and signs high,
+       clock phase 1 on.
+     - supply_order ramps vdd with vddd at 0, holds, then ramps vddd, at
+       every corner (rows supply_order_overlap and supply_order_current).
+       Without the pull-downs the same bench drew 55 to 96 uA.
+       doc/notes/supply.md. vddd lost while vdd stays up is not covered.
+   * - R21
+     - The model's committed parameters and the records came from the
+       circuit before the OTA's branch and the bias change, and the
+       crossings, race and d_cosim runs had not been made on the released
+       circuit.
+     - minor
+     - make model-args copies the model bench's parameter file at tt, and
+       the records, crossings, race and cosim runs were made again on this
+       circuit.
+     - signoff's rebuilt check holds model/typical.args to the file that
+       CI's own model bench makes at tt. make model-corners writes the
+       parameters of the other three corners, each checked against the
+       transistors there (README).

@@ -8,9 +8,10 @@ Ashfir is a 2B1Q transmit pulse-shaping filter for a two-wire line transceiver, 
  sel_b[15:0], sign_b, rst_b ──► bank b: unitdrive, levelshift ─► array ─► OTA ──┴─► filter ─► outp, outn
  bias (beta multiplier) ──► OTAs, op-amp          refp, refn, vcm ──► arrays, OTAs, filter
  pd ──► levelshift ──► bias (off, clamp), clockgen (phases stopped), op-amp (off)
+ vddd ──► vdddsense ──► vddd_off ──► every level shifter (held in power-down while vddd is absent)
 ```
 
-Every device is sg13_hv on a 3.0 to 3.6 V supply, except the input inverters of the unit drivers, level shifters and clock generator, which are sg13_lv on the 1.2 V logic supply (vddd). Each select has its own level shifter inside its unit driver, and the sign and reset of each bank have one each. A +-3 plateau is 1.2 V differential at the summed bank outputs and 1.5 V at outp, outn. The whole circuit has 637 transistors.
+Every device is sg13_hv on a 3.0 to 3.6 V supply, except the input inverters of the unit drivers, level shifters and clock generator, which are sg13_lv on the 1.2 V logic supply (vddd). Each select has its own level shifter inside its unit driver, and the sign and reset of each bank have one each. While vddd is absent, a small cell (vdddsense) holds every level shifter in the state of power-down. A +-3 plateau is 1.2 V differential at the summed bank outputs and 1.5 V at outp, outn. The whole circuit has 681 transistors.
 
 ## Results
 
@@ -127,6 +128,8 @@ The project needs signoff, the sign-off command of this machine (`signoff help`)
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make records` | the model's records: `make linearity`, `make spectrum` and `make budget` (model/typical.args) |
 | `make model-args` | the model bench at tt, and model/typical.args from its block simulations |
+| `make model-corners` | the model bench at ss_cold, ss_hot and ff_cold, and model/CORNER.args from each |
+| `make powerup-slow` | the power-up bench on a 1 ms supply ramp at the four corners |
 | `make plots` | the datasheet's PNGs in doc/ from the run in build/signoff/ashfir and the spectrum record |
 | `make layout-png` | doc/array_layout.png from the array's GDS (KLayout's Python module) |
 
@@ -165,9 +168,9 @@ One bank's array is drawn by layout/array.tcl in Magic and placed in both banks.
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: bias, clockgen, levelshift, unitdrive, array, ota, opamp |
+| xschem/ | leaf cells: bias, clockgen, levelshift, unitdrive, vdddsense, array, ota, opamp |
 | spice/ | bank, filter and ashfir |
-| model/ | the real-number SystemVerilog model and its typical parameters |
+| model/ | the real-number SystemVerilog model and its parameters at the four corners |
 | rtl/ | the sequencer |
 | flow/ | the sequencer's OpenROAD flow script and its settings |
 | layout/ | the array's Magic script and its make rules |
