@@ -155,6 +155,41 @@ test model-plusargs {every parameter goes to the model by name} -body {
     lrange [model::plusargs $parameters] 0 1
 } -result {+ashfir_unit_gain=1.5 +ashfir_square=1.5}
 
+# COMMITTED PARAMETERS
+
+proc committed_case {name text} {
+    return [makeFile $text $name.args [temporaryDirectory]]
+}
+
+proc all_parameters {value} {
+    set parameters {}
+    foreach name $model::model_names {
+        dict set parameters $name $value
+    }
+    return $parameters
+}
+
+test model-args-same {a committed file of the same parameters, with its header, differs in nothing} -body {
+    set parameters [all_parameters 1.5]
+    model::write_arguments [file join [temporaryDirectory] same.args] $parameters
+    model::arguments_differ [file join [temporaryDirectory] same.args] $parameters
+} -result 0
+
+test model-args-changed {a changed value counts twice and a missing line once} -body {
+    set lines [model::plusargs [all_parameters 1.5]]
+    lset lines 0 +ashfir_unit_gain=1.6
+    set path [committed_case changed "# header\n[join [lrange $lines 0 end-1] \n]\n"]
+    model::arguments_differ $path [all_parameters 1.5]
+} -result 3
+
+test model-args-missing {a missing committed file fails} -body {
+    model::arguments_differ [file join [temporaryDirectory] none.args] [all_parameters 1.5]
+} -returnCodes error -match glob -result {*none.args is missing}
+
+test model-args-corner-file {tt reads typical.args, another corner its own file} -body {
+    list [file tail [model::committed_arguments tt]] [file tail [model::committed_arguments ss_hot]]
+} -result {typical.args ss_hot.args}
+
 # WAKE TIME
 
 # Stand-in for ngspice: writes the log that a wake run would leave and returns a CPU time.

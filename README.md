@@ -154,9 +154,22 @@ Bank a takes symbols 0, 2, 4 and so on, bank b the odd ones, and symbol k starts
 
 pd (vddd level, high = off) powers the IP down through its own level shifter, for the times when the transceiver deactivates the line. While pd is high, the bias core and its start-up, both OTAs and the op-amp carry no current, and the clock generator's phases stop although clk keeps running. A clamp holds outp, outn and both OTA outputs at vcm and each OTA's cmfb node at its own ibias gate, and the sequencer holds both banks in reset with every select low. After pd falls the bias starts at once, and the clamp opens about 0.7 us after the bias core runs. Each OTA's switched-capacitor CMFB then starts from its settled charge and only has to correct its own offset. The first strobe must come at least the wake time (10 us) after pd falls. pd may rise at any time, in the middle of a symbol too, and the outputs then go to vcm without passing the pulse's own peak. doc/notes/powerdown.md gives the circuit and its sizes.
 
-The wake bench (benches/wake.sp) runs the whole IP with the line load. It starts in power-down from an operating point with no nodeset and no initial condition, with clk running from the first time point, releases pd at 2 us and strobes the symbols +3 -3 +3 -3 after 16 idle steps, so the first symbol's reset opens 9.7 us after pd falls. pd rises again where the last pulse has begun to fall. The wake time runs from pd falling until every bias output is within 1% of its final value and the output common modes of both OTAs and of the op-amp are within 1 mV of theirs, read once a step, so it comes in steps of 0.78 us. At every corner the OTAs' common mode sets it, and the bias outputs settle within 0.62 us. The power-down current is the sum of the currents from vdd, vddd, refp, refn and vcm over the last 1 us before pd falls.
+The wake bench (benches/wake.sp) runs the whole IP with the line load. It starts in power-down from an operating point with no nodeset and no initial condition, with clk running from the first time point, releases pd at 2 us and strobes the symbols +3 -3 +3 after 20 idle steps, so the first symbol's reset opens 12.85 us after pd falls. pd rises again where the last pulse has begun to fall, and the run goes on for 4 us after that. The wake time runs from pd falling until every bias output is within 1% and the output common modes of both OTAs and of the op-amp are within 1 mV of their levels in normal operation, which are taken in each bank's reset after its first symbol. The common modes are read once a step, so the wake time comes in steps of 0.78 us, and a signal still outside its band at the last idle sample reads as the whole 12.8 us span. The clamp must have opened before the first reset opens (clamp lead), and the first symbol's held level is judged against its ideal plateau as well as against the next symbol of its level. The power-down current is the sum of the currents from vdd, vddd, refp, refn and vcm over 1 us, the larger of two windows: the last 1 us before pd falls, and 3 to 4 us after pd rises from operation. In the second window the OTAs' PMOS bias lines still release a decaying subthreshold current (doc/notes/powerdown.md).
 
 When no symbol is strobed, the banks stay in reset and the output sits at its offset, so a quiet line needs no mode of its own, and a single pulse for maintenance is one strobe between quiet slots. The quiet bench (benches/quiet.sp) runs the slots 0 +3 0 -1 0 0 +1 0 -3 (0 = no symbol), every level once, each pulse alone. One gain and one offset are fitted over the run, the shape error is taken over the steps of the pulses, and each quiet stretch's mean of the summed bank outputs is set against the fitted offset, so that no charge builds up between pulses. doc/notes/quiet.md describes the windows.
+
+## Power-up
+
+The IP may see its supplies in either order, with pd high or tied low.
+
+- vdd before vddd: while vddd is absent, vdddsense holds vddd_off high and every level shifter in the state of power-down (pd asserted, every select low, resets and signs high, clock phase 1 on). No unit driver then has its vcm and bus switches on together, and the IP draws well under 1 uA. vddd_off falls once vddd passes 0.65 to 0.78 V, and draws no current while vddd is present. The cell presets itself only while vdd ramps, so vddd must not be removed while vdd stays up. doc/notes/supply.md gives the circuit.
+- vddd before vdd: the level shifters follow their inputs as vdd ramps.
+- pd high during the ramp: the IP stays off, and the wake starts when pd falls (startup_pd).
+- pd tied low: the bias starts at about 1.1 V of vdd, but a supply check in the bias holds the clamp timer empty until vdd passes 2.3 to 2.4 V, where both amplifiers already hold their common mode. The clamp then opens about 0.7 us later and the wake proceeds as after pd falls. doc/notes/powerup.md gives the circuit.
+
+clk must run through the wake, from pd falling or from the end of the supply ramp, because the OTAs' switched-capacitor CMFB settles over clock periods. The first strobe must come at least 10 us after pd falls, or after vdd has reached 3.0 V with pd low.
+
+The power-up bench (benches/powerup.sp) ramps vdd and the references from 0 to their levels in 1 us with pd tied low, vddd present, clk running from the first time point and nothing preset, and strobes +3 -3 +3 after 19 idle steps. Its rows use the wake bench's definitions, counted from the end of the ramp. The same bench on a 1 ms ramp (powerup_slow) takes about 5,500 CPU-seconds a run by estimate, so it runs outside CI through `make powerup-slow`. The supply order bench (benches/supply_order.sp) ramps vdd with vddd at 0, holds, then ramps vddd with pd high, and counts the time in which any unit driver could have both switches on and the supply current while vddd is absent.
 
 ## Layout
 
