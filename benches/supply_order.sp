@@ -73,7 +73,9 @@ save v(vdd) v(vddd) v(vcm) v(xdut.vddd_off) v(xdut.pd_hv) v(xdut.xbank_a.sgn) v(
 + v(xdut.xbank_b.bon12) v(xdut.xbank_b.bonb12) v(xdut.xbank_b.con12) v(xdut.xbank_b.bon13)
 + v(xdut.xbank_b.bonb13) v(xdut.xbank_b.con13) v(xdut.xbank_b.bon14) v(xdut.xbank_b.bonb14)
 + v(xdut.xbank_b.con14) v(xdut.xbank_b.bon15) v(xdut.xbank_b.bonb15) v(xdut.xbank_b.con15)
-tran 2n 7u 0 20n
+* At most 10 ns a step: with 20 ns the run stopped at ss_cold with "timestep too small" on
+* refp as vddd rose and the shifters let go, once the bias had its supply check.
+tran 2n 7u 0 10n
 rusage time traniter tranpoints
 
 * Worst unit: the lower of its vcm switch's and its bus switch's gate drive past the level

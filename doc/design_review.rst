@@ -293,9 +293,8 @@ does yet.
        circuit.
      - minor
      - make model-args copies the model bench's parameter file at tt, and
-       the records, crossings, race and cosim runs were made again on this
-       circuit.
-     - signoff's rebuilt check holds model/typical.args to the file that
-       CI's own model bench makes at tt. make model-corners writes the
-       parameters of the other three corners, each checked against the
-       transistors there (README).
+       the model bench counts the committed parameters that differ from
+       its own (row model_args, at most 0), so CI fails when they are not
+       this circuit's. make model-corners writes the parameters of the
+       other three corners, each checked against the transistors there.
+     - Row model_args at tt. R21_RUNS

@@ -173,6 +173,8 @@ test model-args-same {a committed file of the same parameters, with its header, 
     set parameters [all_parameters 1.5]
     model::write_arguments [file join [temporaryDirectory] same.args] $parameters
     model::arguments_differ [file join [temporaryDirectory] same.args] $parameters
+} -cleanup {
+    file delete [file join [temporaryDirectory] same.args]
 } -result 0
 
 test model-args-changed {a changed value counts twice and a missing line once} -body {

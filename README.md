@@ -15,105 +15,54 @@ Every device is sg13_hv on a 3.0 to 3.6 V supply, except the input inverters of 
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 11:22 on 23 December 2026 on commit beedbb8, unless a line says otherwise. signoff ended SIGNOFF PASS for the array and for ashfir, with every planted fault caught.
+Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 21:59 on 23 December 2026 on commit 78690ac, unless a line says otherwise. CI_VERDICT
 
-The run took 3,819 s (64 minutes), within the 70 minutes that CI may take and over the 45 of the plan (see Simulation cost). The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis. doc/datasheet.md holds the same figures with the IP's description and plots.
+CI_TIME The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis. doc/datasheet.md holds the same figures with the IP's description and plots.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Simulated on |
-|---|---|---|---|---|---|---|
-| shape error of the summed banks (dB) | at most -60 | -76.65 | -76.32 | -73.19 | -80.87 | transistors, extracted array |
-| power, load included (mW) | at most 6 at tt | 4.94 | 3.89 | 3.83 | 6.59 | transistors, extracted array |
-| clock image at 1280 kHz (dB) | at most -55 (stretch) | -68.4 | -71.3 | -72.2 | -64.5 | transistors, extracted array |
-| worst plateau error (%) | at most 0.15 | 0.0011 | 0.0014 | 0.0022 | 0.0008 | transistors, extracted array |
-| gain error of the +-3 plateau (%) | at most 2 | 0.360 | 0.327 | 0.428 | 0.299 | transistors, extracted array |
-| worst plateau over 20 mismatch seeds (%) | at most 0.15 | 0.0512 (seed 18) | | | | transistors, extracted array |
-| in-band SNR (dB) | at least 70 | 76.08 | 77.35 | 75.43 | 77.00 | transistors, estimate |
-| OTA phase margin, worst of 16 cases (deg) | at least 60 | 75.8 | 73.7 | 76.0 | 72.9 | transistors |
-| op-amp phase margin, differential (deg) | at least 60 | 95.9 | 96.4 | 98.6 | 93.4 | transistors |
-| op-amp phase margin, common mode (deg) | at least 60 | 79.0 | 81.3 | 79.6 | 78.4 | transistors |
-| bias start-up after a 1 us ramp (us) | at most 10 | 0.20 | 0.23 | 0.41 | 0.00 | transistors |
-| bias start-up after a 1 us ramp with pd high, from pd falling (us) | at most 10 (own row) | 0.475 | 0.471 | 0.618 | 0.351 | transistors |
-| bias start-up after a 1 ms ramp with pd high, from pd falling (us) | at most 10 (own row) | 0.474 | 0.470 | 0.617 | 0.353 | transistors |
-| bias start-up after a 1 ms ramp (us) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
-| OTA loop gain drop, +-0.2 to +-0.6 V (%) | at most 5 (own row) | 0.68 | 1.06 | 1.26 | 0.58 | transistors |
-| OTA cascode branch, smallest share of its fold source (%) | at least 25 (own row) | 39.0 | 38.9 | 38.2 | 39.9 | transistors |
-| op-amp loop gain drop, 0 to +-0.75 V (%) | at most 5 (own row) | 2.32 | 2.15 | 2.94 | 1.94 | transistors |
-| clock non-overlap gap (ns) | at least 5 (own row) | 9.41 | 9.46 | 14.16 | 5.77 | transistors |
-| unit driver and level shifter delay (ns) | at most 50 (own row) | 3.79 | 5.46 | 7.06 | 2.38 | transistors |
-| switch overlap in a unit driver (ns) | 0 (own row) | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
-| isolated pulses, shape error over their steps (dB) | at most -60 (own row) | -82.24 | -81.93 | -78.79 | -86.53 | transistors, extracted array |
-| quiet slot mean against the fitted offset (% of the +-3 plateau) | at most 0.01 (own row) | 0.0005 | 0.0009 | 0.0014 | 0.0004 | transistors, extracted array |
-| supply current in power-down (nA) | at most 1000 (own row) | 10.7 | 6.5 | 8.6 | 18.2 | transistors, extracted array |
-| wake time from pd falling (us) | at most 10 (own row) | 5.01 | 5.01 | 2.67 | 5.01 | transistors, extracted array |
-| first symbol after the wake against a later one (%) | at most 0.01 (own row) | 0.00002 | 0.00001 | 0.00002 | 0.0000005 | transistors, extracted array |
-| output after pd rises mid-symbol, against the pulse's peak | at most 1 (own row) | 0.934 | 0.947 | 0.951 | 0.913 | transistors, extracted array |
-| model against transistors, worst sample (% of peak) | at most 0.3 | 0.1094 |  |  |  | model and transistors |
-| sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | | Icarus |
-| sequencer setup, hold slack (ns), slow and fast corners with 5% derate | at least 0 | 18.739, 0.101 | | | | OpenROAD, routed |
-| sequencer routing violations | 0 | 0 | | | | OpenROAD, routed |
+RESULTS_TABLE
 
 The start-up bench with pd held high carries 1 nF of decoupling on vdd, because without it ngspice stopped with "timestep too small" on node vdd at ss_cold on the 1 ms ramp in the CI run of 9e0ea1b.
 
-signoff noted that the operating points of the op-amp loop and clock generator benches converged only through ngspice's transient fallback. Both benches then ran and met their rows at every corner.
+The op-amp loop and clock generator benches now solve every operating point without ngspice's transient fallback. Each OTA's cmfb level in those benches is tied through a 1 GH inductor beside its 1 Gohm resistor (doc/notes/integration.md). The op-amp's gain drop over the swing at ss_cold moved from 2.15% to 2.42% with it, because the old operating point of that state was wrong.
 
-The extracted array's own figures, from the same CI run (`signoff run signoff/array.toml`, SIGNOFF PASS): DRC clean in the kit's deck, LVS matched, 54,804 µm², and its step bench met.
+ARRAY_LINE
 
-- The 20 mismatch seeds of levels at tt read 0.0128% to 0.0512% (seed 18).
-- A start-up of 0 us means every bias output was within 1% of its final value when the ramp ended. The bench fails with no figure if an output ends more than 40% from 10 uA.
-- The path bench also prints the held level of its first symbol at bank a against the next symbol of the same level on bank a (first_hold_change_mv, no row). It stays within 1.2 uV at every corner.
-- The power rose by 0.72 mW at tt against the release before (4.22 mW), because each OTA's fold sources carry 110 uA more for the cascode branches. At ff_cold it reads 6.59 mW. The specification sets power at tt only. The bias there runs 22% above 10 uA, because half of its resistor is rsil (doc/notes/bias.md).
-- The settling bench (no row) read a worst moving-step residual of 164 uV at tt and 171 uV at ss_cold with `signoff sim` on commit 29511ea, against 219 and 261 uV before the OTA's branch change.
-- make race and make cosim were not run on this circuit. Their last runs, on commit b6d0794 before the OTA's branch change and power-down, are in doc/notes/sequencer.md and doc/design_review.rst.
-
+RESULTS_NOTES
 ## Model and records
 
-The real-number model (model/ashfir.sv) takes its parameters from a bank, a filter and a wake block simulation made by its own bench at the same corner, and is held to the transistors on the 16-symbol path pattern (row model, 0.3% of peak at tt). Its bench runs the transistor path in four parts side by side (symbols 0 to 4, 4 to 8, 8 to 12 and 12 to 15), and the model on the same four tables. In the CI run it read 0.1094% and ran the four parts in 2.14 CPU-seconds in Icarus, against 1,133 s that the bench printed for the four transistor parts, 530 times faster. Its wake time came out at 4.23 us from the wake block simulation. While pd is high and for the wake time after it falls, the model holds its outputs at vcm. doc/notes/model.md describes its equations and parameters.
+The real-number model (model/ashfir.sv) takes its parameters from a bank, a filter and a wake block simulation made by its own bench at the same corner, and is held to the transistors on the 16-symbol path pattern (row model, 0.3% of peak at tt). Its bench runs the transistor path in four parts side by side (symbols 0 to 4, 4 to 8, 8 to 12 and 12 to 15), and the model on the same four tables. MODEL_CI While pd is high and for the wake time after it falls, the model holds its outputs at vcm. doc/notes/model.md describes its equations and parameters.
 
-The records come from the model with model/typical.args, through `make records` on 22 December 2026 (doc/notes/records.md). Each figure is the model's except the noise. model/typical.args still holds the parameters of the circuit before this release's OTA and bias changes, with the wake time of 10 us added, and the records were not made again.
+model/typical.args holds the parameters that the model bench made at tt on this circuit (`make model-args`, which copies the bench's own file). The model bench also counts the committed parameters that differ from those it has just made (row model_args, at most 0), so CI fails when model/typical.args is not this circuit's. The line-interface group simulates with this file.
 
-| record | figure | line |
-|---|---|---|
-| level nonlinearity, 2048 random symbols | 94.61 dB below the RMS signal (worst plateau 0.0019% of the +-3 level) | at least 67 dB |
-| clock image of the path pattern | -69.74 dB against the +-3 plateau | at most -55 dB |
-| clock image of 1024 random symbols, 78 Hz bins | -79.53 dB | at most -55 dB |
-| noise, the transistor estimate at tt | 76.10 dB | at least 70 dB |
-| noise and nonlinearity together | 76.04 dB | at least 65.2 dB |
+MODEL_CORNERS
 
-Mismatch is not in the model. The 20 transistor seeds bound it: their worst plateau error leaves a fitted residual about 75 dB below the RMS signal.
+The records come from the model with model/typical.args, through `make records` on 23 December 2026 (doc/notes/records.md). Each figure is the model's except the noise, which is the transistor estimate at tt of the CI run above.
+
+RECORDS_TABLE
+
+Mismatch is not in the model. The 20 transistor seeds bound it: their worst plateau error leaves a fitted residual about SEED_RESIDUAL dB below the RMS signal.
 
 ## Simulation cost
 
-The budgets are 8 CPU-minutes for a path run, 6.5 for a levels run and 70 minutes for CI on 8 cores (45 in the plan, against the 30 minutes that the specification aims at). One ngspice run uses one thread. Every long run uses KLU with pivrel = 0.2, gear, reltol = 1e-4, trtol = 50 and a 20 ns maximum step, and saves only the nodes that it measures. The op-amp loop deck alone keeps pivrel = 0.1 (doc/notes/integration.md). The figures below are ngspice's own, from the CI run of beedbb8 with eight runs at a time.
+The budgets are 8 CPU-minutes for a path run, 6.5 for a levels run and 70 minutes for CI on 8 cores (45 in the plan, against the 30 minutes that the specification aims at), and a machine with two cores needs CI's user time under about 12,000 CPU-seconds. One ngspice run uses one thread. Every long run uses KLU with pivrel = 0.2, gear, reltol = 1e-4, trtol = 50 and a 20 ns maximum step (10 ns in the power-up benches), and saves only the nodes that it measures. The op-amp loop deck alone keeps pivrel = 0.1 (doc/notes/integration.md). The figures below are ngspice's own, from the CI run of 78690ac with eight runs at a time. The CPU time of a Newton iteration varies with the machine's state, so the iterations compare runs better than the seconds.
 
-| run | time points (accepted, all) | Newton iterations | analysis time |
-|---|---|---|---|
-| path, tt | 49,307, 62,639 | 248,694 | 759 s |
-| path, ss_cold | 49,335, 64,859 | 244,898 | 741 s |
-| path, ss_hot | 47,508, 62,361 | 234,424 | 749 s |
-| path, ff_cold | 51,629, 66,933 | 271,068 | 823 s |
-| levels, tt | 36,166, 45,936 | 182,256 | 550 s |
-| levels, ff_cold | 37,851, 49,046 | 198,613 | 597 s |
-| levels, seed 18 | 36,389, 46,579 | 185,707 | 699 s |
-| quiet, tt | 28,055, 35,299 | 140,629 | 563 s |
-| quiet, ff_cold | 29,366, 37,975 | 153,862 | 533 s |
-| wake, tt | 14,661, 18,556 | 73,384 | 285 s |
-| wake, ff_cold | 15,307, 19,651 | 79,381 | 231 s |
-| model bench's path, part 1 of 4 (symbols 0 to 4), tt | all 22,056 | 87,610 | 415 s |
-| model bench's path, part 4 of 4 (symbols 12 to 15), tt | all 18,385 | 73,014 | 355 s |
+COST_TABLE
 
-CI took 3,819 s (64 minutes) and 24,442 CPU-seconds of user time (57 s of system time), against 6,483 s and 37,644 s in the CI run of 9e0ea1b. The spec check of ashfir took 2,880 s and the planted faults 923 s after it. Three changes made the difference, each measured on a short run first (doc/notes/integration.md):
+COST_CI
 
-- At ff_cold every run that starts from the table's nodesets took about three times the Newton iterations of tt (path 754,519 in the run of 9e0ea1b). The cause was KLU's pivoting. With pivrel from 2e-2 to 0.1 and the OTAs' bias lines on the shared mirror at -40 C, Newton converged slowly at every point. pivrel = 0.2 runs them at the rate of the other corners and still carries levels seed 13 through, which had set pivrel = 0.1.
-- The path, levels, quiet, settling, noise, loop and start-up decks ran on ngspice's default of two threads, which took half as much CPU again for the same iterations. Every deck now sets one thread.
-- The model bench runs its transistor path in four parts of at most 96 steps in place of two halves of 160 and 144, so it and its planted fault end sooner, for 35% more CPU on the path than one whole run.
+What changed against the CI run of beedbb8 (doc/notes/integration.md, "Cost of the long runs, fourth pass"):
 
-CI now fits its 70 minutes, but not the plan's 45, and a path run at tt (12.6 CPU-minutes) and a levels run (9.2) are still over their budgets, so signoff/pending keeps the item.
+- unitdrive_neighbour_select is caught by the bank group bench (about 50 CPU-seconds a corner) in place of the whole model bench, and fault_mode by the locked start-up row in place of the wake bench at four corners.
+- The wake bench has three symbols in place of four and takes about 15% fewer iterations.
+- The power-up bench at four corners, the supply order and bank group benches, the planted fault clamp_stuck (the wake bench again at four corners) and 44 transistors in every long run are new.
+
+The aim of 12,000 CPU-seconds is out of reach with these rows, corners, seeds and solver settings, because the 24 levels runs alone take about 185,000 Newton iterations each, three quarters of them in the clock generator's switching. signoff/pending keeps sim_cost with this run's figure. The run on two cores (`taskset -c 0,1 .ci/run`) was not made, because the CPU time is over the 14,000 s at which it would be worth it.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at the crossings of the specification's ranges (ss at -40 C, ff at 85 C with 3.0 V and with 3.6 V, ss transistors with bcs passives and ff transistors with wcs passives at both ends of the temperature range, and sf and fs at 3.6 V with vddd at 1.08 V for the clock generator and drivers). It writes build/crossings/results.txt. The run of 23 December 2026 on commit 29511ea, the circuit of the CI run above, judged 119 figures and every one was met. It ran with pivrel = 0.1, before the change to 0.2, and was not made again. doc/notes/crossings.md lists the worst of each.
+`make crossings` runs each block's shortest bench once, outside CI, at the crossings of the specification's ranges (ss at -40 C, ff at 85 C with 3.0 V and with 3.6 V, ss transistors with bcs passives and ff transistors with wcs passives at both ends of the temperature range, and sf and fs at 3.6 V with vddd at 1.08 V for the clock generator, the drivers and the supply order bench). The wake and power-up benches now run at the crossings too, which makes 182 runs (`make crossings CROSSING_JOBS=N` runs N at a time). It writes build/crossings/results.txt. Its last run is that of 23 December 2026 on commit 29511ea, which judged 119 figures and met every one. That circuit had neither the supply check, the level shifters' vddd-absent state nor the new benches, and ran with pivrel = 0.1. make crossings was not run on this circuit at this stop, so the circuit of this release has not been shown at the crossings. doc/notes/crossings.md lists the worst figures of the last run.
 
-The two crossings that the release before missed are met. With half of the bias resistor in rsil, the bias at ss, 85 C and bcs passives ends at 13.05 uA (14.43 uA before), so the start-up bench has a figure there (0.34 us after a 1 us ramp). The OTA's loop gain drops by 2.64% from +-0.2 V to +-0.6 V at that crossing and by 2.16% at ff, 85 C, 3.0 V with bcs passives, against 11.22% and 7.32%. The OTA's phase margin is lowest there (63.5 deg at ss, -40 C, bcs passives). The smallest clock gap is 5.77 ns (ff_cold), the worst driver delay 7.64 ns (sf, 85 C), no driver overlaps, the op-amp's loop gain drops by at most 3.40% over the swing, and the noise estimate reads at least 75.04 dB.
+In that run the two crossings that the release before had missed were met. With half of the bias resistor in rsil, the bias at ss, 85 C and bcs passives ends at 13.05 uA (14.43 uA before), so the start-up bench has a figure there (0.34 us after a 1 us ramp). The OTA's loop gain drops by 2.64% from +-0.2 V to +-0.6 V at that crossing and by 2.16% at ff, 85 C, 3.0 V with bcs passives, against 11.22% and 7.32%. The OTA's phase margin is lowest there (63.5 deg at ss, -40 C, bcs passives). The smallest clock gap is 5.77 ns (ff_cold), the worst driver delay 7.64 ns (sf, 85 C), no driver overlaps, the op-amp's loop gain drops by at most 3.40% over the swing, and the noise estimate reads at least 75.04 dB.
 
 ## Running it
 
@@ -195,16 +144,17 @@ One bank's array is drawn by layout/array.tcl in Magic and placed in both banks.
 
 ## Planted faults
 
-Each is a patch in tests/faults that signoff applies to a copy of the project. The clean-clone run above caught all six.
+Each is a patch in tests/faults that signoff applies to a copy of the project. Each is aimed at the shortest bench that holds the broken block, because signoff reruns the fault's row at every corner of that row. FIGURES_FAULTS
 
 | fault | slip | caught by |
 |---|---|---|
 | layout_cf_off_sum | one Cf unit's top plate left off the summing node in the layout script | lvs of signoff/array.toml |
-| clockgen_short_delay | phase 2's delay inverter drawn 1.2 um long instead of 12 um | row clock_gap (0.39 ns at ff_cold, against 5 ns) |
-| unitdrive_neighbour_select | group 5's a-unit driver wired to group 4's select | row model (3.74% of peak at tt, against 0.3%) |
-| logic_reset_idle | the sequencer decodes each bank's reset only while the bank is idle | row logic_bench (433 failed checks) |
-| logic_pd_count | the sequencer's frame counter is cleared by rst_n alone, so it runs on through power-down | row logic_bench (1,824 failed checks) |
-| fault_mode | the start-up's kick clamp is driven by clamp instead of pd, so the bias stays off after the wake | row wake_time (61.46 us at every corner, against 10 us) |
+| clockgen_short_delay | phase 2's delay inverter drawn 1.2 um long instead of 12 um | row clock_gap (0.39 ns at ff_cold, against 5 ns, in the CI run of beedbb8) |
+| unitdrive_neighbour_select | group 5's a-unit driver wired to group 4's select | row bank_group_step (100.05% at tt, against 5%, on the development copy); it also moves the model row, 3.74% of peak at tt in the CI run of beedbb8 |
+| logic_reset_idle | the sequencer decodes each bank's reset only while the bank is idle | row logic_bench (433 failed checks in the CI run of beedbb8) |
+| logic_pd_count | the sequencer's frame counter is cleared by rst_n alone, so it runs on through power-down | row logic_bench (1,824 failed checks in the CI run of beedbb8) |
+| fault_mode | the start-up's kick clamp is driven by clamp instead of pd, so the bias never starts | row startup (30 us at tt, against 10 us, on the development copy) |
+| clamp_stuck | the gate of M27, which holds the clamp timer empty on a low supply, wired to pd_b, so the clamp never opens after pd falls | row wake_clamp (-43.3 us at tt, against at least 0, on the development copy; first_level_wake read 65.6%) |
 
 ## Design review
 

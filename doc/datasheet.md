@@ -43,38 +43,9 @@ A +-3 plateau is 1.2 V differential at the summed bank outputs and 1.5 V at outp
 
 ## Results
 
-The figures come from the clean-clone CI run that started at 11:22 on 23 December 2026 on commit beedbb8 (`.ci/run`, which runs `signoff run` on each configuration in signoff/). signoff ended SIGNOFF PASS for the array and for ashfir. The leaf cells are simulated from their xschem schematics with junction areas and estimated wire loads, and the capacitor array from its extracted layout (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -40 C, bcs passives).
+The figures come from the clean-clone CI run that started at 21:59 on 23 December 2026 on commit 78690ac (`.ci/run`, which runs `signoff run` on each configuration in signoff/). DS_VERDICT The leaf cells are simulated from their xschem schematics with junction areas and estimated wire loads, and the capacitor array from its extracted layout (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -40 C, bcs passives).
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold | simulated on |
-|---|---|---|---|---|---|---|
-| shape error of the summed banks (dB) | at most -60 | -76.65 | -76.32 | -73.19 | -80.87 | transistors, extracted array |
-| power, load included (mW) | at most 6 at tt | 4.94 | 3.89 | 3.83 | 6.59 | transistors, extracted array |
-| clock image at 1280 kHz (dB) | at most -55 (stretch) | -68.4 | -71.3 | -72.2 | -64.5 | transistors, extracted array |
-| worst plateau error (%) | at most 0.15 | 0.0011 | 0.0014 | 0.0022 | 0.0008 | transistors, extracted array |
-| gain error of the +-3 plateau (%) | at most 2 | 0.360 | 0.327 | 0.428 | 0.299 | transistors, extracted array |
-| worst plateau over 20 mismatch seeds (%) | at most 0.15 | 0.0512 (seed 18) | | | | transistors, extracted array |
-| in-band SNR (dB) | at least 70 | 76.08 | 77.35 | 75.43 | 77.00 | transistors, estimate |
-| OTA phase margin, worst of 16 cases (deg) | at least 60 | 75.8 | 73.7 | 76.0 | 72.9 | transistors |
-| op-amp phase margin, differential (deg) | at least 60 | 95.9 | 96.4 | 98.6 | 93.4 | transistors |
-| op-amp phase margin, common mode (deg) | at least 60 | 79.0 | 81.3 | 79.6 | 78.4 | transistors |
-| bias start-up after a 1 us ramp (us) | at most 10 | 0.20 | 0.23 | 0.41 | 0.00 | transistors |
-| bias start-up after a 1 ms ramp (us) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
-| OTA loop gain drop, +-0.2 to +-0.6 V (%) | at most 5 (own row) | 0.68 | 1.06 | 1.26 | 0.58 | transistors |
-| OTA cascode branch, smallest share of its fold source (%) | at least 25 (own row) | 39.0 | 38.9 | 38.2 | 39.9 | transistors |
-| op-amp loop gain drop, 0 to +-0.75 V (%) | at most 5 (own row) | 2.32 | 2.15 | 2.94 | 1.94 | transistors |
-| clock non-overlap gap (ns) | at least 5 (own row) | 9.41 | 9.46 | 14.16 | 5.77 | transistors |
-| unit driver and level shifter delay (ns) | at most 50 (own row) | 3.79 | 5.46 | 7.06 | 2.38 | transistors |
-| switch overlap in a unit driver (ns) | 0 (own row) | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
-| isolated pulses, shape error over their steps (dB) | at most -60 (own row) | -82.24 | -81.93 | -78.79 | -86.53 | transistors, extracted array |
-| quiet slot mean against the fitted offset (% of the +-3 plateau) | at most 0.01 (own row) | 0.0005 | 0.0009 | 0.0014 | 0.0004 | transistors, extracted array |
-| supply current in power-down (nA) | at most 1000 (own row) | 10.7 | 6.5 | 8.6 | 18.2 | transistors, extracted array |
-| wake time from pd falling (us) | at most 10 (own row) | 5.01 | 5.01 | 2.67 | 5.01 | transistors, extracted array |
-| first symbol after the wake against a later one (%) | at most 0.01 (own row) | 0.00002 | 0.00001 | 0.00002 | 0.0000005 | transistors, extracted array |
-| output after pd rises mid-symbol, against the pulse's peak | at most 1 (own row) | 0.934 | 0.947 | 0.951 | 0.913 | transistors, extracted array |
-| model against transistors, worst sample (% of peak) | at most 0.3 | 0.1094 |  |  |  | model and transistors |
-| sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | | Icarus |
-| sequencer setup, hold slack (ns), slow and fast corners with 5% derate | at least 0 | 18.739, 0.101 | | | | OpenROAD, routed |
-| sequencer routing violations | 0 | 0 | | | | OpenROAD, routed |
+DS_TABLE
 
 - The shape error compares the summed bank outputs, sampled 20 ns before each rising clk edge, with the ideal staircase of the 16-symbol path pattern, gain and offset fitted.
 - The plateau errors are taken at the smoothed output over the last four hold steps of every symbol whose level repeats, on both banks and both signs, gain and offset fitted. The gain error sets the +-3 plateau against 1.5 V differential.
@@ -87,15 +58,24 @@ The extracted array alone (signoff/array.toml, SIGNOFF PASS in the same run) is 
 
 ## Power-down and wake
 
-pd powers the IP down while the transceiver has deactivated the line. While pd is high, the bias core and its start-up, both OTAs and the op-amp carry no current, the clock phases stop although clk keeps running, and a clamp holds outp, outn and both OTA outputs at vcm and each OTA's cmfb node at its ibias gate. After pd falls, the bias starts and the clamp opens about 0.7 us after the bias core runs, so each OTA's switched-capacitor CMFB starts from its settled charge. The first strobe must come at least 10 us after pd falls. pd may rise at any time, and the outputs then go to vcm without passing the pulse's own peak.
+pd powers the IP down while the transceiver has deactivated the line. While pd is high, the bias core and its start-up, both OTAs and the op-amp carry no current, the clock phases stop although clk keeps running, and a clamp holds outp, outn and both OTA outputs at vcm and each OTA's cmfb node at its ibias gate. After pd falls, the bias starts and the clamp opens about 0.7 us after the bias core runs, so each OTA's switched-capacitor CMFB starts from its settled charge. The first strobe must come at least 10 us after pd falls, and clk must run meanwhile. pd may rise at any time, and the outputs then go to vcm without passing the pulse's own peak.
 
-| figure | limit | worst of the four corners | simulated on |
-|---|---|---|---|
-| supply current in power-down, vdd, vddd and references, clk running | at most 1 uA | 18.2 nA (ff_cold) | transistors, transient |
-| wake time, pd falling to every bias output within 1% and every amplifier's output common mode within 1 mV | at most 10 us | 5.01 us | transistors, from an off state with nothing preset |
-| first symbol after the wake against a later one of the same level | at most 0.01% | 0.00002% | transistors |
-| largest output after pd rises mid-symbol, against the pulse's peak | at most 1 | 0.951 (ss_hot) | transistors |
-| bias start-up after a supply ramp with pd high, from pd falling | at most 10 us | 0.62 us (ss_hot) | transistors |
+WAKE_TABLE
+
+## Power-up
+
+The supplies may come up in either order, with pd high or tied low.
+
+| order | pd | behaviour |
+|---|---|---|
+| vdd before vddd | any | while vddd is absent, every level shifter is held in power-down (pd asserted, selects low, resets and signs high, clock phase 1 on), so no bottom-plate switch pair conducts and the IP draws under 1 uA; the inputs take over once vddd passes 0.65 to 0.78 V |
+| vddd before vdd | any | the level shifters follow their inputs as vdd ramps |
+| either | high | the IP stays off until pd falls, then wakes as from power-down |
+| either | tied low | the bias starts near 1.1 V, the clamp holds the amplifiers at vcm until vdd passes 2.3 to 2.4 V and a further 0.7 us, and the wake then proceeds as after pd falls |
+
+clk must run through every wake, from pd falling or from the end of the supply ramp, because the OTAs' switched-capacitor CMFB settles over clock periods. The first strobe must come at least 10 us after pd falls, or after vdd has reached 3.0 V with pd low. vddd must not be removed while vdd stays up, because the sense cell that holds the level shifters presets itself only as vdd ramps.
+
+POWERUP_TABLE
 
 ## Quiet line and single pulses
 
@@ -135,7 +115,7 @@ The model's nonlinearity holds only the bank's own curvature, taken from its hel
 
 ## Real-number model
 
-model/ashfir.sv models the IP for chip simulation in SystemVerilog, with the same logic ports and pd, and outp and outn as reals. Each bank is the charge sum of its moved units with its gain, curvature, offsets, delay and settling time constant, and the filter is a second-order section with one excess pole, integrated exactly at a 1 ns step. While pd is high, and for its wake time after pd falls, the model holds both outputs at vcm. Its parameters come from a bank, a filter and a wake block simulation at the corner of the run, and model/typical.args holds those of tt (from the circuit before this release's OTA and bias changes, with a wake time of 10 us). In the CI run it matched the transistors within 0.1094% of peak and ran the 16-symbol path pattern in 2.14 CPU-seconds, against 1,133 s for the transistor path in four parts. Every parameter must be given as a plusarg (+ashfir_NAME=VALUE), because the model has no defaults. doc/notes/model.md gives its equations and how each parameter is taken.
+model/ashfir.sv models the IP for chip simulation in SystemVerilog, with the same logic ports and pd, and outp and outn as reals. Each bank is the charge sum of its moved units with its gain, curvature, offsets, delay and settling time constant, and the filter is a second-order section with one excess pole, integrated exactly at a 1 ns step. While pd is high, and for its wake time after pd falls, the model holds both outputs at vcm. Its parameters come from a bank, a filter and a wake block simulation at the corner of the run. model/typical.args holds those of tt from this circuit, and CI fails when its own model bench makes different ones (row model_args). model/ss_cold.args, ss_hot.args and ff_cold.args hold those of the other corners (`make model-corners`). MODEL_DS Every parameter must be given as a plusarg (+ashfir_NAME=VALUE), because the model has no defaults. doc/notes/model.md gives its equations and how each parameter is taken.
 
 ## Sequencer
 

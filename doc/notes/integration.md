@@ -12,7 +12,7 @@ Failures met while putting the blocks together and building the benches, each wi
 
 - Failure: the operating point of any bench with an OTA stopped on a singular matrix at the OTA's `cmfb` node, and the first path run never started.
 - Cause: `cmfb` connects only to capacitors and gates, so it has no DC level.
-- Fix: every run carries `rshunt=1e12`. The OTA outputs then start near a rail, and the 32 idle steps in reset leave the CMFB ten times the time it needs to settle. The AC benches (ota_loop, opamp_loop, noise) set the `cmfb` level instead, through 1 Gohm (10 Mohm, noiseless, in noise), at the value that puts the output common mode at vcm. The same benches hold each summing node's charge at DC with resistors that copy the capacitor ratios.
+- Fix: every run carries `rshunt=1e12`. The OTA outputs then start near a rail, and the 32 idle steps in reset leave the CMFB ten times the time it needs to settle. The AC benches (ota_loop, opamp_loop, noise) set the `cmfb` level instead, through 1 Gohm (10 Mohm, noiseless, in noise), at the value that puts the output common mode at vcm. The op-amp loop and clock generator benches later gained a 1 GH inductor beside that resistor (see "CMFB level of the loop and clock generator benches left to the transient fallback"). The same benches hold each summing node's charge at DC with resistors that copy the capacitor ratios.
 
 ## Common-mode loops that no bench could break
 
@@ -212,3 +212,14 @@ The figures agree but for state 3 of the op-amp loop at ss_cold, whose operating
 | ff_cold | 0.0223 | 49.87 | 52.6 | 6,388 | 25,887 |
 
 The figures come from `signoff sim signoff/ashfir.toml bank_groups` on the working copy, and the CPU time is ngspice's analysis time. With the fault patched into a copy of the working copy, the same bench at tt read 100.05% at group 5, whose unit now moves with group 4.
+
+## Cost of the long runs, fourth pass
+
+CI on a machine with two cores needs its user time well under 14,000 CPU-seconds, and the clean-clone run of beedbb8 took 24,442. We looked again at where that time goes and what this release adds.
+
+- The 24 levels runs (four corners and 20 seeds) take more than half of it, at about 185,000 Newton iterations each. Their pattern, corners, seeds and solver settings are fixed, so only a cheaper step would help them. Three quarters of every long run's iterations sit in the clock generator's switching (third pass above). The one change that cut them, phases that change once a step, saved 13% to 26% of the iterations on 40-step runs, which would still leave every levels run near 140,000, and it is a new architecture for the CMFB phases that every long run would have to prove again. It was not taken at this stop.
+- Two planted faults reran long benches. unitdrive_neighbour_select reran the whole model bench (about 1,240 CPU-seconds) and is now caught by row bank_group_step, a 20 us bench at one bank (about 50 CPU-seconds a corner). fault_mode reran the wake bench at four corners (about 1,100 CPU-seconds) and is now caught by the locked start-up row, whose measurement reads a bias that never starts as the whole span after the ramp.
+- The wake bench lost its fourth symbol and gained four idle steps, and takes about 15% fewer iterations (62,363 at tt against 73,384).
+- This release adds the power-up bench at four corners (about 73,000 iterations each, like a wake run), the supply order bench (about 2,300 iterations a corner), the bank group bench (about 23,500), the planted fault clamp_stuck (the wake bench again at four corners), and 44 transistors in every long run (vdddsense and the level shifters' pull-downs). A path run at tt took 251,500 iterations against 248,694.
+
+The aim of 12,000 CPU-seconds is therefore out of reach with this circuit and these rows, and sim_cost stays in signoff/pending with the figure of the clean-clone run.

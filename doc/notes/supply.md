@@ -103,3 +103,7 @@ The first measure counted a switch as on with its gate above 1.65 V (the bus PMO
 ### Truncated run read as settled
 
 Without vdddsense, ngspice stopped at 4.69 us at tt while vddd ramped, and the first Tcl mode still gave figures, taking the 0.83 V that vddd had reached as its final value. The mode now requires vddd to hold within 1% of its final value for the last 0.5 us of the run, and vddd_off to fall once vddd arrives.
+
+### Stop at ss_cold after the bias gained its supply check
+
+In the clean-clone CI run of 78690ac, with the bias's supply check merged, supply_order stopped at ss_cold with "timestep too small" on node refp at 4.845 us, while vddd rose and vddd_off let the shifters go. The other three corners ran through. With at most 10 ns a step in place of 20 ns, as the power-up benches take, `signoff sim signoff/ashfir.toml supply_order` ran through at all four corners on the working copy after 78690ac, with an overlap of 0 ns and 25 to 103 nA while vddd is absent.
