@@ -297,4 +297,6 @@ does yet.
        its own (row model_args, at most 0), so CI fails when they are not
        this circuit's. make model-corners writes the parameters of the
        other three corners, each checked against the transistors there.
-     - Row model_args at tt. R21_RUNS
+     - Row model_args at tt. make race read a worst plateau of 0.00107%
+       and make cosim a shape error of -76.647 dB at tt on 78690ac. make
+       crossings was not run on this circuit (signoff/pending).

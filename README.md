@@ -15,40 +15,118 @@ Every device is sg13_hv on a 3.0 to 3.6 V supply, except the input inverters of 
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 21:59 on 23 December 2026 on commit 78690ac, unless a line says otherwise. CI_VERDICT
+Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 21:59 on 23 December 2026 on commit 78690ac, unless a line says otherwise. In it the supply order bench stopped at ss_cold ("timestep too small"), so that run cannot end SIGNOFF PASS for ashfir. The bench now takes at most 10 ns a step (abf731c) and ran through at all four corners with `signoff sim`; the clean-clone CI run of the final commit is the one that signs off.
 
-CI_TIME The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis. doc/datasheet.md holds the same figures with the IP's description and plots.
+That run had not ended when this page was written: its tcltest suite had passed (230 tests), signoff/array.toml had ended SIGNOFF PASS, and every run of the spec check of ashfir named below had ended. Its wall and CPU time are therefore not given here. The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis. doc/datasheet.md holds the same figures with the IP's description and plots.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Simulated on |
+|---|---|---|---|---|---|---|
+| shape error of the summed banks (dB) | at most -60 | -76.64 | -76.31 | -73.19 | -80.87 | transistors, extracted array |
+| power, load included (mW) | at most 6 at tt | 4.95 | 3.89 | 3.83 | 6.60 | transistors, extracted array |
+| clock image at 1280 kHz (dB) | at most -55 (stretch) | -68.4 | -71.3 | -72.2 | -64.5 | transistors, extracted array |
+| worst plateau error (%) | at most 0.15 | 0.0011 | 0.0014 | 0.0022 | 0.0009 | transistors, extracted array |
+| gain error of the +-3 plateau (%) | at most 2 | 0.360 | 0.326 | 0.428 | 0.299 | transistors, extracted array |
+| worst plateau over 20 mismatch seeds (%) | at most 0.15 | 0.0715 (seed 7) | | | | transistors, extracted array |
+| in-band SNR (dB) | at least 70 | 76.08 | 77.35 | 75.43 | 77.00 | transistors, estimate |
+| OTA phase margin, worst of 16 cases (deg) | at least 60 | 75.8 | 73.7 | 76.0 | 72.9 | transistors |
+| op-amp phase margin, differential (deg) | at least 60 | 95.9 | 96.3 | 98.6 | 93.4 | transistors |
+| op-amp phase margin, common mode (deg) | at least 60 | 79.0 | 81.3 | 79.6 | 78.4 | transistors |
+| bias start-up after a 1 us ramp (us) | at most 10 | 0.20 | 0.24 | 0.41 | 0.00 | transistors |
+| bias start-up after a 1 ms ramp (us) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
+| bias start-up after a 1 us ramp with pd high, from pd falling (us) | at most 10 (own row) | 0.475 | 0.466 | 0.619 | 0.357 | transistors |
+| bias start-up after a 1 ms ramp with pd high, from pd falling (us) | at most 10 (own row) | 0.475 | 0.469 | 0.618 | 0.356 | transistors |
+| OTA loop gain drop, +-0.2 to +-0.6 V (%) | at most 5 (own row) | 0.68 | 1.06 | 1.26 | 0.58 | transistors |
+| OTA cascode branch, smallest share of its fold source (%) | at least 25 (own row) | 39.0 | 38.9 | 38.2 | 39.9 | transistors |
+| op-amp loop gain drop, 0 to +-0.75 V (%) | at most 5 (own row) | 2.32 | 2.42 | 2.94 | 1.94 | transistors |
+| clock non-overlap gap (ns) | at least 5 (own row) | 9.41 | 9.46 | 14.18 | 5.76 | transistors |
+| unit driver and level shifter delay (ns) | at most 50 (own row) | 3.80 | 5.47 | 7.07 | 2.38 | transistors |
+| switch overlap in a unit driver (ns) | 0 (own row) | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
+| bank a, worst single-group step against the mean (%) | at most 5 (own row) | 0.0297 | 0.0252 | 0.0345 | 0.0225 | transistors, extracted array |
+| isolated pulses, shape error over their steps (dB) | at most -60 (own row) | -82.24 | -81.92 | -78.79 | -86.55 | transistors, extracted array |
+| quiet slot mean against the fitted offset (% of the +-3 plateau) | at most 0.01 (own row) | 0.0005 | 0.0009 | 0.0014 | 0.0003 | transistors, extracted array |
+| supply current in power-down, the larger window (nA) | at most 1000 (own row) | 541 | 396 | 677 | 406 | transistors, extracted array |
+| wake time from pd falling (us) | at most 10 (own row) | 5.01 | 5.01 | 2.67 | 4.23 | transistors, extracted array |
+| clamp release ahead of the first reset, wake (us) | at least 0 (own row) | 12.07 | 12.01 | 11.84 | 12.29 | transistors, extracted array |
+| first symbol after the wake against a later one (%) | at most 0.01 (own row) | 4.3e-05 | 2.6e-05 | 1.2e-05 | 1.1e-05 | transistors, extracted array |
+| first symbol after the wake against its plateau (%) | at most 2 (own row) | 0.325 | 0.291 | 0.381 | 0.272 | transistors, extracted array |
+| output after pd rises mid-symbol, against the pulse's peak | at most 1 (own row) | 0.934 | 0.947 | 0.951 | 0.913 | transistors, extracted array |
+| wake time from the end of a 1 us supply ramp, pd low (us) | at most 10 (own row) | 4.45 | 4.45 | 2.10 | 4.45 | transistors, extracted array |
+| clamp release ahead of the first reset, power-up (us) | at least 0 (own row) | 12.58 | 12.48 | 12.30 | 12.85 | transistors, extracted array |
+| first symbol after power-up against a later one (%) | at most 0.01 (own row) | 5.4e-05 | 1.6e-05 | 4.6e-05 | 1.8e-05 | transistors, extracted array |
+| first symbol after power-up against its plateau (%) | at most 2 (own row) | 0.325 | 0.291 | 0.381 | 0.272 | transistors, extracted array |
+| vdd before vddd, switch overlap (ns) | 0 (own row) | 0.00 | 0.00 (a) | 0.00 | 0.00 | transistors, extracted array |
+| vdd before vddd, supply current while vddd is absent (nA) | at most 1000 (own row) | 48 | 70 (a) | 103 | 25 | transistors, extracted array |
+| model against transistors, worst sample (% of peak) | at most 0.3 | 0.1096 | | | | model and transistors |
+| committed model parameters that differ from this circuit's | 0 (own row) | 0 | | | | model bench |
+| sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | | Icarus |
+| sequencer setup, hold slack (ns), slow and fast corners with 5% derate | at least 0 | 18.739, 0.101 | | | | OpenROAD, routed |
+| sequencer routing violations | 0 | 0 | | | | OpenROAD, routed |
+
+(a) This run of supply_order at ss_cold stopped with "timestep too small" in the CI run, and the figure is from `signoff sim signoff/ashfir.toml supply_order` on abf731c, which takes at most 10 ns a step (doc/notes/supply.md).
 
 The start-up bench with pd held high carries 1 nF of decoupling on vdd, because without it ngspice stopped with "timestep too small" on node vdd at ss_cold on the 1 ms ramp in the CI run of 9e0ea1b.
 
 The op-amp loop and clock generator benches now solve every operating point without ngspice's transient fallback. Each OTA's cmfb level in those benches is tied through a 1 GH inductor beside its 1 Gohm resistor (doc/notes/integration.md). The op-amp's gain drop over the swing at ss_cold moved from 2.15% to 2.42% with it, because the old operating point of that state was wrong.
 
-ARRAY_LINE
+The extracted array's own figures, from the same CI run (`signoff run signoff/array.toml`, SIGNOFF PASS): DRC clean in the kit's deck, LVS matched, 54,804 µm², and its step bench met.
 
-RESULTS_NOTES
+- The 20 mismatch seeds of levels at tt read 0.0058% to 0.0715% (seed 7). The seeds draw other devices than in the CI run of beedbb8, because the circuit gained 44 transistors, so the worst seed moved from seed 18 (0.0512%) to seed 7.
+- A start-up of 0 us means every bias output was within 1% of its final value when the ramp ended. An output that ends more than 40% from 10 uA reads as the whole span after the ramp, so a bias that never starts fails the row with a figure.
+- The path bench also prints the held level of its first symbol at bank a against the next symbol of the same level on bank a (first_hold_change_mv, no row). It stays within 1.3 uV at every corner.
+- The specification sets power at tt only. At ff_cold the bias runs 22% above 10 uA, so the power reads 6.60 mW there.
+- `make race` (levels with every reset edge 50 ns behind the selects, at tt) on 78690ac read a worst plateau of 0.00107%, against 0.0011% for levels at tt in the CI run, so the reset race moves nothing.
+- `make cosim` (the path bench with the sequencer in d_cosim) on 78690ac read a shape error of -76.647 dB at tt, against -76.636 dB from the stored table in the CI run.
+- The settling bench (no row) read a worst moving-step residual of 164 uV at tt with `signoff sim` on the circuit before the level shifters' change (this stop's working copy at 617144b).
 ## Model and records
 
-The real-number model (model/ashfir.sv) takes its parameters from a bank, a filter and a wake block simulation made by its own bench at the same corner, and is held to the transistors on the 16-symbol path pattern (row model, 0.3% of peak at tt). Its bench runs the transistor path in four parts side by side (symbols 0 to 4, 4 to 8, 8 to 12 and 12 to 15), and the model on the same four tables. MODEL_CI While pd is high and for the wake time after it falls, the model holds its outputs at vcm. doc/notes/model.md describes its equations and parameters.
+The real-number model (model/ashfir.sv) takes its parameters from a bank, a filter and a wake block simulation made by its own bench at the same corner, and is held to the transistors on the 16-symbol path pattern (row model, 0.3% of peak at tt). Its bench runs the transistor path in four parts side by side (symbols 0 to 4, 4 to 8, 8 to 12 and 12 to 15), and the model on the same four tables. In the CI run it read 0.1096% and ran the four parts in 3.13 CPU-seconds in Icarus, against 2,157 s that the bench printed for the four transistor parts. Its wake time came out at 4.23 us from the wake block simulation. While pd is high and for the wake time after it falls, the model holds its outputs at vcm. doc/notes/model.md describes its equations and parameters.
 
 model/typical.args holds the parameters that the model bench made at tt on this circuit (`make model-args`, which copies the bench's own file). The model bench also counts the committed parameters that differ from those it has just made (row model_args, at most 0), so CI fails when model/typical.args is not this circuit's. The line-interface group simulates with this file.
 
-MODEL_CORNERS
+The model bench at each of the other corners (`make model-corners`) makes that corner's parameter file and holds the model to the transistors there on the same path pattern. These runs are outside CI, whose model row is at tt alone. The tt line is from the CI run, the others from `signoff sim` on 78690ac with other runs on the machine, so their CPU times are only a guide.
+
+| corner | parameter file | model against transistors, worst sample (% of peak) | model CPU (s) | transistor path CPU (s) | wake time (us) |
+|---|---|---|---|---|---|
+| tt | model/typical.args | 0.1096 | 3.13 | 2,157 | 4.23 |
+| ss_cold | model/ss_cold.args | 0.0982 | 3.38 | 1,927 | 5.01 |
+| ss_hot | model/ss_hot.args | 0.1204 | 3.14 | 1,700 | 3.45 |
+| ff_cold | model/ff_cold.args | 0.0894 | 3.22 | 1,948 | 5.01 |
 
 The records come from the model with model/typical.args, through `make records` on 23 December 2026 (doc/notes/records.md). Each figure is the model's except the noise, which is the transistor estimate at tt of the CI run above.
 
-RECORDS_TABLE
+| record | figure | line |
+|---|---|---|
+| level nonlinearity, 2048 random symbols | 96.38 dB below the RMS signal (worst plateau 0.0015% of the +-3 level) | at least 67 dB |
+| clock image of the path pattern | -69.73 dB against the +-3 plateau | at most -55 dB |
+| clock image of 1024 random symbols, 78 Hz bins | -79.52 dB | at most -55 dB |
+| noise, the transistor estimate at tt | 76.08 dB | at least 70 dB |
+| noise and nonlinearity together | 76.04 dB | at least 65.2 dB |
 
-Mismatch is not in the model. The 20 transistor seeds bound it: their worst plateau error leaves a fitted residual about SEED_RESIDUAL dB below the RMS signal.
+
+Mismatch is not in the model. The 20 transistor seeds bound it: their worst plateau error leaves a fitted residual about 73 dB below the RMS signal.
 
 ## Simulation cost
 
 The budgets are 8 CPU-minutes for a path run, 6.5 for a levels run and 70 minutes for CI on 8 cores (45 in the plan, against the 30 minutes that the specification aims at), and a machine with two cores needs CI's user time under about 12,000 CPU-seconds. One ngspice run uses one thread. Every long run uses KLU with pivrel = 0.2, gear, reltol = 1e-4, trtol = 50 and a 20 ns maximum step (10 ns in the power-up benches), and saves only the nodes that it measures. The op-amp loop deck alone keeps pivrel = 0.1 (doc/notes/integration.md). The figures below are ngspice's own, from the CI run of 78690ac with eight runs at a time. The CPU time of a Newton iteration varies with the machine's state, so the iterations compare runs better than the seconds.
 
-COST_TABLE
+| run | time points (all) | Newton iterations | analysis time |
+|---|---|---|---|
+| path, tt | 62,652 | 251,500 | 1355 s |
+| path, ss_cold | 64,829 | 244,746 | 1310 s |
+| path, ss_hot | 61,893 | 234,713 | 1316 s |
+| path, ff_cold | 67,043 | 272,249 | 1432 s |
+| levels, tt | 46,003 | 184,629 | 1040 s |
+| levels, ff_cold | 49,107 | 199,577 | 1123 s |
+| levels, seed 7 | 46,012 | 184,050 | 906 s |
+| quiet, tt | 35,634 | 143,365 | 1237 s |
+| quiet, ff_cold | 38,033 | 154,119 | 1104 s |
+| wake, tt | 15,839 | 63,321 | 523 s |
+| wake, ff_cold | 16,857 | 67,945 | 509 s |
+| powerup, tt | 19,673 | 74,004 | 405 s |
+| bank_groups, tt | 5,960 | 23,500 | 136 s |
+| supply_order, tt | 701 | 2,302 | 25 s |
 
-COST_CI
+The CI run of 78690ac had not ended when this was written, so its wall and CPU time are not given. Its long runs took the Newton iterations of the CI run of beedbb8 within 2%, but a Newton iteration of the path at tt took 5.4 ms against 3.05 ms there, so the machine ran slower in this run. The clean-clone run of beedbb8 took 3,819 s and 24,442 CPU-seconds of user time, and this release adds about 1% to its Newton iterations (power-up, supply order, bank group and clamp fault runs, less the two faults that no longer rerun long benches) and 44 transistors (7%) to every long run.
 
 What changed against the CI run of beedbb8 (doc/notes/integration.md, "Cost of the long runs, fourth pass"):
 
@@ -144,7 +222,7 @@ One bank's array is drawn by layout/array.tcl in Magic and placed in both banks.
 
 ## Planted faults
 
-Each is a patch in tests/faults that signoff applies to a copy of the project. Each is aimed at the shortest bench that holds the broken block, because signoff reruns the fault's row at every corner of that row. FIGURES_FAULTS
+Each is a patch in tests/faults that signoff applies to a copy of the project. Each is aimed at the shortest bench that holds the broken block, because signoff reruns the fault's row at every corner of that row. The catches below come from the runs that each line names.
 
 | fault | slip | caught by |
 |---|---|---|

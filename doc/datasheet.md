@@ -43,9 +43,52 @@ A +-3 plateau is 1.2 V differential at the summed bank outputs and 1.5 V at outp
 
 ## Results
 
-The figures come from the clean-clone CI run that started at 21:59 on 23 December 2026 on commit 78690ac (`.ci/run`, which runs `signoff run` on each configuration in signoff/). DS_VERDICT The leaf cells are simulated from their xschem schematics with junction areas and estimated wire loads, and the capacitor array from its extracted layout (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -40 C, bcs passives).
+The figures come from the clean-clone CI run that started at 21:59 on 23 December 2026 on commit 78690ac (`.ci/run`, which runs `signoff run` on each configuration in signoff/). In it the supply order bench stopped at ss_cold ("timestep too small"), so that run cannot end SIGNOFF PASS for ashfir. The bench now takes at most 10 ns a step (abf731c) and ran through at all four corners with `signoff sim`; the clean-clone CI run of the final commit is the one that signs off. The leaf cells are simulated from their xschem schematics with junction areas and estimated wire loads, and the capacitor array from its extracted layout (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -40 C, bcs passives).
 
-DS_TABLE
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Simulated on |
+|---|---|---|---|---|---|---|
+| shape error of the summed banks (dB) | at most -60 | -76.64 | -76.31 | -73.19 | -80.87 | transistors, extracted array |
+| power, load included (mW) | at most 6 at tt | 4.95 | 3.89 | 3.83 | 6.60 | transistors, extracted array |
+| clock image at 1280 kHz (dB) | at most -55 (stretch) | -68.4 | -71.3 | -72.2 | -64.5 | transistors, extracted array |
+| worst plateau error (%) | at most 0.15 | 0.0011 | 0.0014 | 0.0022 | 0.0009 | transistors, extracted array |
+| gain error of the +-3 plateau (%) | at most 2 | 0.360 | 0.326 | 0.428 | 0.299 | transistors, extracted array |
+| worst plateau over 20 mismatch seeds (%) | at most 0.15 | 0.0715 (seed 7) | | | | transistors, extracted array |
+| in-band SNR (dB) | at least 70 | 76.08 | 77.35 | 75.43 | 77.00 | transistors, estimate |
+| OTA phase margin, worst of 16 cases (deg) | at least 60 | 75.8 | 73.7 | 76.0 | 72.9 | transistors |
+| op-amp phase margin, differential (deg) | at least 60 | 95.9 | 96.3 | 98.6 | 93.4 | transistors |
+| op-amp phase margin, common mode (deg) | at least 60 | 79.0 | 81.3 | 79.6 | 78.4 | transistors |
+| bias start-up after a 1 us ramp (us) | at most 10 | 0.20 | 0.24 | 0.41 | 0.00 | transistors |
+| bias start-up after a 1 ms ramp (us) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
+| bias start-up after a 1 us ramp with pd high, from pd falling (us) | at most 10 (own row) | 0.475 | 0.466 | 0.619 | 0.357 | transistors |
+| bias start-up after a 1 ms ramp with pd high, from pd falling (us) | at most 10 (own row) | 0.475 | 0.469 | 0.618 | 0.356 | transistors |
+| OTA loop gain drop, +-0.2 to +-0.6 V (%) | at most 5 (own row) | 0.68 | 1.06 | 1.26 | 0.58 | transistors |
+| OTA cascode branch, smallest share of its fold source (%) | at least 25 (own row) | 39.0 | 38.9 | 38.2 | 39.9 | transistors |
+| op-amp loop gain drop, 0 to +-0.75 V (%) | at most 5 (own row) | 2.32 | 2.42 | 2.94 | 1.94 | transistors |
+| clock non-overlap gap (ns) | at least 5 (own row) | 9.41 | 9.46 | 14.18 | 5.76 | transistors |
+| unit driver and level shifter delay (ns) | at most 50 (own row) | 3.80 | 5.47 | 7.07 | 2.38 | transistors |
+| switch overlap in a unit driver (ns) | 0 (own row) | 0.00 | 0.00 | 0.00 | 0.00 | transistors |
+| bank a, worst single-group step against the mean (%) | at most 5 (own row) | 0.0297 | 0.0252 | 0.0345 | 0.0225 | transistors, extracted array |
+| isolated pulses, shape error over their steps (dB) | at most -60 (own row) | -82.24 | -81.92 | -78.79 | -86.55 | transistors, extracted array |
+| quiet slot mean against the fitted offset (% of the +-3 plateau) | at most 0.01 (own row) | 0.0005 | 0.0009 | 0.0014 | 0.0003 | transistors, extracted array |
+| supply current in power-down, the larger window (nA) | at most 1000 (own row) | 541 | 396 | 677 | 406 | transistors, extracted array |
+| wake time from pd falling (us) | at most 10 (own row) | 5.01 | 5.01 | 2.67 | 4.23 | transistors, extracted array |
+| clamp release ahead of the first reset, wake (us) | at least 0 (own row) | 12.07 | 12.01 | 11.84 | 12.29 | transistors, extracted array |
+| first symbol after the wake against a later one (%) | at most 0.01 (own row) | 4.3e-05 | 2.6e-05 | 1.2e-05 | 1.1e-05 | transistors, extracted array |
+| first symbol after the wake against its plateau (%) | at most 2 (own row) | 0.325 | 0.291 | 0.381 | 0.272 | transistors, extracted array |
+| output after pd rises mid-symbol, against the pulse's peak | at most 1 (own row) | 0.934 | 0.947 | 0.951 | 0.913 | transistors, extracted array |
+| wake time from the end of a 1 us supply ramp, pd low (us) | at most 10 (own row) | 4.45 | 4.45 | 2.10 | 4.45 | transistors, extracted array |
+| clamp release ahead of the first reset, power-up (us) | at least 0 (own row) | 12.58 | 12.48 | 12.30 | 12.85 | transistors, extracted array |
+| first symbol after power-up against a later one (%) | at most 0.01 (own row) | 5.4e-05 | 1.6e-05 | 4.6e-05 | 1.8e-05 | transistors, extracted array |
+| first symbol after power-up against its plateau (%) | at most 2 (own row) | 0.325 | 0.291 | 0.381 | 0.272 | transistors, extracted array |
+| vdd before vddd, switch overlap (ns) | 0 (own row) | 0.00 | 0.00 (a) | 0.00 | 0.00 | transistors, extracted array |
+| vdd before vddd, supply current while vddd is absent (nA) | at most 1000 (own row) | 48 | 70 (a) | 103 | 25 | transistors, extracted array |
+| model against transistors, worst sample (% of peak) | at most 0.3 | 0.1096 | | | | model and transistors |
+| committed model parameters that differ from this circuit's | 0 (own row) | 0 | | | | model bench |
+| sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | | Icarus |
+| sequencer setup, hold slack (ns), slow and fast corners with 5% derate | at least 0 | 18.739, 0.101 | | | | OpenROAD, routed |
+| sequencer routing violations | 0 | 0 | | | | OpenROAD, routed |
+
+(a) This run of supply_order at ss_cold stopped with "timestep too small" in the CI run, and the figure is from `signoff sim signoff/ashfir.toml supply_order` on abf731c, which takes at most 10 ns a step (doc/notes/supply.md).
 
 - The shape error compares the summed bank outputs, sampled 20 ns before each rising clk edge, with the ideal staircase of the 16-symbol path pattern, gain and offset fitted.
 - The plateau errors are taken at the smoothed output over the last four hold steps of every symbol whose level repeats, on both banks and both signs, gain and offset fitted. The gain error sets the +-3 plateau against 1.5 V differential.
@@ -60,7 +103,18 @@ The extracted array alone (signoff/array.toml, SIGNOFF PASS in the same run) is 
 
 pd powers the IP down while the transceiver has deactivated the line. While pd is high, the bias core and its start-up, both OTAs and the op-amp carry no current, the clock phases stop although clk keeps running, and a clamp holds outp, outn and both OTA outputs at vcm and each OTA's cmfb node at its ibias gate. After pd falls, the bias starts and the clamp opens about 0.7 us after the bias core runs, so each OTA's switched-capacitor CMFB starts from its settled charge. The first strobe must come at least 10 us after pd falls, and clk must run meanwhile. pd may rise at any time, and the outputs then go to vcm without passing the pulse's own peak.
 
-WAKE_TABLE
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Simulated on |
+|---|---|---|---|---|---|---|
+| bias start-up after a 1 us ramp with pd high, from pd falling (us) | at most 10 (own row) | 0.475 | 0.466 | 0.619 | 0.357 | transistors |
+| bias start-up after a 1 ms ramp with pd high, from pd falling (us) | at most 10 (own row) | 0.475 | 0.469 | 0.618 | 0.356 | transistors |
+| supply current in power-down, the larger window (nA) | at most 1000 (own row) | 541 | 396 | 677 | 406 | transistors, extracted array |
+| wake time from pd falling (us) | at most 10 (own row) | 5.01 | 5.01 | 2.67 | 4.23 | transistors, extracted array |
+| clamp release ahead of the first reset, wake (us) | at least 0 (own row) | 12.07 | 12.01 | 11.84 | 12.29 | transistors, extracted array |
+| first symbol after the wake against a later one (%) | at most 0.01 (own row) | 4.3e-05 | 2.6e-05 | 1.2e-05 | 1.1e-05 | transistors, extracted array |
+| first symbol after the wake against its plateau (%) | at most 2 (own row) | 0.325 | 0.291 | 0.381 | 0.272 | transistors, extracted array |
+| output after pd rises mid-symbol, against the pulse's peak | at most 1 (own row) | 0.934 | 0.947 | 0.951 | 0.913 | transistors, extracted array |
+
+The power-down current is the larger of the last 1 us before pd falls and the window 3 to 4 us after pd rises from operation. In the second window the OTAs' PMOS bias lines still release a subthreshold current that decays roughly as 1/t (doc/notes/powerdown.md).
 
 ## Power-up
 
@@ -75,7 +129,16 @@ The supplies may come up in either order, with pd high or tied low.
 
 clk must run through every wake, from pd falling or from the end of the supply ramp, because the OTAs' switched-capacitor CMFB settles over clock periods. The first strobe must come at least 10 us after pd falls, or after vdd has reached 3.0 V with pd low. vddd must not be removed while vdd stays up, because the sense cell that holds the level shifters presets itself only as vdd ramps.
 
-POWERUP_TABLE
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Simulated on |
+|---|---|---|---|---|---|---|
+| wake time from the end of a 1 us supply ramp, pd low (us) | at most 10 (own row) | 4.45 | 4.45 | 2.10 | 4.45 | transistors, extracted array |
+| clamp release ahead of the first reset, power-up (us) | at least 0 (own row) | 12.58 | 12.48 | 12.30 | 12.85 | transistors, extracted array |
+| first symbol after power-up against a later one (%) | at most 0.01 (own row) | 5.4e-05 | 1.6e-05 | 4.6e-05 | 1.8e-05 | transistors, extracted array |
+| first symbol after power-up against its plateau (%) | at most 2 (own row) | 0.325 | 0.291 | 0.381 | 0.272 | transistors, extracted array |
+| vdd before vddd, switch overlap (ns) | 0 (own row) | 0.00 | 0.00 (a) | 0.00 | 0.00 | transistors, extracted array |
+| vdd before vddd, supply current while vddd is absent (nA) | at most 1000 (own row) | 48 | 70 (a) | 103 | 25 | transistors, extracted array |
+
+The 1 ms supply ramp with pd low (`make powerup-slow`) has not been run to its end.
 
 ## Quiet line and single pulses
 
@@ -87,11 +150,11 @@ What an echo canceller cannot remove must sit 65 dB below the RMS transmit signa
 
 | term | figure (dB below RMS signal) | line | source |
 |---|---|---|---|
-| noise | 76.10 | at least 70 | transistors, noise bench at tt, estimate, release before this one (76.08 in the CI run of beedbb8) |
-| level nonlinearity | 94.61 | at least 67 | model, `make linearity`, 2048 random symbols |
+| noise | 76.08 | at least 70 | transistors, noise bench at tt, estimate, CI run of 78690ac |
+| level nonlinearity | 96.38 | at least 67 | model, `make linearity`, 2048 random symbols |
 | total | 76.04 | at least 65.2 | both, summed as powers (`make budget`) |
 
-The model's nonlinearity holds only the bank's own curvature, taken from its held levels. Capacitor and resistor mismatch are not in the model, and the 20 transistor seeds bound them instead: the worst plateau error of 0.0512% (CI run of beedbb8) leaves a fitted residual of about 75 dB below the RMS signal. The noise figure at ss_hot, the worst corner, is 75.43 dB in that run. The model's output spectrum (`make spectrum`) puts the clock image of the path pattern at -69.7 dB against the +-3 plateau, against -68.4 dB on transistors at tt, where clock feedthrough adds to the staircase.
+The model's nonlinearity holds only the bank's own curvature, taken from its held levels. Capacitor and resistor mismatch are not in the model, and the 20 transistor seeds bound them instead: the worst plateau error of 0.0715% (CI run of 78690ac) leaves a fitted residual of about 73 dB below the RMS signal. The noise figure at ss_hot, the worst corner, is 75.43 dB in that run. The model's output spectrum (`make spectrum`) puts the clock image of the path pattern at -69.7 dB against the +-3 plateau, against -68.4 dB on transistors at tt, where clock feedthrough adds to the staircase.
 
 ## Plots
 
@@ -115,7 +178,7 @@ The model's nonlinearity holds only the bank's own curvature, taken from its hel
 
 ## Real-number model
 
-model/ashfir.sv models the IP for chip simulation in SystemVerilog, with the same logic ports and pd, and outp and outn as reals. Each bank is the charge sum of its moved units with its gain, curvature, offsets, delay and settling time constant, and the filter is a second-order section with one excess pole, integrated exactly at a 1 ns step. While pd is high, and for its wake time after pd falls, the model holds both outputs at vcm. Its parameters come from a bank, a filter and a wake block simulation at the corner of the run. model/typical.args holds those of tt from this circuit, and CI fails when its own model bench makes different ones (row model_args). model/ss_cold.args, ss_hot.args and ff_cold.args hold those of the other corners (`make model-corners`). MODEL_DS Every parameter must be given as a plusarg (+ashfir_NAME=VALUE), because the model has no defaults. doc/notes/model.md gives its equations and how each parameter is taken.
+model/ashfir.sv models the IP for chip simulation in SystemVerilog, with the same logic ports and pd, and outp and outn as reals. Each bank is the charge sum of its moved units with its gain, curvature, offsets, delay and settling time constant, and the filter is a second-order section with one excess pole, integrated exactly at a 1 ns step. While pd is high, and for its wake time after pd falls, the model holds both outputs at vcm. Its parameters come from a bank, a filter and a wake block simulation at the corner of the run. model/typical.args holds those of tt from this circuit, and CI fails when its own model bench makes different ones (row model_args). model/ss_cold.args, ss_hot.args and ff_cold.args hold those of the other corners (`make model-corners`). In the CI run it matched the transistors within 0.1096% of peak at tt.  Every parameter must be given as a plusarg (+ashfir_NAME=VALUE), because the model has no defaults. doc/notes/model.md gives its equations and how each parameter is taken.
 
 ## Sequencer
 

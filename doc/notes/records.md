@@ -59,21 +59,21 @@ The model's own run of the path pattern (213 us) takes 1.4 CPU-seconds in Icarus
 
 ## Results
 
-`make -j2 records` with model/typical.args (the model bench's parameters at tt), on 22 December 2026. Every figure comes from the model except noise_db, which is the transistor estimate of the noise bench at tt.
+`make records NOISE_DB=76.08` with model/typical.args of this circuit (the model bench's parameters at tt), on 23 December 2026. Every figure comes from the model except noise_db, which is the transistor estimate of the noise bench at tt in the CI run of 78690ac.
 
 | record | figure | value | line | verdict |
 |---|---|---|---|---|
 | linearity | plateaus | 501 | | |
-| linearity | gain_v | 0.49789 | | |
-| linearity | plateau_error_pct | 0.0019 | | |
-| linearity | level_nonlinearity_db | 94.61 | at least 67 | met |
-| spectrum | clock_image_db (at 1243.5 kHz) | -79.53 | at most -55 | met |
-| spectrum | clock_image_path_db | -69.74 | at most -55 | met |
-| spectrum | inband_rms_v | 1.0030 | | |
+| linearity | gain_v | 0.49832 | | |
+| linearity | plateau_error_pct | 0.0015 | | |
+| linearity | level_nonlinearity_db | 96.38 | at least 67 | met |
+| spectrum | clock_image_db (at 1243.5 kHz) | -79.52 | at most -55 | met |
+| spectrum | clock_image_path_db | -69.73 | at most -55 | met |
+| spectrum | inband_rms_v | 1.0038 | | |
 | spectrum | inband_share_pct | 99.31 | | |
-| budget | noise_db (transistor estimate) | 76.10 | at least 70 | met |
+| budget | noise_db (transistor estimate) | 76.08 | at least 70 | met |
 | budget | total_db | 76.04 | at least 65.2 | met |
 
-The model's level nonlinearity holds only the bank's own curvature (the square and cube terms of its held levels), which is far below the line. Capacitor and resistor mismatch are not in the model. The 20-seed levels run on transistors bounds them instead (worst plateau error 0.0565%, which leaves a fitted residual of about 75 dB below the RMS signal).
+The model's level nonlinearity holds only the bank's own curvature (the square and cube terms of its held levels), which is far below the line. Capacitor and resistor mismatch are not in the model. The 20-seed levels run on transistors bounds them instead (worst plateau error 0.0715% in the CI run of 78690ac, which leaves a fitted residual of about 73 dB below the RMS signal).
 
 The test parameters of the first development run (square = 1e-6 and cube = 2e-7) gave 63.86 dB and missed the line, as they were chosen to.

@@ -78,6 +78,8 @@ Both runs were made with `signoff sim signoff/ashfir.toml BENCH --corner tt` on 
 | clock_image_db | -68.4449 | -68.4455 |
 | first_hold_change_mv | 0.00011 | -0.00038 |
 | CPU time of the analysis (s) | 744.0 | 689.7 |
+
+`make cosim` on commit 78690ac, the circuit with the supply check and the level shifters' vddd-absent state, read a shape error of -76.647 dB (bank gain 0.39879 V, power 4.9471 mW, clock image -68.4 dB) at tt, against -76.636 dB for the path bench with the stored table in the clean-clone CI run of the same commit. `make race` on the same commit read a worst plateau of 0.00107%, against 0.00110% for levels at tt in that CI run.
 | time points (accepted, all) | 52,580, 67,962 | 50,346, 64,979 |
 | Newton iterations | 269,889 | 260,003 |
 
