@@ -17,7 +17,7 @@ Every device is sg13_hv on a 3.0 to 3.6 V supply, except the input inverters of 
 
 Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 21:59 on 23 December 2026 on commit 78690ac, unless a line says otherwise. In it the supply order bench stopped at ss_cold ("timestep too small"), so that run cannot end SIGNOFF PASS for ashfir. The bench now takes at most 10 ns a step (abf731c) and ran through at all four corners with `signoff sim`; the clean-clone CI run of the final commit is the one that signs off.
 
-That run had not ended when this page was written: its tcltest suite had passed (230 tests), signoff/array.toml had ended SIGNOFF PASS, and every run of the spec check of ashfir named below had ended. Its wall and CPU time are therefore not given here. The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis. doc/datasheet.md holds the same figures with the IP's description and plots.
+The run took 6,923 s (115 minutes) and 41,971 CPU-seconds of user time, and ended SIGNOFF PASS for the array and SIGNOFF FAIL for ashfir, on the two supply order rows at ss_cold alone (39 of 41 spec items passed, and all six of its planted faults were caught). The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis. doc/datasheet.md holds the same figures with the IP's description and plots.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Simulated on |
 |---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ The budgets are 8 CPU-minutes for a path run, 6.5 for a levels run and 70 minute
 | bank_groups, tt | 5,960 | 23,500 | 136 s |
 | supply_order, tt | 701 | 2,302 | 25 s |
 
-The CI run of 78690ac had not ended when this was written, so its wall and CPU time are not given. Its long runs took the Newton iterations of the CI run of beedbb8 within 2%, but a Newton iteration of the path at tt took 5.4 ms against 3.05 ms there, so the machine ran slower in this run. The clean-clone run of beedbb8 took 3,819 s and 24,442 CPU-seconds of user time, and this release adds about 1% to its Newton iterations (power-up, supply order, bank group and clamp fault runs, less the two faults that no longer rerun long benches) and 44 transistors (7%) to every long run.
+CI took 6,923 s and 41,971 CPU-seconds of user time (110 s of system time), against 3,819 s and 24,442 s in the CI run of beedbb8. Its long runs took the Newton iterations of that run within 2%, but a Newton iteration of the path at tt took 5.4 ms against 3.05 ms there, so most of the rise is the machine in this run. CI's wall time on such a machine comes within 5 minutes of its 120.
 
 What changed against the CI run of beedbb8 (doc/notes/integration.md, "Cost of the long runs, fourth pass"):
 
@@ -222,7 +222,7 @@ One bank's array is drawn by layout/array.tcl in Magic and placed in both banks.
 
 ## Planted faults
 
-Each is a patch in tests/faults that signoff applies to a copy of the project. Each is aimed at the shortest bench that holds the broken block, because signoff reruns the fault's row at every corner of that row. The catches below come from the runs that each line names.
+Each is a patch in tests/faults that signoff applies to a copy of the project. Each is aimed at the shortest bench that holds the broken block, because signoff reruns the fault's row at every corner of that row. The clean-clone run of 78690ac caught all seven (signoff/array.toml its one, signoff/ashfir.toml its six); the figures below come from the runs that each line names.
 
 | fault | slip | caught by |
 |---|---|---|
