@@ -81,8 +81,8 @@ linearity spectrum:
 budget: linearity
 	tclsh tcl/records.tcl budget -args "$(MODEL_ARGS)" -noise_db "$(NOISE_DB)"
 
-# the model's parameters at tt, for the records and the line-interface group; CI's own model
-# bench must make the same file (signoff's rebuilt check)
+# the model's parameters at tt, for the records and the line-interface group; CI's model bench
+# counts the lines that differ from the file it makes (row model_args)
 model-args: all
 	signoff sim $(CONFIG) model --corner tt
 	cp $(BUILD)/signoff/ashfir.sim.model/spec/model/tt/model.args model/typical.args

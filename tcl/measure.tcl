@@ -958,14 +958,9 @@ proc measure::supply_order {plot sources} {
     set peak [tcl::mathfunc::max {*}$gate]
     set result [dict create overlap_ns [expr {[time_above $plot overlap_gate 0.0] * 1e9}] overlap_peak_v $peak \
         release_vddd_v [lindex [at $plot [vector_name $plot logic] [list $release]] 0]]
-    set total 0.0
-    foreach source $sources {
-        set current [mean $plot [vector_name $plot $source] $start $arrival]
-        dict set result absent_${source}_ua [expr {$current * 1e6}]
-        set total [expr {$total + abs($current)}]
-    }
-    dict set result current_ua [expr {$total * 1e6}]
-    return $result
+    set absent [off_current $plot $start $arrival $sources absent]
+    dict set result current_ua [dict get $absent absent_ua]
+    return [dict merge $result $absent]
 }
 
 # COMMAND LINE

@@ -1,6 +1,7 @@
 package provide ashfir::model 1.0
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] logic.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -704,13 +705,7 @@ proc model::cost {log} {
 # Count of parameters whose committed line differs from the one these parameters give, so that
 # the committed file stays the one this circuit makes.
 proc model::arguments_differ {path parameters} {
-    set committed {}
-    foreach line [split [read_text $path] \n] {
-        set line [string trim $line]
-        if {$line ne "" && ![string match #* $line]} {
-            lappend committed $line
-        }
-    }
+    set committed [logic::model_arguments $path]
     set fresh [plusargs $parameters]
     set count 0
     foreach line $fresh {
