@@ -49,9 +49,9 @@ $(BUILD)/tables/powerup_slow_stimulus.sp: tcl/table.tcl
 	tclsh tcl/table.tcl powerup $@ $(BUILD)/tables/powerup_slow_table.txt -idle 1297 -nodesets no
 
 # the d_cosim bench's stimulus and its compiled sequencer
-$(COSIM) &: tcl/cosim.tcl tcl/table.tcl tcl/logic.tcl rtl/sequencer.sv
+$(COSIM) &: benches/cosim.tcl tcl/table.tcl tcl/logic.tcl rtl/sequencer.sv
 	@mkdir -p $(BUILD)/cosim
-	tclsh tcl/cosim.tcl path $(BUILD)/cosim/path_stimulus.sp $(BUILD)/cosim/sequencer.vvp
+	tclsh benches/cosim.tcl path $(BUILD)/cosim/path_stimulus.sp $(BUILD)/cosim/sequencer.vvp
 
 # main job: the whole path at the typical corner
 path: all
@@ -75,11 +75,11 @@ NOISE_DB ?= 76.08
 records: linearity spectrum budget
 
 linearity spectrum:
-	tclsh tcl/records.tcl $@ -args "$(MODEL_ARGS)"
+	tclsh benches/records.tcl $@ -args "$(MODEL_ARGS)"
 
 # the budget takes the model's figure from the linearity record
 budget: linearity
-	tclsh tcl/records.tcl budget -args "$(MODEL_ARGS)" -noise_db "$(NOISE_DB)"
+	tclsh benches/records.tcl budget -args "$(MODEL_ARGS)" -noise_db "$(NOISE_DB)"
 
 # the model's parameters at tt, for the records and the line-interface group; CI's model bench
 # counts the lines that differ from the file it makes (row model_args)

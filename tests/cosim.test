@@ -1,7 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join [file dirname [file normalize [info script]]] .. tcl cosim.tcl]
+source [file join [file dirname [file normalize [info script]]] .. benches cosim.tcl]
 
 proc high_steps {values} {
     set steps {}

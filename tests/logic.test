@@ -1,7 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join [file dirname [file normalize [info script]]] .. tcl logic.tcl]
+source [file join [file dirname [file normalize [info script]]] .. benches logic.tcl]
 
 test logic-known-count {a bench's counts are read, and steps are checked off} -body {
     logic::counts "step 12: sel_a is 00FF, table 01FF\nsteps = 281\nfailures = 3\n" failures 281

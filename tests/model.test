@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. tcl model.tcl]
+source [file join $here .. benches model.tcl]
 
 # CASE BUILDERS
 

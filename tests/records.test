@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. tcl records.tcl]
+source [file join $here .. benches records.tcl]
 
 proc close_to {value wanted tolerance} {
     return [expr {abs($value - $wanted) <= $tolerance}]

@@ -1,9 +1,9 @@
-source [file join [file dirname [info script]] .. .. tcl model.tcl]
+source [file join [file dirname [info script]] .. .. benches model.tcl]
 
 namespace eval plots {
     variable symbols_shown 6
     variable values_header row,where,value,unit,netlist
-    # the failure lines that tcl/model.tcl looks for in its own ngspice logs
+    # the failure lines that benches/model.tcl looks for in its own ngspice logs
     variable stopped {^(Error|ERROR)|[Tt]imestep too small|simulation\(s\) aborted|[Ee]rror on line}
 }
 

@@ -5,7 +5,7 @@
 RUN ?= $(BUILD)/signoff/ashfir
 PLOT_CORNERS ?= tt ss_cold ss_hot ff_cold
 PLOT_DATA := $(BUILD)/plots/$(notdir $(patsubst %/,%,$(RUN)))
-PLOT_TCL := doc/plots/data.tcl tcl/model.tcl tcl/measure.tcl tcl/raw.tcl tcl/table.tcl
+PLOT_TCL := doc/plots/data.tcl benches/model.tcl tcl/logic.tcl tcl/measure.tcl tcl/raw.tcl tcl/table.tcl
 PLOTS := doc/pulse_corners.png doc/quiet_pulses.png doc/wake.png doc/loop_gain.png doc/plateau_seeds.png doc/model_agreement.png doc/spectrum.png
 
 PULSE_DATA := $(patsubst %,$(PLOT_DATA)/pulse_%.txt,$(PLOT_CORNERS))

@@ -214,8 +214,8 @@ One bank's array is drawn by layout/array.tcl in Magic and placed in both banks.
 | rtl/ | the sequencer |
 | flow/ | the sequencer's OpenROAD flow script and its settings |
 | layout/ | the array's Magic script and its make rules |
-| benches/ | ngspice decks of the signoff benches, and the crossings configuration |
-| tcl/ | select table generator, the sequencer's d_cosim wrapper and stimulus, raw-file reader, measurements, the model and logic benches and the records |
+| benches/ | the benches: ngspice decks, the SystemVerilog testbenches, the model, logic, records and d_cosim drivers in Tcl, and the crossings and slow power-up make rules and configuration |
+| tcl/ | the library that the benches share: select table generator, raw-file reader, measurements, and the codes, parameter files and time-limited commands of the Icarus benches |
 | tests/ | tcltest cases; tests/cases holds test inputs written here, tests/faults the planted faults |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | doc/ | datasheet, design review table, design notes, plots and their gnuplot scripts |

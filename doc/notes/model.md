@@ -20,7 +20,7 @@ A bank whose reset falls while pd is high or before the wake time has passed sta
 
 ## Parameters
 
-tcl/model.tcl runs the block simulations through the corner header and netlist that signoff gives it.
+benches/model.tcl runs the block simulations through the corner header and netlist that signoff gives it.
 
 | block simulation | what it holds | parameters |
 |---|---|---|

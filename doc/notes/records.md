@@ -1,6 +1,6 @@
 # Model records
 
-The records that take too long for CI come from the real-number model (model/ashfir.sv), which benches/model_records_tb.sv runs in Icarus and tcl/records.tcl measures. The testbench reads a select table written by table::build, so the model sees exactly the rows of the transistor benches. clk rises at the start of every 781.25 ns step, the selects, signs and resets move 2 ns after the rising edge, and outp - outn is sampled 20 ns before the next rising edge. For the spectrum the testbench also writes outp - outn at a fixed number of points a step, counted from time 0. Every wait in the testbench runs to an absolute time, so rounding to the 1 ps grid does not build up over a long run.
+The records that take too long for CI come from the real-number model (model/ashfir.sv), which benches/model_records_tb.sv runs in Icarus and benches/records.tcl measures. The testbench reads a select table written by table::build, so the model sees exactly the rows of the transistor benches. clk rises at the start of every 781.25 ns step, the selects, signs and resets move 2 ns after the rising edge, and outp - outn is sampled 20 ns before the next rising edge. For the spectrum the testbench also writes outp - outn at a fixed number of points a step, counted from time 0. Every wait in the testbench runs to an absolute time, so rounding to the 1 ps grid does not build up over a long run.
 
 The model's parameters come from a parameter file with one +ashfir_NAME=VALUE a line, and lines that start with # are comments. Every name must be one that the model reads through its argument function, every value must be a plain decimal number, and no name may appear twice. A missing, empty or garbled file stops the record before Icarus runs.
 

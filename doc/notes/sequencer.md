@@ -23,7 +23,7 @@ Note that pd rising sets both signs high in the same instant as it drops the sel
 
 ## Verification
 
-tcl/logic.tcl writes the stored tables for the path and levels patterns with 16 idle steps and runs two testbenches in Icarus. sequencer_tb runs each table three times:
+benches/logic.tcl writes the stored tables for the path and levels patterns with 16 idle steps and runs two testbenches in Icarus. sequencer_tb runs each table three times:
 
 - from a reset release,
 - from a second reset release, with pd raised in the middle of step 68 (symbol 2 falling, symbol 3 rising) and held for 24 steps while strobe and code take random values, with a strobe at the last edge before the release,
@@ -41,7 +41,7 @@ It compares every select, sign and reset with the table at every step outside po
 
 ## Path bench through d_cosim
 
-benches/path_cosim.sp is the path bench with the stored table replaced by the sequencer, run in Icarus through ngspice's d_cosim (simulation "ivlng"). `make cosim` compiles the sequencer with a wrapper from tcl/cosim.tcl, writes the stimulus and runs the bench at tt with `signoff sim`. The IP, load, supplies, saved vectors and options are those of the path bench.
+benches/path_cosim.sp is the path bench with the stored table replaced by the sequencer, run in Icarus through ngspice's d_cosim (simulation "ivlng"). `make cosim` compiles the sequencer with a wrapper from benches/cosim.tcl, writes the stimulus and runs the bench at tt with `signoff sim`. The IP, load, supplies, saved vectors and options are those of the path bench.
 
 The clk source is the table's, edge for edge. An adc_bridge takes clk (at the IP's pin), rst_n, pd, strobe and code at vddd/2 into d_cosim's one input vector. The bridge's pd input is node 0, so the sequencer never powers down in this bench. Strobe and code change on falling clk edges, where the clk source already has breakpoints. A dac_bridge with 2 ns edges drives each select, sign and reset at vddd levels, through 1 kohm into its pin, where the table's PWL sources sit in the path bench.
 
@@ -55,7 +55,7 @@ The clk source is the table's, edge for edge. An adc_bridge takes clk (at the IP
 
 Because rising edge 0 falls inside the reset, code 0 is strobed at edge 1 and symbol 0 starts at step 17. The bench therefore has 17 idle steps and is measured with `tclsh tcl/measure.tcl path RAW -idle 17`. Its run is 9 steps (7.03 us) longer than the path bench's, so the tran line stops at 220.3125 us instead of 213.28125 us. With the path bench's stop time, the last 9 samples of the shape error would be missing and measure.tcl would refuse the run.
 
-`tclsh tcl/cosim.tcl edges path RAW` checks a short run that saves every pin. Each of the 36 pins must cross 0.6 V exactly once for every change in the stored table with 17 idle steps, within half a step after its rising clk edge.
+`tclsh benches/cosim.tcl edges path RAW` checks a short run that saves every pin. Each of the 36 pins must cross 0.6 V exactly once for every change in the stored table with 17 idle steps, within half a step after its rising clk edge.
 
 | run | result |
 |---|---|
