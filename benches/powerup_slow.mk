@@ -3,17 +3,21 @@ POWERUP_SLOW_LOGS := $(patsubst %,$(POWERUP_SLOW)/%/console.txt,$(LOCKED_CORNERS
 
 .PHONY: powerup-slow
 
-# Each run takes about half an hour of CPU, so this bench stays out of CI. The runs go
-# through a second make that is held to two at a time.
+# Each run takes over an hour of CPU, so this bench stays out of CI; its rows are in
+# benches/powerup_slow.toml. The runs go through a second make that is held to
+# POWERUP_SLOW_JOBS at a time, whatever -j this one has.
+POWERUP_SLOW_CONFIG := benches/powerup_slow.toml
+POWERUP_SLOW_JOBS ?= 2
+
 powerup-slow: all
-	$(MAKE) -j 2 $(POWERUP_SLOW)/results.txt
+	$(MAKE) -j $(POWERUP_SLOW_JOBS) $(POWERUP_SLOW)/results.txt
 
 # A run that fails still writes its console, so that the results record the failure.
 $(POWERUP_SLOW)/%/console.txt: $(NETLISTS) $(BUILD)/tables/powerup_slow_stimulus.sp benches/powerup_slow.sp \
-  benches/powerup_body.sp $(wildcard spice/*.sp) tcl/measure.tcl $(CONFIG)
+  benches/powerup_body.sp $(wildcard spice/*.sp) tcl/measure.tcl $(CONFIG) $(POWERUP_SLOW_CONFIG)
 	@mkdir -p $(dir $@)
-	@echo "signoff sim $(CONFIG) powerup_slow --corner $*"
-	@signoff sim $(CONFIG) powerup_slow -j 1 --corner $* --out $(dir $@)signoff >$@.part 2>&1; \
+	@echo "signoff sim $(POWERUP_SLOW_CONFIG) powerup_slow --corner $*"
+	@signoff sim $(POWERUP_SLOW_CONFIG) powerup_slow -j 1 --corner $* --out $(dir $@)signoff >$@.part 2>&1; \
 	echo "exit code $$?" >>$@.part; mv $@.part $@
 
 $(POWERUP_SLOW)/results.txt: $(POWERUP_SLOW_LOGS)

@@ -10,10 +10,12 @@ set num_threads=1
 save v(outp) v(outn) v(vcm) v(xdut.oa_p) v(xdut.oa_n) v(xdut.ob_p) v(xdut.ob_n)
 + vvdd#branch vvddd#branch vrefp#branch vrefn#branch vvcm#branch
 + v(xdut.clamp) @n.xdut.xbias.xm5.nsg13_hv_pmos[ids] @n.xdut.xbias.xm6.nsg13_hv_pmos[ids] @n.xdut.xbias.xm7.nsg13_hv_pmos[ids]
-* At most 10 ns a step. With 20 ns the 1 us ramp stopped with "timestep too small" 76 ns
+* At most 5 ns a step. With 20 ns the 1 us ramp stopped with "timestep too small" 76 ns
 * after the ramp at tt (KLU and Sparse) and 160 ns after it at ss_cold (Sparse), where each
-* OTA's bias arrives under the clamp and its fold nodes leave the tail's level for vdd.
-tran 2n 1057.8125u 0 10n
+* OTA's bias arrives under the clamp and its fold nodes leave the tail's level for vdd. With
+* 10 ns it stopped at the crossings ff, -40 C, 3.6 V, wcs (0.97 us, the same place) and ff,
+* 85 C, 3.6 V, bcs (7.42 us, a falling clk edge), and the 1 ms ramp at ff_cold at 359 us.
+tran 2n 1057.8125u 0 5n
 let bank_a = v(xdut.oa_p) - v(xdut.oa_n)
 let bank_b = v(xdut.ob_p) - v(xdut.ob_n)
 let out = v(outp) - v(outn)

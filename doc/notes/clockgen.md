@@ -60,3 +60,7 @@ The falling clk edge, where only the CMFB phases move, costs about 72 of the 182
 - Failure: with a transmission-gate master-slave divider, and again with an edge-triggered divider of six NAND gates, whole-path runs stopped with "timestep too small" about 0.6 ns into a falling clk edge, after 2 to 41 steps. The step where it stopped moved with the solver (KLU or Sparse), the local error setting (trtol 20, 50 or 100), the method and the wire loads, and no node was near a rail at the last accepted point. gmin = 1e-10 or vntol = 1e-5 let a 16-step run through, but neither is an accuracy we want to give up, and the stop is not understood.
 - The generator without the divider ran every one of those cases through, so we kept it. Sharpening d1 and d2 with an inverter pair each was tried as well and cost more (10,116 points against 8,827 on the same 49-step run).
 - A third divider, of gated NAND latches on the level shifter's ck and ckb, with each phase the master's state gated by ck, stopped in the same way until each latch and clock node carried 5 fF of wiring. With it, 40-step path runs ran through at all four corners with 13% to 26% fewer Newton iterations. We did not take it at this stop, because the saving leaves CI over its 45 minutes and every latch node needs an initial condition in every deck (integration note, third pass over the cost of the long runs).
+
+## Delay nodes beyond the rails
+
+Found while tracing the power-up bench's stops at the ff crossings (doc/notes/powerup.md). d1 and d2, the outputs of the slow inverters MA7/MA8 and MB7/MB8, swing beyond both rails at every phase change: from -0.95 V to 4.15 V on a 3.3 V supply at tt (a development copy of the clockgen bench, `signoff sim signoff/ashfir.toml clockgen --corner tt` with d1 and d2 saved), and from -1.15 V to 4.66 V on 3.6 V at ff, 85 C, bcs passives (a development copy of the power-up deck). The cause is the slow inverter itself: the channel charge of its two 0.3 / 12 µm devices couples p1b's (p2b's) full swing into a node that holds only 20 fF of wiring and the gates of MB2/MB4 (MA2/MA4), and the 12 µm devices are too weak to hold it, so each edge forward-biases the drain junctions of MA7/MA8 (MB7/MB8) by about 0.9 V for a few nanoseconds. Every row is met with it, and PSP models those junctions, but in silicon that is carrier injection into the substrate and the wells at 2.56 MHz, beside the OTAs. It is not mended in this release: a change to the generator moves the clock gap and the cost of every long run, and goes through every row. signoff/pending lists it as clockgen_delay_overshoot.

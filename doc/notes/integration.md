@@ -223,3 +223,15 @@ CI on a machine with two cores needs its user time well under 14,000 CPU-seconds
 - This release adds the power-up bench at four corners (about 73,000 iterations each, like a wake run), the supply order bench (about 2,300 iterations a corner), the bank group bench (about 23,500), the planted fault clamp_stuck (the wake bench again at four corners), and 44 transistors in every long run (vdddsense and the level shifters' pull-downs). A path run at tt took 251,500 iterations against 248,694.
 
 The aim of 12,000 CPU-seconds is therefore out of reach with this circuit and these rows, and sim_cost stays in signoff/pending with the figure of the clean-clone run.
+
+## The CPU aim of 12,000 seconds: attempts and analysis
+
+The aim is CI's user time in a clean-clone `.ci/run` on 8 cores, with every row, corner, seed, pattern and solver tolerance as they are.
+
+| attempt | change | saving | run that measured it |
+|---|---|---|---|
+| 1 | one thread a run in every deck, the model bench's path in four parts started first, the levels decks ending at step 200.5 | 37,644 to 24,442 CPU-seconds (35%) | clean-clone CI runs of 9e0ea1b and beedbb8 |
+| 2 | planted faults aimed at short benches (bank_groups for the miswired unit driver, the start-up row for the dead bias), the wake bench one symbol shorter | about 2,300 CPU-seconds of fault reruns down to about 300, and 15% of the wake bench's iterations | development runs (fourth pass above); the CI run of 78690ac took the iterations of beedbb8's within 2% with the new benches added |
+| 3 | a clock generator whose phases change once a step (development copies, not taken) | 13% to 26% fewer iterations on 40-step path runs at the four corners | third pass above |
+
+Analysis: the 24 levels runs alone take about 185,000 Newton iterations each, 4.4 million in all. At 3.05 ms an iteration, the fastest that a CI run has measured (beedbb8, path at tt), that is about 13,500 CPU-seconds before any other run, and the four path runs add about 1 million iterations (3,000 s). The levels pattern, its four corners and twenty seeds are the specification's. Attempt 3, the largest lever found, would leave the levels runs near 10,000 s and CI near 19,000 s. The aim is therefore out of reach with this architecture, where every run simulates the clock generator's switching at transistor level on every edge; sim_cost stays in signoff/pending with the best figure of a clean-clone run, 24,442 CPU-seconds (beedbb8), and the figure of the latest one.

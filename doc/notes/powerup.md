@@ -44,7 +44,7 @@ The release stays 0.5 V above the supply on which both amplifiers hold their com
 
 powerup (benches/powerup.sp, 1 µs ramp) and powerup_slow (benches/powerup_slow.sp, 1 ms ramp) share benches/powerup_body.sp. Each runs the whole IP with the line load of the wake bench. pd is tied low, vddd is present from the first time point, and clk runs from it. vdd and the references (refp, refn, vcm, each through 100 Ω with 100 pF) ramp together from 0 V. No node is preset, and the run starts from the operating point at vdd = 0. The symbols are +3 -3 +3 (pattern powerup in tcl/table.tcl), after 19 idle steps on the 1 µs ramp and 1297 on the 1 ms ramp, so that the first reset opens 13.06 µs and 12.5 µs after the ramp ends. `tclsh tcl/measure.tcl powerup RAW -idle STEPS -start SECONDS` reads the wake rows' figures from the end of the ramp.
 
-powerup has rows of its own at every corner: powerup_wake (at most 10 µs), powerup_first_symbol (at most 0.01%), powerup_first_level (at most 2%) and powerup_clamp (at least 0). powerup_slow costs far more than the 600 CPU-seconds that a CI run may take (see Results), so it has no row and `make powerup-slow` runs it at the four corners outside CI, two at a time, into build/powerup_slow/results.txt.
+powerup has rows of its own at every corner: powerup_wake (at most 10 µs), powerup_first_symbol (at most 0.01%), powerup_first_level (at most 2%) and powerup_clamp (at least 0). powerup_slow costs far more than the 600 CPU-seconds that a CI run may take (see Results), so its rows (powerup_slow_wake, powerup_slow_first_symbol, powerup_slow_first_level and powerup_slow_clamp, on the same limits) are in benches/powerup_slow.toml, which includes signoff/ashfir.toml and stays out of signoff/ so that CI does not run it. `make powerup-slow` runs it at the four corners outside CI, POWERUP_SLOW_JOBS at a time (two unless set), into build/powerup_slow/results.txt, with signoff's verdict on each row.
 
 ## Results
 
@@ -90,4 +90,20 @@ The first cut had two diodes in the stack (M23 and an NMOS diode below it, on 1.
 
 ### Power-up bench stopped after the ramp
 
-With the 20 ns maximum step of the other long benches, powerup stopped with "timestep too small" 76 ns after the 1 µs ramp at tt, with KLU, and again with the bias of commit 1cbea7e. Sparse ran that case through but stopped 160 ns after the ramp at ss_cold. Both stops came as the bias reached each OTA under the clamp, when the fold nodes leave the tail's level (the input pair near zero drain voltage) and rise towards vdd within 50 ns. KLU with at most 10 ns a step ran through at all four corners, and both power-up decks now take at most 10 ns.
+With the 20 ns maximum step of the other long benches, powerup stopped with "timestep too small" 76 ns after the 1 µs ramp at tt, with KLU, and again with the bias of commit 1cbea7e. Sparse ran that case through but stopped 160 ns after the ramp at ss_cold. Both stops came as the bias reached each OTA under the clamp, when the fold nodes leave the tail's level (the input pair near zero drain voltage) and rise towards vdd within 50 ns. KLU with at most 10 ns a step ran through at all four corners, and both power-up decks took at most 10 ns, until the crossings run below (they now take 5 ns).
+
+### Power-up bench stopped at the ff crossings with 10 ns steps
+
+- Failure: in the crossings run of 24 December 2026 (below the crossings note's results), powerup stopped with "timestep too small" at ff, -40 C, 3.6 V, wcs passives (0.969 µs, in the last 3% of the 1 µs ramp) and at ff, 85 C, 3.6 V, bcs passives (7.423 µs, 0.9 ns into a falling clk edge), and powerup_slow stopped at ff_cold at 359 µs, on 1.18 V of vdd. Every stop named node sel_a0 and a step of 1.25e-20 s.
+- What was found: at the first stop both OTAs' bias arrives under the clamp (vbnc from 0.28 to 1.06 V and the fold and tail nodes from 5 mV to 0.75 V in the last 90 ns), the place of the earlier stops at 20 ns. At the second the clock generator's clk level shifter starts to flip; that run had already spent 8.7 Newton iterations a point before it stopped, against about 3.4 in a run that goes through. No node of either run left the rails by more than a junction's forward voltage before the stop, and the step falls to 1e-20 s within a few points. The same stops came with Sparse 1.3 in place of KLU (first case), and with itl4 = 100 or gmin = 1e-11 (both cases), with the same iteration counts to the point, so Newton is not running out of iterations; sel_a0 is the first node of the matrix, which ngspice names when the whole solution fails. Which device gives way was not found.
+- Measured on development copies of the two crossing decks cut at 0.98 µs and 7.6 µs, each alone with one other run on the machine:
+
+| copy | ff, -40 C, 3.6 V, wcs, to 0.98 µs | ff, 85 C, 3.6 V, bcs, to 7.6 µs |
+|---|---|---|
+| deck as it stood (gear, at most 10 ns) | stops at 0.969 µs (5,390 iterations, 11.4 s) | stops at 7.423 µs (20,738 iterations, 38.8 s) |
+| at most 5 ns | through (1,504 iterations, 6.5 s) | through (10,773 iterations, 46.6 s) |
+| at most 2 ns | through (2,227 iterations, 9.3 s) | through (15,574 iterations, 66.8 s) |
+| gear with maxord = 1 | through (3,979 iterations, 16.8 s) | through (27,878 iterations, 109 s) |
+| trapezoidal method | through (908 iterations, 4.4 s) | through (7,033 iterations, 27.0 s) |
+
+- Fix: both power-up decks take at most 5 ns a step, and keep gear as every other long run does. With it, powerup ran through at the seven crossings and the four corners (figures in the results above and in the crossings note); at tt it took 84,000 iterations and 24,743 points in 305 CPU-seconds, against 73,064 and 19,696 at 10 ns, 15% more iterations. The figures agree with those at 10 ns but for the wake time at ff_cold, 5.23 µs in place of 4.45 µs: the wake time is read at the step clock, and the OTAs' common mode now comes inside 1 mV one step later.
