@@ -270,8 +270,11 @@ does yet.
      - powerup ramps vdd in 1 us with pd low, clk running and nothing
        preset, then strobes symbols (rows powerup_wake,
        powerup_first_symbol, powerup_first_level and powerup_clamp at every
-       corner). The 1 ms ramp (powerup_slow) costs about 5,500 CPU-seconds
-       a run and runs outside CI through make powerup-slow.
+       corner). The 1 ms ramp (powerup_slow) costs about 5,000 CPU-seconds
+       a run and runs outside CI through make powerup-slow, on the rows
+       of benches/powerup_slow.toml: met at tt, ss_cold and ss_hot; at
+       ff_cold the simulation stops at 943 us on a falling clk edge
+       (signoff/pending).
    * - R20
      - With vdd up and vddd at 0 every level shifter had no pull-down, so
        both outputs could end high. pd could not hold the IP off, and a
@@ -299,4 +302,7 @@ does yet.
        other three corners, each checked against the transistors there.
      - Row model_args at tt. make race read a worst plateau of 0.00107%
        and make cosim a shape error of -76.647 dB at tt on 78690ac. make
-       crossings was not run on this circuit (signoff/pending).
+       crossings on 81ee5d1, with the wake, power-up and supply order
+       benches at the crossings, met all 217 figures once the power-up
+       decks took at most 5 ns a step; with 10 ns powerup had stopped at
+       two ff crossings at 3.6 V (doc/notes/crossings.md).

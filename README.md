@@ -158,7 +158,7 @@ The project needs signoff, the sign-off command of this machine (`signoff help`)
 | `make records` | the model's records: `make linearity`, `make spectrum` and `make budget` (model/typical.args) |
 | `make model-args` | the model bench at tt, and model/typical.args from its block simulations |
 | `make model-corners` | the model bench at ss_cold, ss_hot and ff_cold, and model/CORNER.args from each |
-| `make powerup-slow` | the power-up bench on a 1 ms supply ramp at the four corners |
+| `make powerup-slow` | the power-up bench on a 1 ms supply ramp at the four corners, judged on the rows of benches/powerup_slow.toml (`POWERUP_SLOW_JOBS=N` runs N at a time) |
 | `make plots` | the datasheet's PNGs in doc/ from the run in build/signoff/ashfir and the spectrum record |
 | `make layout-png` | doc/array_layout.png from the array's GDS (KLayout's Python module) |
 
@@ -198,7 +198,7 @@ The IP may see its supplies in either order, with pd high or tied low.
 
 clk must run through the wake, from pd falling or from the end of the supply ramp, because the OTAs' switched-capacitor CMFB settles over clock periods. The first strobe must come at least 10 us after pd falls, or after vdd has reached 3.0 V with pd low.
 
-The power-up bench (benches/powerup.sp) ramps vdd and the references from 0 to their levels in 1 us with pd tied low, vddd present, clk running from the first time point and nothing preset, and strobes +3 -3 +3 after 19 idle steps. Its rows use the wake bench's definitions, counted from the end of the ramp. The same bench on a 1 ms ramp (powerup_slow) takes about 5,500 CPU-seconds a run by estimate, so it runs outside CI through `make powerup-slow`. The supply order bench (benches/supply_order.sp) ramps vdd with vddd at 0, holds, then ramps vddd with pd high, and counts the time in which any unit driver could have both switches on and the supply current while vddd is absent.
+The power-up bench (benches/powerup.sp) ramps vdd and the references from 0 to their levels in 1 us with pd tied low, vddd present, clk running from the first time point and nothing preset, and strobes +3 -3 +3 after 19 idle steps. Its rows use the wake bench's definitions, counted from the end of the ramp. The same bench on a 1 ms ramp (powerup_slow) takes about 5,000 CPU-seconds a run, so it runs outside CI through `make powerup-slow`, on the rows of benches/powerup_slow.toml. On 24 December 2026 (the decks of commit 99223e9) it met them at tt, ss_cold and ss_hot: wake time at most 1.54 us, first symbol within 1.8e-5% of the next one and 0.381% of its plateau, the clamp open 215 to 303 us before the first reset. At ff_cold it stopped with "timestep too small" at 943 us, on a falling clk edge (doc/notes/powerup.md), so the 1 ms ramp is not shown at ff_cold; signoff/pending lists it. The supply order bench (benches/supply_order.sp) ramps vdd with vddd at 0, holds, then ramps vddd with pd high, and counts the time in which any unit driver could have both switches on and the supply current while vddd is absent.
 
 ## Layout
 

@@ -57,9 +57,20 @@ From `signoff sim signoff/ashfir.toml powerup --corner CORNER` on the working co
 | ss_hot | 2.11 | 3.0e-5 | 0.381 | 12.30 | 0.77 | 296 | 15,476, 19,480 | 69,228 |
 | ff_cold | 4.45 | 4.9e-6 | 0.272 | 12.85 | 0.21 | 356 | 16,509, 20,504 | 78,020 |
 
+These were run with the deck at most 10 ns a step. At 5 ns (below, "Power-up bench stopped at the ff crossings with 10 ns steps") the figures agree but for the wake time at ff_cold (5.23 µs) and the first-symbol figures, all under 4.1e-5%.
+
 On the 1 µs ramp the core runs only after vdd has passed the check, so the clamp opens 0.5 to 0.9 µs after the bias outputs rise, as after a wake. The OTAs' common mode sets the wake time at every corner, and the bias outputs settle within 0.4 µs of the ramp's end.
 
-powerup_slow was not run to its end. The 1 µs run at tt takes about 270 accepted points and 19 ms of CPU a microsecond while clk runs, so the 1,058 µs of the 1 ms run should need about 290,000 points and some 5,500 CPU-seconds, an estimate and not a measurement. One run at tt, with Sparse and a 20 ns maximum step, was stopped after 13 CPU-minutes when the bench's solver and step were changed. On the start-up bench with the real clamp (below), the 1 ms ramp at ff_cold now opens the clamp at 637 µs, on 2.29 V, where it had opened at 294.6 µs on 1.06 V.
+`make powerup-slow POWERUP_SLOW_JOBS=4` on the working copy that became commit 99223e9 (decks at most 5 ns a step), with the crossings' last runs and then the clean-clone CI run beside it, judged the rows of benches/powerup_slow.toml:
+
+| corner | wake (µs) | first symbol (%) | first level (%) | clamp lead (µs) | CPU (s) | points (all) | iterations |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.8e-5 | 0.325 | 303.0 | 5,169 | 373,697 | 1,206,400 |
+| ss_cold | 1.54 | 1.0e-5 | 0.291 | 215.2 | 4,883 | 361,729 | 1,135,284 |
+| ss_hot | 1.54 | 1.4e-5 | 0.381 | 217.9 | 4,866 | 358,297 | 1,120,864 |
+| ff_cold | stopped | | | | 4,735 | 337,756 | 2,182,760 |
+
+On the 1 ms ramp the clamp opens 200 to 300 µs before the ramp ends, once vdd passes the supply check, so the amplifiers have settled by the end of the ramp and the wake time is at most two steps. At ff_cold the run stopped with "timestep too small" at 943.36 µs (vdd at 3.40 V), 0.9 ns into a falling clk edge, as the 10 ns deck had stopped at 359 µs (1.29 V); it had taken 6.5 Newton iterations a point where the other corners took 3.1 to 3.2, so it was struggling long before the stop. The falling clk edge is where the crossing ff, 85 C, 3.6 V, bcs stopped on the 1 µs ramp with 10 ns steps, and where the clock generator's delay nodes leave the rails (doc/notes/clockgen.md, "Delay nodes beyond the rails"). signoff/pending keeps powerup_slow for ff_cold.
 
 The short benches that hold the bias, from `signoff sim signoff/ashfir.toml BENCH --corner CORNER` on the working copy:
 
@@ -94,7 +105,7 @@ With the 20 ns maximum step of the other long benches, powerup stopped with "tim
 
 ### Power-up bench stopped at the ff crossings with 10 ns steps
 
-- Failure: in the crossings run of 24 December 2026 (below the crossings note's results), powerup stopped with "timestep too small" at ff, -40 C, 3.6 V, wcs passives (0.969 µs, in the last 3% of the 1 µs ramp) and at ff, 85 C, 3.6 V, bcs passives (7.423 µs, 0.9 ns into a falling clk edge), and powerup_slow stopped at ff_cold at 359 µs, on 1.18 V of vdd. Every stop named node sel_a0 and a step of 1.25e-20 s.
+- Failure: in the crossings run of 24 December 2026 on commit 81ee5d1 (doc/notes/crossings.md), powerup stopped with "timestep too small" at ff, -40 C, 3.6 V, wcs passives (0.969 µs, in the last 3% of the 1 µs ramp) and at ff, 85 C, 3.6 V, bcs passives (7.423 µs, 0.9 ns into a falling clk edge), and powerup_slow stopped at ff_cold at 359 µs, on 1.29 V of vdd. Every stop named node sel_a0 and a step of 1.25e-20 s.
 - What was found: at the first stop both OTAs' bias arrives under the clamp (vbnc from 0.28 to 1.06 V and the fold and tail nodes from 5 mV to 0.75 V in the last 90 ns), the place of the earlier stops at 20 ns. At the second the clock generator's clk level shifter starts to flip; that run had already spent 8.7 Newton iterations a point before it stopped, against about 3.4 in a run that goes through. No node of either run left the rails by more than a junction's forward voltage before the stop, and the step falls to 1e-20 s within a few points. The same stops came with Sparse 1.3 in place of KLU (first case), and with itl4 = 100 or gmin = 1e-11 (both cases), with the same iteration counts to the point, so Newton is not running out of iterations; sel_a0 is the first node of the matrix, which ngspice names when the whole solution fails. Which device gives way was not found.
 - Measured on development copies of the two crossing decks cut at 0.98 µs and 7.6 µs, each alone with one other run on the machine:
 
