@@ -15,9 +15,9 @@ Every device is sg13_hv on a 3.0 to 3.6 V supply, except the input inverters of 
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 21:59 on 23 December 2026 on commit 78690ac, unless a line says otherwise. In it the supply order bench stopped at ss_cold ("timestep too small"), so that run cannot end SIGNOFF PASS for ashfir. The bench now takes at most 10 ns a step (abf731c) and ran through at all four corners with `signoff sim`; the clean-clone CI run of the final commit is the one that signs off.
+Every figure below comes from the clean-clone run of `.ci/run` (`signoff run` on each configuration in signoff/) that started at 21:59 on 23 December 2026 on commit 78690ac, unless a line says otherwise. In it the supply order bench stopped at ss_cold ("timestep too small"); the bench now takes at most 10 ns a step (abf731c), and the power-up benches at most 5 ns (99223e9).
 
-The run took 6,923 s (115 minutes) and 41,971 CPU-seconds of user time, and ended SIGNOFF PASS for the array and SIGNOFF FAIL for ashfir, on the two supply order rows at ss_cold alone (39 of 41 spec items passed, and all six of its planted faults were caught). The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis. doc/datasheet.md holds the same figures with the IP's description and plots.
+The clean-clone run of 99223e9, which started at 03:07 on 24 December 2026, signs off: SIGNOFF PASS for the array and for ashfir (41 of 41 spec items, all six planted faults caught), and the tcltest suite passed. The worst figure of every row in its report agrees with the tables below to the digits they show, the power-up rows included (they are from the 5 ns deck). Its long runs took the same Newton iterations as the run of 78690ac, but for the power-up bench (84,000 against 74,004 at tt) and the supply order bench. It took 8,089 s and 37,589 CPU-seconds of user time, with four 1 ms power-up runs and three development runs on the same 8 cores for its first 80 minutes, so its wall time is not CI's on a free machine. The leaf cells are simulated from their xschem schematics, netlisted by make with junction areas and estimated wire loads, and the array from its extracted layout (capacitance only, without its wire estimates). The noise figure is an estimate: output noise from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, because ngspice has no periodic noise analysis. doc/datasheet.md holds the same figures with the IP's description and plots.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Simulated on |
 |---|---|---|---|---|---|---|
@@ -136,7 +136,9 @@ What changed against the CI run of beedbb8 (doc/notes/integration.md, "Cost of t
 - The wake bench has three symbols in place of four and takes about 15% fewer iterations.
 - The power-up bench at four corners, the supply order and bank group benches, the planted fault clamp_stuck (the wake bench again at four corners) and 44 transistors in every long run are new.
 
-The aim of 12,000 CPU-seconds is out of reach with these rows, corners, seeds and solver settings, because the 24 levels runs alone take about 185,000 Newton iterations each, three quarters of them in the clock generator's switching. signoff/pending keeps sim_cost with this run's figure. The run on two cores (`taskset -c 0,1 .ci/run`) was not made, because the CPU time is over the 14,000 s at which it would be worth it.
+The clean-clone run of 99223e9 took 37,589 CPU-seconds of user time and 8,089 s, with the 1 ms power-up runs beside it (above); its spec check took 6,892 s and its planted faults 1,170 s, most of that the wake bench at four corners for clamp_stuck.
+
+The aim of 12,000 CPU-seconds is out of reach with these rows, corners, seeds and solver settings: the 24 levels runs alone take about 185,000 Newton iterations each, about 13,500 CPU-seconds at the fastest rate a CI run has measured (3.05 ms an iteration), and three quarters of those iterations are the clock generator's switching. doc/notes/integration.md ("The CPU aim of 12,000 seconds") records the three attempts and their savings; signoff/pending keeps sim_cost with the best figure (24,442 CPU-seconds, beedbb8) and the latest. The run on two cores (`taskset -c 0,1 .ci/run`) was not made, because the CPU time is over the 14,000 s at which it would be worth it.
 
 ## Crossings
 

@@ -43,7 +43,7 @@ A +-3 plateau is 1.2 V differential at the summed bank outputs and 1.5 V at outp
 
 ## Results
 
-The figures come from the clean-clone CI run that started at 21:59 on 23 December 2026 on commit 78690ac (`.ci/run`, which runs `signoff run` on each configuration in signoff/). It ended SIGNOFF PASS for the array and SIGNOFF FAIL for ashfir on the two supply order rows at ss_cold alone, where the bench stopped with "timestep too small". The bench now takes at most 10 ns a step (abf731c) and ran through at all four corners with `signoff sim`; the clean-clone CI run of the final commit is the one that signs off. The leaf cells are simulated from their xschem schematics with junction areas and estimated wire loads, and the capacitor array from its extracted layout (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -40 C, bcs passives).
+The figures come from the clean-clone CI run that started at 21:59 on 23 December 2026 on commit 78690ac (`.ci/run`, which runs `signoff run` on each configuration in signoff/). It ended SIGNOFF PASS for the array and SIGNOFF FAIL for ashfir on the two supply order rows at ss_cold alone, where the bench stopped with "timestep too small". The bench now takes at most 10 ns a step (abf731c), and the power-up benches at most 5 ns (99223e9). The clean-clone CI run of 99223e9 (24 December 2026, 03:07) ended SIGNOFF PASS for the array and for ashfir, 41 of 41 spec items, and the worst figure of every row in its report agrees with the tables below to the digits they show. The leaf cells are simulated from their xschem schematics with junction areas and estimated wire loads, and the capacitor array from its extracted layout (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -40 C, bcs passives).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Simulated on |
 |---|---|---|---|---|---|---|

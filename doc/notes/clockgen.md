@@ -64,3 +64,15 @@ The falling clk edge, where only the CMFB phases move, costs about 72 of the 182
 ## Delay nodes beyond the rails
 
 Found while tracing the power-up bench's stops at the ff crossings (doc/notes/powerup.md). d1 and d2, the outputs of the slow inverters MA7/MA8 and MB7/MB8, swing beyond both rails at every phase change: from -0.95 V to 4.15 V on a 3.3 V supply at tt (a development copy of the clockgen bench, `signoff sim signoff/ashfir.toml clockgen --corner tt` with d1 and d2 saved), and from -1.15 V to 4.66 V on 3.6 V at ff, 85 C, bcs passives (a development copy of the power-up deck). The cause is the slow inverter itself: the channel charge of its two 0.3 / 12 µm devices couples p1b's (p2b's) full swing into a node that holds only 20 fF of wiring and the gates of MB2/MB4 (MA2/MA4), and the 12 µm devices are too weak to hold it, so each edge forward-biases the drain junctions of MA7/MA8 (MB7/MB8) by about 0.9 V for a few nanoseconds. Every row is met with it, and PSP models those junctions, but in silicon that is carrier injection into the substrate and the wells at 2.56 MHz, beside the OTAs. It is not mended in this release: a change to the generator moves the clock gap and the cost of every long run, and goes through every row. signoff/pending lists it as clockgen_delay_overshoot.
+
+A candidate mend, tried on development copies of the clockgen bench only (the generator's netlist edited by hand, run with `ngspice -b` in signoff's run folder of `signoff sim signoff/ashfir.toml clockgen --corner CORNER`): the slow inverters at 6 µm in place of 12 µm, which halves the coupled channel charge and doubles the drive, with 80 fF on d1 and d2 in place of 20 fF to keep the delay.
+
+| copy | corner | d1 low (V) | d1 high (V) | gap (ns) |
+|---|---|---|---|---|
+| as drawn, 12 µm, 20 fF | tt | -0.95 | 4.15 | 9.41 |
+| 6 µm, 80 fF | tt | -0.16 | 3.44 | 10.10 |
+| 4 µm, 160 fF | tt | -0.06 | 3.34 | 12.10 |
+| as drawn, 12 µm, 20 fF | ff_cold | -1.14 | 4.63 | 5.76 |
+| 6 µm, 80 fF | ff_cold | -0.20 | 3.78 | 5.81 |
+
+With 6 µm and 80 fF the overshoot falls to about 0.15 V at tt and 0.2 V at ff_cold, and the gap stays above 5 ns at ff_cold. It has not been run in any long bench, so its effect on the long runs' cost and on the power-up stops is not known.

@@ -235,3 +235,5 @@ The aim is CI's user time in a clean-clone `.ci/run` on 8 cores, with every row,
 | 3 | a clock generator whose phases change once a step (development copies, not taken) | 13% to 26% fewer iterations on 40-step path runs at the four corners | third pass above |
 
 Analysis: the 24 levels runs alone take about 185,000 Newton iterations each, 4.4 million in all. At 3.05 ms an iteration, the fastest that a CI run has measured (beedbb8, path at tt), that is about 13,500 CPU-seconds before any other run, and the four path runs add about 1 million iterations (3,000 s). The levels pattern, its four corners and twenty seeds are the specification's. Attempt 3, the largest lever found, would leave the levels runs near 10,000 s and CI near 19,000 s. The aim is therefore out of reach with this architecture, where every run simulates the clock generator's switching at transistor level on every edge; sim_cost stays in signoff/pending with the best figure of a clean-clone run, 24,442 CPU-seconds (beedbb8), and the figure of the latest one.
+
+The clean-clone run of 99223e9 (24 December 2026, 03:07) took 37,589 CPU-seconds of user time and 8,089 s, and ended SIGNOFF PASS for both configurations. Four 1 ms power-up runs (`make powerup-slow`) and three development runs shared the 8 cores with it for its first 80 minutes, and each of its simulations then got about half a core, so neither figure is CI's on a free machine. Its long runs took the same Newton iterations as those of 78690ac (path at tt 251,500, levels at tt 184,629), but for the power-up bench at 5 ns (84,000 against 74,004 at tt) and the supply order bench at 10 ns (2,710 against 2,302 at tt). Its planted faults took 1,170 s after the spec check, most of it clamp_stuck's wake runs.

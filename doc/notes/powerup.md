@@ -72,6 +72,17 @@ On the 1 µs ramp the core runs only after vdd has passed the check, so the clam
 
 On the 1 ms ramp the clamp opens 200 to 300 µs before the ramp ends, once vdd passes the supply check, so the amplifiers have settled by the end of the ramp and the wake time is at most two steps. At ff_cold the run stopped with "timestep too small" at 943.36 µs (vdd at 3.40 V), 0.9 ns into a falling clk edge, as the 10 ns deck had stopped at 359 µs (1.29 V); it had taken 6.5 Newton iterations a point where the other corners took 3.1 to 3.2, so it was struggling long before the stop. The falling clk edge is where the crossing ff, 85 C, 3.6 V, bcs stopped on the 1 µs ramp with 10 ns steps, and where the clock generator's delay nodes leave the rails (doc/notes/clockgen.md, "Delay nodes beyond the rails"). signoff/pending keeps powerup_slow for ff_cold.
 
+Attempts at ff_cold on the 1 ms ramp, each the whole run to its stop (the last two on development copies of signoff's deck for that corner, run with `ngspice -b` beside the clean-clone CI run):
+
+| attempt | setting | stop | vdd at the stop | iterations a point | CPU (s) |
+|---|---|---|---|---|---|
+| 1 | gear, at most 10 ns (the deck before 99223e9) | 359.03 µs, 43 ns after a falling clk edge | 1.29 V | not kept | not kept |
+| 2 | gear, at most 5 ns (the deck of 99223e9) | 943.36 µs, 0.9 ns into a falling clk edge | 3.40 V | 6.5 | 4,735 |
+| 3 | trapezoidal, at most 5 ns | 365.28 µs, 50 ns after a falling clk edge | 1.32 V | 5.9 | 1,227 |
+| 4 | gear, at most 2 ns | 362.11 µs, on a falling clk edge | 1.30 V | 5.1 | 2,394 |
+
+Three of the four stop within 6 µs of each other, where vdd passes 1.29 to 1.32 V with clk running, and every stop sits on or just after a falling clk edge, where the clock generator's phases change. The fifth setting that ran the other stops through (gear with maxord = 1) costs 2.5 times the iterations and was not tried on the 1 ms ramp. The cause is not found. A short development deck that ramps every supply to a third of its level in 20 µs and then on at the slope of the 1 ms ramp, so that vdd passes 1.2 to 1.49 V between 20 and 100 µs with clk running, ran through at ff_cold (gear, at most 5 ns, 3.3 iterations a point), so the stop needs the state that the slow ramp builds up; the next step is to save every node of the slow run from 350 µs and trace the failing point.
+
 The short benches that hold the bias, from `signoff sim signoff/ashfir.toml BENCH --corner CORNER` on the working copy:
 
 | bench | figure | tt | ss_cold | ss_hot | ff_cold |
