@@ -144,7 +144,7 @@ The aim of 12,000 CPU-seconds is out of reach with these rows, corners, seeds an
 
 `make crossings` runs each block's shortest bench once, outside CI, at the crossings of the specification's ranges (ss at -40 C, ff at 85 C with 3.0 V and with 3.6 V, ss transistors with bcs passives and ff transistors with wcs passives at both ends of the temperature range, and sf and fs at 3.6 V with vddd at 1.08 V for the clock generator, the drivers and the supply order bench): 91 runs, with the wake and power-up benches at the seven crossings (`make crossings CROSSING_JOBS=N` runs N at a time). It writes build/crossings/results.txt.
 
-Its run of 24 December 2026 on commit 81ee5d1 judged 217 figures against the rows of signoff/ashfir.toml and met every one, once the power-up decks took at most 5 ns a step: with 10 ns, powerup had stopped with "timestep too small" at ff, -40 C, 3.6 V, wcs and at ff, 85 C, 3.6 V, bcs, and its seven crossing runs were made again on the 5 ns deck (doc/notes/crossings.md says how). The worst figures: wake time 6.57 us and power-up wake time 6.01 us (ss, 85 C, bcs), off current 0.738 uA, wake glitch ratio 0.950 against 1, and supply current without vddd 0.169 uA (ff, 85 C, 3.6 V, wcs), OTA phase margin 63.5 deg (ss, -40 C, bcs), OTA loop gain drop over the swing 2.64% (ss, 85 C, bcs), op-amp drop 3.40% (ff, 85 C, wcs), noise estimate 75.04 dB, smallest clock gap 5.76 ns (ff_cold), worst driver delay 7.64 ns (sf, 85 C), and no switch overlap anywhere. The 1 ms power-up bench runs at the four corners only (below).
+Its run of 24 December 2026 on commit 81ee5d1 (leaf cells from their schematics, the array extracted) judged 217 figures against the rows of signoff/ashfir.toml and met every one, once the power-up decks took at most 5 ns a step: with 10 ns, powerup had stopped with "timestep too small" at ff, -40 C, 3.6 V, wcs and at ff, 85 C, 3.6 V, bcs, and its seven crossing runs were made again on the 5 ns deck (doc/notes/crossings.md says how). The worst figures: wake time 6.57 us and power-up wake time 6.01 us (ss, 85 C, bcs), off current 0.738 uA, wake glitch ratio 0.950 against 1, and supply current without vddd 0.169 uA (ff, 85 C, 3.6 V, wcs), OTA phase margin 63.5 deg (ss, -40 C, bcs), OTA loop gain drop over the swing 2.64% (ss, 85 C, bcs), op-amp drop 3.40% (ff, 85 C, wcs), noise estimate 75.04 dB, smallest clock gap 5.76 ns (ff_cold), worst driver delay 7.64 ns (sf, 85 C), and no switch overlap anywhere. The 1 ms power-up bench runs at the four corners only (below).
 
 ## Running it
 
@@ -200,7 +200,7 @@ The IP may see its supplies in either order, with pd high or tied low.
 
 clk must run through the wake, from pd falling or from the end of the supply ramp, because the OTAs' switched-capacitor CMFB settles over clock periods. The first strobe must come at least 10 us after pd falls, or after vdd has reached 3.0 V with pd low.
 
-The power-up bench (benches/powerup.sp) ramps vdd and the references from 0 to their levels in 1 us with pd tied low, vddd present, clk running from the first time point and nothing preset, and strobes +3 -3 +3 after 19 idle steps. Its rows use the wake bench's definitions, counted from the end of the ramp. The same bench on a 1 ms ramp (powerup_slow) takes about 5,000 CPU-seconds a run, so it runs outside CI through `make powerup-slow`, on the rows of benches/powerup_slow.toml. On 24 December 2026 (the decks of commit 99223e9) it met them at tt, ss_cold and ss_hot: wake time at most 1.54 us, first symbol within 1.8e-5% of the next one and 0.381% of its plateau, the clamp open 215 to 303 us before the first reset. At ff_cold it stopped with "timestep too small" at 943 us, on a falling clk edge (doc/notes/powerup.md), so the 1 ms ramp is not shown at ff_cold; signoff/pending lists it. The supply order bench (benches/supply_order.sp) ramps vdd with vddd at 0, holds, then ramps vddd with pd high, and counts the time in which any unit driver could have both switches on and the supply current while vddd is absent.
+The power-up bench (benches/powerup.sp) ramps vdd and the references from 0 to their levels in 1 us with pd tied low, vddd present, clk running from the first time point and nothing preset, and strobes +3 -3 +3 after 19 idle steps. Its rows use the wake bench's definitions, counted from the end of the ramp. The same bench on a 1 ms ramp (powerup_slow) takes about 5,000 CPU-seconds a run, so it runs outside CI through `make powerup-slow`, on the rows of benches/powerup_slow.toml. On 24 December 2026 (the decks of commit 99223e9, leaf cells from their schematics, the array extracted) it met them at tt, ss_cold and ss_hot: wake time at most 1.54 us, first symbol within 1.8e-5% of the next one and 0.381% of its plateau, the clamp open 215 to 303 us before the first reset. At ff_cold it stopped with "timestep too small" at 943 us, on a falling clk edge (doc/notes/powerup.md), so the 1 ms ramp is not shown at ff_cold; signoff/pending lists it. The supply order bench (benches/supply_order.sp) ramps vdd with vddd at 0, holds, then ramps vddd with pd high, and counts the time in which any unit driver could have both switches on and the supply current while vddd is absent.
 
 ## Layout
 

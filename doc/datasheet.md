@@ -140,7 +140,7 @@ clk must run through every wake, from pd falling or from the end of the supply r
 | vdd before vddd, switch overlap (ns) | 0 (own row) | 0.00 | 0.00 (a) | 0.00 | 0.00 | transistors, extracted array |
 | vdd before vddd, supply current while vddd is absent (nA) | at most 1000 (own row) | 48 | 70 (a) | 103 | 25 | transistors, extracted array |
 
-The 1 ms supply ramp with pd low (`make powerup-slow`, 24 December 2026, decks of commit 99223e9) met the same limits at tt, ss_cold and ss_hot: wake time from the end of the ramp 0 to 1.54 us, first symbol within 1.8e-5% of the next one and within 0.381% of its plateau, clamp open 215 to 303 us before the first reset. At ff_cold the simulation stopped with "timestep too small" at 943 us, so that corner is not shown on the slow ramp.
+The 1 ms supply ramp with pd low (`make powerup-slow`, 24 December 2026, decks of commit 99223e9, leaf cells from their schematics and the array extracted) met the same limits at tt, ss_cold and ss_hot: wake time from the end of the ramp 0 to 1.54 us, first symbol within 1.8e-5% of the next one and within 0.381% of its plateau, clamp open 215 to 303 us before the first reset. At ff_cold the simulation stopped with "timestep too small" at 943 us, so that corner is not shown on the slow ramp.
 
 ## Quiet line and single pulses
 
