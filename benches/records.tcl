@@ -18,7 +18,9 @@ namespace eval records {
 
     # BUDGET LINES, DB BELOW THE RMS SIGNAL
     variable budget_lines [dict create noise 70.0 level_nonlinearity 67.0 total 65.2]
-    variable clock_image_line -55.0     ;# dB against the +-3 plateau
+    # dB against the +-3 plateau, for a line read as the path bench reads it; the random run's
+    # largest 78 Hz bin is a piece of a band, so it gets no line
+    variable clock_image_line -55.0
 }
 
 # SYMBOLS
@@ -508,9 +510,8 @@ proc records::run_spectrum {path plusargs} {
     dict set figures gain_v $gain
     dict set figures clock_image_db $image_db
     dict set figures clock_image_khz [expr {$where * $bin_hz / 1e3}]
-    dict set figures clock_image_line "at most $clock_image_line dB"
-    dict set figures clock_image_verdict [verdict $image_db $clock_image_line at_most]
     dict set figures clock_image_path_db $path_image
+    dict set figures clock_image_path_line "at most $clock_image_line dB"
     dict set figures clock_image_path_verdict [verdict $path_image $clock_image_line at_most]
     dict set figures inband_rms_v [expr {sqrt($inband)}]
     dict set figures inband_share_pct [expr {$inband / $total * 100}]

@@ -306,3 +306,10 @@ does yet.
        benches at the crossings, met all 217 figures once the power-up
        decks took at most 5 ns a step; with 10 ns powerup had stopped at
        two ff crossings at 3.6 V (doc/notes/crossings.md).
+   * - R22
+     - The clock image named no pattern or measure, and a 78 Hz bin of
+       random symbols stood against the -55 dB line.
+     - minor
+     - The datasheet and README name both; the records give that bin no
+       line.
+     - make records.

@@ -72,6 +72,7 @@ The op-amp loop and clock generator benches now solve every operating point with
 
 The extracted array's own figures, from the same CI run (`signoff run signoff/array.toml`, SIGNOFF PASS): DRC clean in the kit's deck, LVS matched, 54,804 µm², and its step bench met.
 
+- The clock image is the largest line from 1200 to 1360 kHz of a Hann-windowed DFT over the 264 steps of the path pattern, against the +-3 plateau. The image of a symbol stream is a band, so the figure depends on the pattern and on the record's length.
 - The 20 mismatch seeds of levels at tt read 0.0058% to 0.0715% (seed 7). The seeds draw other devices than in the CI run of beedbb8, because the circuit gained 44 transistors, so the worst seed moved from seed 18 (0.0512%) to seed 7.
 - A start-up of 0 us means every bias output was within 1% of its final value when the ramp ended. An output that ends more than 40% from 10 uA reads as the whole span after the ramp, so a bias that never starts fails the row with a figure.
 - The path bench also prints the held level of its first symbol at bank a against the next symbol of the same level on bank a (first_hold_change_mv, no row). It stays within 1.3 uV at every corner.
@@ -94,16 +95,17 @@ The model bench at each of the other corners (`make model-corners`) makes that c
 | ss_hot | model/ss_hot.args | 0.1204 | 3.14 | 1,700 | 3.45 |
 | ff_cold | model/ff_cold.args | 0.0894 | 3.22 | 1,948 | 5.01 |
 
-The records come from the model with model/typical.args, through `make records` on 23 December 2026 (doc/notes/records.md). Each figure is the model's except the noise, which is the transistor estimate at tt of the CI run above.
+The records come from the model with model/typical.args, through `make records` on 25 December 2026 (doc/notes/records.md). Each figure is the model's except the noise, which is the transistor estimate at tt of the CI run above.
 
 | record | figure | line |
 |---|---|---|
 | level nonlinearity, 2048 random symbols | 96.38 dB below the RMS signal (worst plateau 0.0015% of the +-3 level) | at least 67 dB |
 | clock image of the path pattern | -69.73 dB against the +-3 plateau | at most -55 dB |
-| clock image of 1024 random symbols, 78 Hz bins | -79.52 dB | at most -55 dB |
+| clock image of 1024 random symbols, the largest 78 Hz bin from 1200 to 1360 kHz | -79.52 dB against the +-3 plateau | none: the -55 dB line is not a per-bin limit |
 | noise, the transistor estimate at tt | 76.08 dB | at least 70 dB |
 | noise and nonlinearity together | 76.04 dB | at least 65.2 dB |
 
+The path pattern's record is read by the measure of the results table's clock image row. The random-symbol record spreads the same band over bins of 78 Hz in place of about 4.8 kHz, so its largest bin reads lower because its bins are narrower, not because the image is smaller.
 
 Mismatch is not in the model. The 20 transistor seeds bound it: their worst plateau error leaves a fitted residual about 73 dB below the RMS signal.
 
@@ -130,15 +132,17 @@ The budgets are 8 CPU-minutes for a path run, 6.5 for a levels run and 70 minute
 
 CI took 6,923 s and 41,971 CPU-seconds of user time (110 s of system time), against 3,819 s and 24,442 s in the CI run of beedbb8. Its long runs took the Newton iterations of that run within 2%, but a Newton iteration of the path at tt took 5.4 ms against 3.05 ms there, so most of the rise is the machine in this run. CI's wall time on such a machine comes within 5 minutes of its 120.
 
+A clean-clone run on 25 December 2026, on the decks of ec0de9a, took 10,090 s and 64,358 CPU-seconds of user time for the same Newton iterations, at 8.7 ms an iteration of the path at tt; its spec check took 8,024 s and its planted faults 2,018 s. On such a machine CI does not finish within its 120 minutes.
+
 What changed against the CI run of beedbb8 (doc/notes/integration.md, "Cost of the long runs, fourth pass"):
 
 - unitdrive_neighbour_select is caught by the bank group bench (about 50 CPU-seconds a corner) in place of the whole model bench, and fault_mode by the locked start-up row in place of the wake bench at four corners.
 - The wake bench has three symbols in place of four and takes about 15% fewer iterations.
-- The power-up bench at four corners, the supply order and bank group benches, the planted fault clamp_stuck (the wake bench again at four corners) and 44 transistors in every long run are new.
+- The power-up bench at four corners, the supply order and bank group benches, the planted fault clamp_stuck (the wake bench again at four corners) and 44 transistors in every long run are new. clamp_stuck now takes one wake run, at tt (row wake_clamp_tt), where it took four, two at a time, after the spec check (about 2,000 s of wall time in the clean-clone run of 25 December 2026).
 
 The clean-clone run of 99223e9 took 37,589 CPU-seconds of user time and 8,089 s, with the 1 ms power-up runs beside it (above); its spec check took 6,892 s and its planted faults 1,170 s, most of that the wake bench at four corners for clamp_stuck.
 
-The aim of 12,000 CPU-seconds is out of reach with these rows, corners, seeds and solver settings: the 24 levels runs alone take about 185,000 Newton iterations each, about 13,500 CPU-seconds at the fastest rate a CI run has measured (3.05 ms an iteration), and three quarters of those iterations are the clock generator's switching. doc/notes/integration.md ("The CPU aim of 12,000 seconds") records the three attempts and their savings; signoff/pending keeps sim_cost with the best figure (24,442 CPU-seconds, beedbb8) and the latest. The run on two cores (`taskset -c 0,1 .ci/run`) was not made, because the CPU time is over the 14,000 s at which it would be worth it.
+The aim of 12,000 CPU-seconds is out of reach with these rows, corners, seeds and solver settings: the 24 levels runs alone take about 185,000 Newton iterations each, about 13,500 CPU-seconds at the fastest rate a CI run has measured (3.05 ms an iteration), and three quarters of those iterations are the clock generator's switching. doc/notes/integration.md ("The CPU aim of 12,000 seconds") records the four attempts and their savings (the fourth, a looser charge floor in the long decks, was taken back because levels runs stopped with "timestep too small" at both settings tried); signoff/pending keeps sim_cost with the best figure (24,442 CPU-seconds, beedbb8) and the latest. The run on two cores (`taskset -c 0,1 .ci/run`) was not made, because the CPU time is over the 14,000 s at which it would be worth it.
 
 ## Crossings
 
@@ -226,7 +230,7 @@ One bank's array is drawn by layout/array.tcl in Magic and placed in both banks.
 
 ## Planted faults
 
-Each is a patch in tests/faults that signoff applies to a copy of the project. Each is aimed at the shortest bench that holds the broken block, because signoff reruns the fault's row at every corner of that row. The clean-clone run of 78690ac caught all seven (signoff/array.toml its one, signoff/ashfir.toml its six); the figures below come from the runs that each line names.
+Each is a patch in tests/faults that signoff applies to a copy of the project. Each is aimed at the shortest bench that holds the broken block, because signoff reruns the fault's row at every corner of that row. clamp_stuck is judged on row wake_clamp_tt, which is wake_clamp at tt alone, so it costs one wake run. The clean-clone run of 78690ac caught all seven (signoff/array.toml its one, signoff/ashfir.toml its six); the figures below come from the runs that each line names.
 
 | fault | slip | caught by |
 |---|---|---|
@@ -236,7 +240,7 @@ Each is a patch in tests/faults that signoff applies to a copy of the project. E
 | logic_reset_idle | the sequencer decodes each bank's reset only while the bank is idle | row logic_bench (433 failed checks in the CI run of beedbb8) |
 | logic_pd_count | the sequencer's frame counter is cleared by rst_n alone, so it runs on through power-down | row logic_bench (1,824 failed checks in the CI run of beedbb8) |
 | fault_mode | the start-up's kick clamp is driven by clamp instead of pd, so the bias never starts | row startup (30 us at tt, against 10 us, on the development copy) |
-| clamp_stuck | the gate of M27, which holds the clamp timer empty on a low supply, wired to pd_b, so the clamp never opens after pd falls | row wake_clamp (-43.3 us at tt, against at least 0, on the development copy; first_level_wake read 65.6%) |
+| clamp_stuck | the gate of M27, which holds the clamp timer empty on a low supply, wired to pd_b, so the clamp never opens after pd falls | row wake_clamp_tt (-43.28 us at tt, against at least 0, with `signoff sim` on a patched copy, 25 December 2026; first_level_wake read 65.6%) |
 
 ## Design review
 

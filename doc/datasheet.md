@@ -95,6 +95,7 @@ The figures come from the clean-clone CI run that started at 21:59 on 23 Decembe
 - The shape error compares the summed bank outputs, sampled 20 ns before each rising clk edge, with the ideal staircase of the 16-symbol path pattern, gain and offset fitted.
 - The plateau errors are taken at the smoothed output over the last four hold steps of every symbol whose level repeats, on both banks and both signs, gain and offset fitted. The gain error sets the +-3 plateau against 1.5 V differential.
 - The SNR is an estimate from .noise with both banks holding a symbol, plus the kT/C of every bottom-plate move and reset release, over 0 to 80 kHz against the RMS 2B1Q signal. ngspice has no periodic noise analysis.
+- The clock image is the largest line from 1200 to 1360 kHz of a Hann-windowed DFT over the 264 steps of the path pattern, against the +-3 plateau. The image of a symbol stream is a band, so the figure depends on the pattern and on the record's length.
 - A start-up of 0 us means that every bias output was within 1% of its final value when the supply ramp ended.
 - The model row drives the real-number model and the transistor path with the same 16-symbol table and compares outp - outn at all 264 samples, against the transistors' peak.
 - The power is set at tt only. At ff_cold the bias runs 22% above its 10 uA, so the power reads 6.59 mW there.

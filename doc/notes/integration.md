@@ -224,6 +224,53 @@ CI on a machine with two cores needs its user time well under 14,000 CPU-seconds
 
 The aim of 12,000 CPU-seconds is therefore out of reach with this circuit and these rows, and sim_cost stays in signoff/pending with the figure of the clean-clone run.
 
+## Cost of the long runs, fifth pass
+
+A document change on ec0de9a, with its decks, twice failed to land because CI did not finish within its 7,200 s, and clean-clone runs of that change took 11,212 s (24 December 2026) and 10,090 s (25 December, 64,358 CPU-seconds of user time). Their Newton iterations were those of 78690ac (path at tt 251,500, levels at tt 184,629), but an iteration of the path at tt took 8.7 to 9.8 ms against 3.05 ms in the run of beedbb8: the machine had slowed, not the circuit. The copies below are the path deck at tt as `signoff sim signoff/ashfir.toml path --corner tt` wrote it, cut to its first 20 steps and run alone with `ngspice -b` outside the project; the as-built copy took 135.6 s for 18,010 iterations (7.5 ms each) at the start of this pass.
+
+Where the iterations go (each copy with the clock generator's subcircuit edited by hand):
+
+| copy | Newton iterations | all time points |
+|---|---|---|
+| as built | 18,010 | 4,474 |
+| clock generator replaced by ideal phase sources with 1 ns edges (a bound, not a design) | 9,374 | 2,978 |
+| the same with 5 ns edges | 9,698 | 3,021 |
+| the generator switching on its own wire loads, ideal phase sources driving the OTAs | 17,415 | 4,827 |
+| slow inverters 0.45 um long, so no delay (a bound, not a design) | 14,641 | 3,907 |
+| level shifter of 4 um pull-downs with 1 um by 0.45 um loads | 18,442 | 4,777 |
+| a generator that sets the gap with two skewed inverters on one slow ramp into 8 um by 8 um of MIM (gap 7.0 ns at ff_cold) | 22,286 | 5,333 |
+
+The generator's own switching takes the extra iterations, not the OTAs' reply to the phases, and the speed of the phase edges changes little. The ramp generator spreads its events over 40 ns after each clk edge in place of 20, and costs more.
+
+ngspice bounds each charge's local error by trtol times reltol times the larger of the charge and chgtol (its routine CKTterr, which the OSDI devices call for each charge). With reltol = 1e-4 that floor is 1e-18 C, a tenth of ngspice's default of reltol = 1e-3 with chgtol = 1e-14, and it binds on the switching nodes, whose charges are about 1e-15 C. On the same 20-step copy, against the as-built copy at the 20 sample points (20 ns before each rising clk edge):
+
+| chgtol | Newton iterations | all time points | bank outputs, largest change | smoothed output, largest change |
+|---|---|---|---|---|
+| 1e-14 (default) | 18,010 | 4,474 | | |
+| 3e-14 | 14,763 | 3,490 | not read | not read |
+| 5e-14 | 14,380 | 3,209 | not read | not read |
+| 1e-13 | 12,145 | 2,695 | 1.9 uV | 14.2 uV |
+| 1e-12 | 7,332 | 1,631 | 0.8 uV | 114 uV |
+| 1e-11 | 5,639 | 1,265 | 3.4 uV | 356 uV |
+
+The third pass tried 1e-13 on every deck and kept the default, because the clock generator bench's gap at ff_cold moved from 5.77 to 5.53 ns and the smoothed output moved by up to 122 uV against a trtol = 7 reference. This pass gave 1e-13 to the path, levels and quiet decks alone (and their race and d_cosim copies), whose figures are sampled levels, means and fits, not times, and kept the default in every other bench, on a development commit that was later taken back. Full runs at tt with `signoff sim` (chgtol = 1e-13 in the options of a scratch copy, clkb without its wire load), against the clean-clone CI run of 25 December on the decks of ec0de9a:
+
+| run | Newton iterations, 1e-13 against default | figures, 1e-13 against default |
+|---|---|---|
+| path, tt | 166,849 against 251,500 | shape error -76.660 against -76.636 dB, clock image -68.405 against -68.401 dB, power 4.94709 against 4.94708 mW, first hold change -1.57 against -0.14 uV |
+| levels, tt | 122,680 against 184,629 | worst plateau 0.00131% against 0.00110%, gain error 0.36007% against 0.36011% |
+| levels, seeds 1 to 7 | 121,808 to 130,282 against 180,093 to 186,892 | each of the eight plateau errors within 0.0005 percentage points of the default's; worst 0.0718% against 0.0715% (seed 7) |
+| quiet, tt | 96,851 against 143,365 | pulse error -84.127 against -84.096 dB, quiet offset 0.00050% against 0.00052% |
+
+A plateau error of 0.0005 percentage points is 2.5 uV on a +-1 plateau of 0.5 V, a three-hundredth of the 0.15% row.
+
+- Failure on the way: levels seed 11 stopped at 3.908 us with "timestep too small" (node sel_a0 named), 1.4 ns into a rising clk edge. The last accepted step of 0.8 ns took the clock generator's input inverter through its whole switch (clkb from 1.20 to 0.12 V, ck to -0.22 V). clkb was the one net of the generator without an estimated wire load. With 5 fF on it, the first 5 us of seed 11 ran through (3,771 iterations against 5,375 with the default chgtol), and so did 40-step cuts of seed 11 (23,800 iterations), seed 13 (23,395), levels at ff_cold (27,903) and the path at ss_cold (22,592), ss_hot (25,955) and ff_cold (27,938). Each cut is the CI deck of ec0de9a with chgtol = 1e-13 and the load added. With the default chgtol the load changes the cost by 1% (5,442 against 5,375 iterations on seed 11's first 5 us), and the clock gap reads 9.408, 9.459, 14.156 and 5.76 ns at tt, ss_cold, ss_hot and ff_cold, as before.
+- Tried and not helping at the stop, each on seed 11's first 5 us with chgtol = 1e-13: itl4 = 50, gmin = 1e-13, pivrel = 0.1 (it stopped at the second rising edge in place of the fifth) and chgtol = 2e-13. 3e-14 and 5e-14 ran through.
+- A clean-clone CI run of that development commit, with model/typical.args made again on the loaded clkb (started at 07:55 on 25 December 2026 and stopped by hand at 09:35, once its path, levels and model runs had ended) ran the four path runs through, in 160,792, 154,825, 178,050 and 193,115 Newton iterations at tt, ss_cold, ss_hot and ff_cold (251,500, 244,746, 234,713 and 272,249 in the clean-clone run of 25 December on the decks of ec0de9a), and levels at the four corners in 118,420, 113,395, 130,866 and 141,586 (184,629, 179,439, 172,230 and 199,577 in that run). Seed 11 ran through (119,863). Quiet took 93,464 and 88,280 iterations at tt and ss_cold (143,365 and 139,286), the wake bench, which kept the default, 63,927 at tt with the clkb load (63,321), and the model row read 0.1088% of peak (0.1096%) with args_differ 0 on the new parameter file. Seeds 10 and 14 stopped with "timestep too small" (node sel_a0 named) at 100.013 us and 51.576 us, each about 13 ns after a rising clk edge, where the delayed phase comes on. Seed 10 with the candidate mend of the delay nodes (slow inverters 6 um long, 80 fF on d1 and d2) stopped earlier, at 25.795 us, again 14 ns after a rising edge.
+- With chgtol = 5e-14 on the same decks, seed 14 ran to 52 us (48,624 iterations) and seed 10 to 100.5 us (95,450), about a fifth fewer than the default takes there. `signoff sim signoff/ashfir.toml levels` at 5e-14 (the decks of that development commit with the levels deck changed, eight runs at a time, 09:12 to 10:31) ran 22 of the 24 runs through with 18% to 26% fewer iterations than the same runs took in the clean-clone run of 25 December (146,640 at tt against 184,629; worst plateau 0.00114% at tt against 0.00110%). It stopped levels at ff_cold at 85.157 us and seed 13 at 3.907 us, each 1.4 ns into a rising clk edge, as seed 11 had at 1e-13 before the clkb load.
+- The stops are not understood. Each sits in the clock generator's switching, moves when the step sequence moves, and Newton fails all the way down to a step of 2.5e-20 s. A setting that stops one or two of the 24 levels runs, at 1e-13 or at 5e-14, cannot stand in CI, and its saving is worth having only on all of them, so chgtol, the clkb load and the model parameters made with it were taken back, and the decks are those of ec0de9a. This is attempt 4 below.
+- The planted fault clamp_stuck reran the wake bench at four corners, two at a time, after the spec check, about 2,000 s of CI's wall time. It is now judged on row wake_clamp_tt, wake_clamp at tt alone, which a clamp that never opens fails at every corner. This change stays. On a patched copy (clamp_stuck.patch applied, `signoff sim signoff/ashfir.toml wake --corner tt`) the row read -43.28 us against at least 0, and first_level_wake 65.6%.
+
 ## The CPU aim of 12,000 seconds: attempts and analysis
 
 The aim is CI's user time in a clean-clone `.ci/run` on 8 cores, with every row, corner, seed, pattern and solver tolerance as they are.
@@ -233,7 +280,8 @@ The aim is CI's user time in a clean-clone `.ci/run` on 8 cores, with every row,
 | 1 | one thread a run in every deck, the model bench's path in four parts started first, the levels decks ending at step 200.5 | 37,644 to 24,442 CPU-seconds (35%) | clean-clone CI runs of 9e0ea1b and beedbb8 |
 | 2 | planted faults aimed at short benches (bank_groups for the miswired unit driver, the start-up row for the dead bias), the wake bench one symbol shorter | about 2,300 CPU-seconds of fault reruns down to about 300, and 15% of the wake bench's iterations | development runs (fourth pass above); the CI run of 78690ac took the iterations of beedbb8's within 2% with the new benches added |
 | 3 | a clock generator whose phases change once a step (development copies, not taken) | 13% to 26% fewer iterations on 40-step path runs at the four corners | third pass above |
+| 4 | chgtol = 1e-13 in the path, levels and quiet decks, with 5 fF on clkb (not taken: levels seeds 10 and 14 stopped, and at 5e-14 levels at ff_cold and seed 13) | 24% to 37% fewer iterations in the path runs and in the levels runs at the four corners; 18% to 26% in 22 levels runs at 5e-14 | fifth pass above; clean-clone CI run of the development commit, stopped by hand |
 
-Analysis: the 24 levels runs alone take about 185,000 Newton iterations each, 4.4 million in all. At 3.05 ms an iteration, the fastest that a CI run has measured (beedbb8, path at tt), that is about 13,500 CPU-seconds before any other run, and the four path runs add about 1 million iterations (3,000 s). The levels pattern, its four corners and twenty seeds are the specification's. Attempt 3, the largest lever found, would leave the levels runs near 10,000 s and CI near 19,000 s. The aim is therefore out of reach with this architecture, where every run simulates the clock generator's switching at transistor level on every edge; sim_cost stays in signoff/pending with the best figure of a clean-clone run, 24,442 CPU-seconds (beedbb8), and the figure of the latest one.
+Analysis: the 24 levels runs alone take about 185,000 Newton iterations each, 4.4 million in all. At 3.05 ms an iteration, the fastest that a CI run has measured (beedbb8, path at tt), that is about 13,500 CPU-seconds before any other run, and the four path runs add about 1 million iterations (3,000 s). The levels pattern, its four corners and twenty seeds are the specification's. Attempt 3, the largest lever found, would leave the levels runs near 10,000 s and CI near 19,000 s. Attempt 4 cut more, about a third of the path and levels iterations, but stopped levels runs at both settings tried; even with it the 24 levels runs would take about 120,000 iterations each, about 8,800 CPU-seconds at 3.05 ms. The aim is therefore out of reach with this architecture, where every run simulates the clock generator's switching at transistor level on every edge; sim_cost stays in signoff/pending with the best figure of a clean-clone run, 24,442 CPU-seconds (beedbb8), and the figure of the latest one.
 
 The clean-clone run of 99223e9 (24 December 2026, 03:07) took 37,589 CPU-seconds of user time and 8,089 s, and ended SIGNOFF PASS for both configurations. Four 1 ms power-up runs (`make powerup-slow`) and three development runs shared the 8 cores with it for its first 80 minutes, and each of its simulations then got about half a core, so neither figure is CI's on a free machine. Its long runs took the same Newton iterations as those of 78690ac (path at tt 251,500, levels at tt 184,629), but for the power-up bench at 5 ns (84,000 against 74,004 at tt) and the supply order bench at 10 ns (2,710 against 2,302 at tt). Its planted faults took 1,170 s after the spec check, most of it clamp_stuck's wake runs.

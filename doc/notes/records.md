@@ -36,8 +36,8 @@ Note that the levels bench divides each plateau error by its own level, so plate
 The random run writes 16 points a step, and 2^18 of them from the first pattern step (1024 symbols, 12.8 ms) go into one FFT. The rate is 20.48 MHz and a bin is 78.125 Hz wide. The mean is removed and a Hann window applied, and the FFT is a radix-2 FFT in Tcl.
 
 - gain_v is G fitted from the run's own plateaus, as in the linearity record, and the +-3 plateau is 3 G.
-- clock_image_db is the largest line from 1200 to 1360 kHz against the +-3 plateau, with a line read as 2 |X| over the sum of the window's weights, as measure::clock_image reads it. Its line is -55 dB.
-- clock_image_path_db is the path pattern run in the model at 32 points a step and read by measure::clock_image itself. The image of random data is spread over the band, so a line in 78 Hz bins reads lower than in the path bench's bins of 4.85 kHz, by about 18 dB for an evenly spread image. This figure is the one to set beside the transistor figure.
+- clock_image_db is the largest 78 Hz bin from 1200 to 1360 kHz against the +-3 plateau, with a bin read as 2 |X| over the sum of the window's weights, as measure::clock_image reads a line. The image of a symbol stream is a band, so this bin is a piece of it, and the record sets it against no line: the -55 dB line is not a per-bin limit.
+- clock_image_path_db is the path pattern run in the model at 32 points a step and read by measure::clock_image itself, the measure of the path bench: the largest line from 1200 to 1360 kHz of a Hann-windowed DFT over the 264 steps of the path pattern. The image of random data is spread over the band, so a bin of 78 Hz reads lower than the path bench's bins of 4.85 kHz, by about 18 dB for an evenly spread image. This figure is the one to set beside the transistor figure and against the -55 dB line.
 - inband_rms_v is the RMS of the bins from 0 to 80 kHz, the band over which the noise bench integrates, and inband_share_pct is their share of the whole power.
 - spectrum_data.txt holds every bin up to 10.24 MHz as frequency in Hz and line level in dB against the +-3 plateau.
 
@@ -59,7 +59,7 @@ The model's own run of the path pattern (213 us) takes 1.4 CPU-seconds in Icarus
 
 ## Results
 
-`make records NOISE_DB=76.08` with model/typical.args of this circuit (the model bench's parameters at tt), on 23 December 2026. Every figure comes from the model except noise_db, which is the transistor estimate of the noise bench at tt in the CI run of 78690ac.
+`make records NOISE_DB=76.08` with model/typical.args of this circuit (the model bench's parameters at tt), on 25 December 2026. Every figure comes from the model except noise_db, which is the transistor estimate of the noise bench at tt in the CI run of 78690ac.
 
 | record | figure | value | line | verdict |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ The model's own run of the path pattern (213 us) takes 1.4 CPU-seconds in Icarus
 | linearity | gain_v | 0.49832 | | |
 | linearity | plateau_error_pct | 0.0015 | | |
 | linearity | level_nonlinearity_db | 96.38 | at least 67 | met |
-| spectrum | clock_image_db (at 1243.5 kHz) | -79.52 | at most -55 | met |
+| spectrum | clock_image_db, the largest 78 Hz bin (at 1243.5 kHz) | -79.52 | none: not a per-bin limit | |
 | spectrum | clock_image_path_db | -69.73 | at most -55 | met |
 | spectrum | inband_rms_v | 1.0038 | | |
 | spectrum | inband_share_pct | 99.31 | | |
