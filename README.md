@@ -134,11 +134,13 @@ CI took 6,923 s and 41,971 CPU-seconds of user time (110 s of system time), agai
 
 A clean-clone run on 25 December 2026, on the decks of ec0de9a, took 10,090 s and 64,358 CPU-seconds of user time for the same Newton iterations, at 8.7 ms an iteration of the path at tt; its spec check took 8,024 s and its planted faults 2,018 s. On such a machine CI does not finish within its 120 minutes.
 
+The clean-clone run of 273d3eb on 25 December 2026 took 5,320 s and 38,622 CPU-seconds of user time (94 s of system time), with the same Newton iterations and a Newton iteration of the path at tt at 5.3 ms (251,500 in 1,324 s). Its spec check took 4,959 s and its planted faults 335 s, where clamp_stuck's one wake run at tt took 63,458 iterations. Both configurations ended SIGNOFF PASS, and all seven planted faults were caught.
+
 What changed against the CI run of beedbb8 (doc/notes/integration.md, "Cost of the long runs, fourth pass"):
 
 - unitdrive_neighbour_select is caught by the bank group bench (about 50 CPU-seconds a corner) in place of the whole model bench, and fault_mode by the locked start-up row in place of the wake bench at four corners.
 - The wake bench has three symbols in place of four and takes about 15% fewer iterations.
-- The power-up bench at four corners, the supply order and bank group benches, the planted fault clamp_stuck (the wake bench again at four corners) and 44 transistors in every long run are new. clamp_stuck now takes one wake run, at tt (row wake_clamp_tt), where it took four, two at a time, after the spec check (about 2,000 s of wall time in the clean-clone run of 25 December 2026).
+- The power-up bench at four corners, the supply order and bank group benches, the planted fault clamp_stuck (the wake bench again at four corners) and 44 transistors in every long run are new. clamp_stuck takes one wake run, at tt (row wake_clamp_tt), in place of four after the spec check, which took about 2,000 s of wall time in the clean-clone run on the decks of ec0de9a.
 
 The clean-clone run of 99223e9 took 37,589 CPU-seconds of user time and 8,089 s, with the 1 ms power-up runs beside it (above); its spec check took 6,892 s and its planted faults 1,170 s, most of that the wake bench at four corners for clamp_stuck.
 
@@ -230,7 +232,7 @@ One bank's array is drawn by layout/array.tcl in Magic and placed in both banks.
 
 ## Planted faults
 
-Each is a patch in tests/faults that signoff applies to a copy of the project. Each is aimed at the shortest bench that holds the broken block, because signoff reruns the fault's row at every corner of that row. clamp_stuck is judged on row wake_clamp_tt, which is wake_clamp at tt alone, so it costs one wake run. The clean-clone run of 78690ac caught all seven (signoff/array.toml its one, signoff/ashfir.toml its six); the figures below come from the runs that each line names.
+Each is a patch in tests/faults that signoff applies to a copy of the project. Each is aimed at the shortest bench that holds the broken block, because signoff reruns the fault's row at every corner of that row. clamp_stuck is judged on row wake_clamp_tt, which is wake_clamp at tt alone, so it costs one wake run. The clean-clone runs of 78690ac and 273d3eb caught all seven (signoff/array.toml its one, signoff/ashfir.toml its six); the figures below come from the runs that each line names.
 
 | fault | slip | caught by |
 |---|---|---|
@@ -240,7 +242,7 @@ Each is a patch in tests/faults that signoff applies to a copy of the project. E
 | logic_reset_idle | the sequencer decodes each bank's reset only while the bank is idle | row logic_bench (433 failed checks in the CI run of beedbb8) |
 | logic_pd_count | the sequencer's frame counter is cleared by rst_n alone, so it runs on through power-down | row logic_bench (1,824 failed checks in the CI run of beedbb8) |
 | fault_mode | the start-up's kick clamp is driven by clamp instead of pd, so the bias never starts | row startup (30 us at tt, against 10 us, on the development copy) |
-| clamp_stuck | the gate of M27, which holds the clamp timer empty on a low supply, wired to pd_b, so the clamp never opens after pd falls | row wake_clamp_tt (-43.28 us at tt, against at least 0, with `signoff sim` on a patched copy, 25 December 2026; first_level_wake read 65.6%) |
+| clamp_stuck | the gate of M27, which holds the clamp timer empty on a low supply, wired to pd_b, so the clamp never opens after pd falls | row wake_clamp_tt (-43.28 us at tt, against at least 0, in the clean-clone run of 273d3eb; first_level_wake read 65.6% with `signoff sim` on a patched copy) |
 
 ## Design review
 
