@@ -269,7 +269,7 @@ A plateau error of 0.0005 percentage points is 2.5 uV on a +-1 plateau of 0.5 V,
 - A clean-clone CI run of that development commit, with model/typical.args made again on the loaded clkb (started at 07:55 on 25 December 2026 and stopped by hand at 09:35, once its path, levels and model runs had ended) ran the four path runs through, in 160,792, 154,825, 178,050 and 193,115 Newton iterations at tt, ss_cold, ss_hot and ff_cold (251,500, 244,746, 234,713 and 272,249 in the clean-clone run of 25 December on the decks of ec0de9a), and levels at the four corners in 118,420, 113,395, 130,866 and 141,586 (184,629, 179,439, 172,230 and 199,577 in that run). Seed 11 ran through (119,863). Quiet took 93,464 and 88,280 iterations at tt and ss_cold (143,365 and 139,286), the wake bench, which kept the default, 63,927 at tt with the clkb load (63,321), and the model row read 0.1088% of peak (0.1096%) with args_differ 0 on the new parameter file. Seeds 10 and 14 stopped with "timestep too small" (node sel_a0 named) at 100.013 us and 51.576 us, each about 13 ns after a rising clk edge, where the delayed phase comes on. Seed 10 with the candidate mend of the delay nodes (slow inverters 6 um long, 80 fF on d1 and d2) stopped earlier, at 25.795 us, again 14 ns after a rising edge.
 - With chgtol = 5e-14 on the same decks, seed 14 ran to 52 us (48,624 iterations) and seed 10 to 100.5 us (95,450), about a fifth fewer than the default takes there. `signoff sim signoff/ashfir.toml levels` at 5e-14 (the decks of that development commit with the levels deck changed, eight runs at a time, 09:12 to 10:31) ran 22 of the 24 runs through with 18% to 26% fewer iterations than the same runs took in the clean-clone run of 25 December (146,640 at tt against 184,629; worst plateau 0.00114% at tt against 0.00110%). It stopped levels at ff_cold at 85.157 us and seed 13 at 3.907 us, each 1.4 ns into a rising clk edge, as seed 11 had at 1e-13 before the clkb load.
 - The stops are not understood. Each sits in the clock generator's switching, moves when the step sequence moves, and Newton fails all the way down to a step of 2.5e-20 s. A setting that stops one or two of the 24 levels runs, at 1e-13 or at 5e-14, cannot stand in CI, and its saving is worth having only on all of them, so chgtol, the clkb load and the model parameters made with it were taken back, and the decks are those of ec0de9a. This is attempt 4 below.
-- The planted fault clamp_stuck reran the wake bench at four corners, two at a time, after the spec check, about 2,000 s of CI's wall time. It is now judged on row wake_clamp_tt, wake_clamp at tt alone, which a clamp that never opens fails at every corner. This change stays. On a patched copy (clamp_stuck.patch applied, `signoff sim signoff/ashfir.toml wake --corner tt`) the row read -43.28 us against at least 0, and first_level_wake 65.6%. In the clean-clone run of 273d3eb on 25 December 2026 the planted faults took 335 s after the spec check (4,959 s), and CI 5,320 s and 38,622 CPU-seconds of user time, at 5.3 ms a Newton iteration of the path at tt.
+- The planted fault clamp_stuck reran the wake bench at four corners, one after another on the one core that signoff gives each of the six faults on 8 cores, after the spec check, about 2,000 s of CI's wall time. It is now judged on row wake_clamp_tt, wake_clamp at tt alone, which a clamp that never opens fails at every corner. This change stays. On a patched copy (clamp_stuck.patch applied, `signoff sim signoff/ashfir.toml wake --corner tt`) the row read -43.28 us against at least 0, and first_level_wake 65.6%. In the clean-clone run of 273d3eb on 25 December 2026 the planted faults took 335 s after the spec check (4,959 s), and CI 5,320 s and 38,622 CPU-seconds of user time, at 5.3 ms a Newton iteration of the path at tt.
 
 ## The CPU aim of 12,000 seconds: attempts and analysis
 
